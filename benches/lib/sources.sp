@@ -1,0 +1,36 @@
+* ------------------------------------------------------------------------------
+* sources.sp   bench control current, vcm load and signal drive
+* ------------------------------------------------------------------------------
+
+.param ictl0 = 10.4n
+
+* ------------------------------------------------------------------------------
+* PTAT control current
+* ------------------------------------------------------------------------------
+* The current collapses with VDD - ICTL, as a cascoded PTAT source does, so a
+* supply ramp starts from a dead control current and empty C_ref and C_cm.
+.subckt bench_ptat vdd ictl
+bptat vdd ictl i = {ictl0}*(temper+273.15)/300.15*max(0, 1-exp(-max(v(vdd,ictl), 0)/0.05))
+rout  vdd ictl 10g
+cout  vdd ictl 50f
+.ends
+
+* ------------------------------------------------------------------------------
+* vcm user load
+* ------------------------------------------------------------------------------
+* Largest load that the pin table allows on vcm: gates only, 20 pA and 2 pF.
+.subckt bench_vcm_load vcm
+ileak vcm 0 20p
+cload vcm 0 2p
+.ends
+
+* ------------------------------------------------------------------------------
+* Signal driver
+* ------------------------------------------------------------------------------
+* The driver takes its common mode from vcm through a buffer that draws no
+* current, then drives the pin through its 10 kOhm output resistance.
+.subckt bench_drive vcm sig out
+ecm  mid 0 vcm 0 1
+esig src mid sig 0 1
+rsrc src out 10k
+.ends
