@@ -19,8 +19,10 @@ cout  vdd ictl 50f
 * vcm user load
 * ------------------------------------------------------------------------------
 * Largest load that the pin table allows on vcm: gates only, 20 pA and 2 pF.
+* The leakage fades below 0.1 V, as gate leakage does, so that a dead chip
+* is not pulled below ground before the supply ramp.
 .subckt bench_vcm_load vcm
-ileak vcm 0 20p
+bleak vcm 0 i = 20p*min(1, max(v(vcm), 0)/0.1)
 cload vcm 0 2p
 .ends
 

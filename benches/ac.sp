@@ -1,0 +1,26 @@
+SOUBIQ band-pass centre frequency and Q
+* ------------------------------------------------------------------------------
+* ac.sp   band-pass f0 and Q at vout
+* ------------------------------------------------------------------------------
+.include cells/soubiq.sp
+.include benches/lib/sources.sp
+.include benches/lib/fixture.sp
+
+vdd    vdd  0 {vdd}
+vs1    s1   0 0
+vs2a   s2a  0 dc 0 ac 1
+vs2b   s2b  0 0
+vs3    s3   0 0
+xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "vcm_v = $&v(vcm)"
+echo "vrep_v = $&v(ictl)"
+echo "vreg_v = $&v(xbench.xdut.vreg)"
+ac dec 200 500 100k
+wrdata ac.dat real(v(vout)) imag(v(vout))
+.endc
+.end

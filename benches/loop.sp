@@ -1,0 +1,29 @@
+SOUBIQ regulation loop gain
+* ------------------------------------------------------------------------------
+* loop.sp   replica-bias loop opened at the amplifier input
+* ------------------------------------------------------------------------------
+.include benches/lib/sources.sp
+
+vdd    vdd  0 {vdd}
+xptat  vdd ictl bench_ptat
+xload  vcm bench_vcm_load
+cadc   vout 0 2p
+
+* blocks wired as in soubiq, with the sense input opened for AC only
+xcore  vreg ictl 0 vcm vcm vcm vcm vo vcm soubiq_core
+xreg   vdd 0 ictl vreg sense vcm gate soubiq_reg
+xstart vdd 0 ictl vreg gate vcm soubiq_start
+xbuf   vdd 0 vcm vo vout soubiq_buf
+lbreak vreg sense 1g
+cinj   sense inj 1
+vinj   inj  0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "vreg_v = $&v(vreg)"
+ac dec 40 0.1 10meg
+wrdata loop.dat real(v(vreg)) imag(v(vreg)) real(v(sense)) imag(v(sense))
+.endc
+.end

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* soubiq.sp   SOUBIQ top level, wiring only
+* ------------------------------------------------------------------------------
+
+.subckt soubiq vdd vss ictl vin1 vin2a vin2b vin3 vcm vout
+xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm soubiq_core
+xreg   vdd vss ictl vreg vreg vcm gate     soubiq_reg
+xstart vdd vss ictl vreg gate vcm          soubiq_start
+xbuf   vdd vss vcm vo vout                 soubiq_buf
+
+* wire loads
+cw_vreg vreg vss 25f
+cw_vcm  vcm  vss 20f
+cw_vo   vo   vss 8f
+.ends

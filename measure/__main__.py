@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------------------
+# __main__.py   figures of one bench run, printed for sign-off
+# ------------------------------------------------------------------------------
+"""python3 -m measure BENCH [RUNDIR]
+
+Reads the tables that the bench deck wrote into RUNDIR (default
+$SIGNOFF_DIR) and prints its figures as "name = number".
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from . import analysis
+from .table import complex_pairs, read
+
+F_SIGNAL = 6490.0
+THD_PERIODS = 4
+CHIP_PERIODS = 8
+F_PSRR_MAX = 100e3
+RAMP_START = 0.0
+RESPONSES = ["lowpass", "bandpass", "highpass", "notch", "allpass"]
+
+
+def _ac(folder, name):
+    freq, (h,) = complex_pairs(read(folder / name, 3))
+    return freq, h
+
+
+def bench_ac(folder):
+    freq, h = _ac(folder, "ac.dat")
+    f0, peak_db, q = analysis.bandpass(freq, h)
+    return {"f0_hz": f0, "q": q, "bp_peak_db": peak_db}
+
+
+def bench_supply(folder):
+    f_low, _, _ = analysis.bandpass(*_ac(folder, "supply_low.dat"))
+    f_high, _, _ = analysis.bandpass(*_ac(folder, "supply_high.dat"))
+    return {"f0_low_vdd_hz": f_low, "f0_high_vdd_hz": f_high,
+            "f0_shift_pct": 100 * abs(f_high - f_low) / f_low}
+
+
+def bench_psrr(folder):
+    freq, h = _ac(folder, "psrr.dat")
+    worst, spot = analysis.rejection(freq, h, F_PSRR_MAX, F_PSRR_MAX)
+    return {"psrr_db": worst, "psrr_100k_db": spot}
+
+
+def bench_thd(folder):
+    time, vout = read(folder / "thd.dat", 2)
+    return {"thd_pct": analysis.thd_pct(time, vout, F_SIGNAL, THD_PERIODS)}
+
+
+def bench_loop(folder):
+    freq, (vreg, sense) = complex_pairs(read(folder / "loop.dat", 5))
+    dc, crossover, margin = analysis.loop_margin(freq, -vreg / sense)
+    return {"dc_loop_gain": dc, "crossover_hz": crossover, "pm_deg": margin}
+
+
+def bench_startup(folder):
+    time, vrep, vreg, vcm = read(folder / "startup.dat", 4)
+    analysis.check_dead({"vrep": vrep[0], "vreg": vreg[0], "vcm": vcm[0]})
+    return {"settle_us": 1e6 * analysis.settle_time(time, vrep, vreg, RAMP_START)}
+
+
+def bench_modes(folder):
+    f0 = analysis.bandpass(*_ac(folder, "bandpass.dat"))[0]
+    figures, passed = {}, 0
+    for kind in RESPONSES:
+        ok, own = analysis.response_figures(kind, *_ac(folder, f"{kind}.dat"), f0)
+        figures.update(own)
+        passed += int(ok)
+    figures["responses_ok"] = passed
+    return figures
+
+
+def bench_chip(folder):
+    time, vout, signal = read(folder / "chip.dat", 3)
+    out = analysis.harmonics(time, vout, F_SIGNAL, CHIP_PERIODS, count=1)[0]
+    source = analysis.harmonics(time, signal, F_SIGNAL, CHIP_PERIODS, count=1)[0]
+    if source <= 0:
+        raise MeasureError("no input signal in the record")
+    return {"bp_gain_db": 20 * np.log10(out / source)}
+
+
+BENCHES = {name[len("bench_"):]: function
+           for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m measure {{{','.join(BENCHES)}}} [RUNDIR]")
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        sys.exit(f"measure: run folder {str(folder)!r} not found")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        sys.exit(f"measure {argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# analysis.py   frequency and time-domain figures
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from . import MeasureError
+
+
+def db(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def _interp_log(freq, values, f):
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log10(f), np.log10(freq), values))
+
+
+def gain_db_at(freq, h, f):
+    return _interp_log(freq, db(h), f)
+
+
+def phase_deg_at(freq, h, f):
+    return _interp_log(freq, np.degrees(np.unwrap(np.angle(h))), f)
+
+
+def _crossing(x, y, level, index_range):
+    for k in index_range:
+        a, b = y[k], y[k + 1]
+        if (a - level) * (b - level) <= 0 and a != b:
+            return x[k] + (level - a) * (x[k + 1] - x[k]) / (b - a)
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Band-pass
+# ------------------------------------------------------------------------------
+
+def bandpass(freq, h):
+    """Peak frequency, peak gain in dB and Q from the -3 dB points."""
+    gain = db(h)
+    peak = int(np.argmax(gain))
+    if peak == 0 or peak == len(freq) - 1:
+        raise MeasureError("band-pass peak lies at the end of the sweep")
+
+    logf = np.log10(freq)
+    a, b, c = gain[peak - 1:peak + 2]
+    denominator = a - 2 * b + c
+    shift = 0.5 * (a - c) / denominator if denominator != 0 else 0.0
+    step = 0.5 * (logf[peak + 1] - logf[peak - 1])
+    f0 = 10 ** (logf[peak] + shift * step)
+    peak_db = b - 0.25 * (a - c) * shift
+
+    level = peak_db - 3.0103
+    low = _crossing(logf, gain, level, range(peak - 1, -1, -1))
+    high = _crossing(logf, gain, level, range(peak, len(freq) - 1))
+    if low is None or high is None:
+        raise MeasureError("a -3 dB point lies outside the sweep")
+    bandwidth = 10 ** high - 10 ** low
+    return f0, peak_db, f0 / bandwidth
+
+
+# ------------------------------------------------------------------------------
+# Response shapes
+# ------------------------------------------------------------------------------
+
+def response_figures(kind, freq, h, f0):
+    """Figures and pass flag of one universal-biquad connection at vout."""
+    low, high = f0 / 10, 10 * f0
+    if kind == "lowpass":
+        figures = {"lp_gain_low_db": gain_db_at(freq, h, low),
+                   "lp_gain_high_db": gain_db_at(freq, h, high)}
+        ok = abs(figures["lp_gain_low_db"]) <= 1 and figures["lp_gain_high_db"] <= -37
+    elif kind == "bandpass":
+        f_peak, peak_db, q = bandpass(freq, h)
+        figures = {"bp_peak_db": peak_db, "bp_f0_hz": f_peak, "bp_q": q}
+        ok = abs(peak_db) <= 1
+    elif kind == "highpass":
+        figures = {"hp_gain_high_db": gain_db_at(freq, h, high),
+                   "hp_gain_low_db": gain_db_at(freq, h, low)}
+        ok = abs(figures["hp_gain_high_db"]) <= 1 and figures["hp_gain_low_db"] <= -37
+    elif kind == "notch":
+        figures = {"notch_depth_db": gain_db_at(freq, h, f0),
+                   "notch_gain_low_db": gain_db_at(freq, h, low),
+                   "notch_gain_high_db": gain_db_at(freq, h, high)}
+        ok = (figures["notch_depth_db"] <= -20 and abs(figures["notch_gain_low_db"]) <= 1
+              and abs(figures["notch_gain_high_db"]) <= 1)
+    elif kind == "allpass":
+        band = (freq >= low) & (freq <= high)
+        if np.count_nonzero(band) < 3:
+            raise MeasureError("all-pass sweep holds too few points from f0/10 to 10 f0")
+        gains = np.concatenate([db(h[band]), [gain_db_at(freq, h, low), gain_db_at(freq, h, high)]])
+        worst = float(gains[np.argmax(np.abs(gains))])
+        turn = phase_deg_at(freq, h, f0) - phase_deg_at(freq, h, freq[0])
+        figures = {"ap_worst_gain_db": worst, "ap_phase_turn_deg": abs(turn)}
+        ok = abs(worst) <= 1 and abs(abs(turn) - 180) <= 20
+    else:
+        raise MeasureError(f"unknown response {kind!r}")
+    return ok, figures
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def loop_margin(freq, loop_gain):
+    """DC loop gain and phase margin of a return ratio T (positive T = negative feedback)."""
+    dc = loop_gain[0]
+    if dc.real <= 0:
+        raise MeasureError(f"loop gain at {freq[0]:g} Hz is {dc.real:.3g}: positive feedback")
+    magnitude = db(loop_gain)
+    if magnitude[0] <= 0:
+        raise MeasureError("loop gain never exceeds one")
+    logf = np.log10(freq)
+    crossing = _crossing(logf, magnitude, 0.0, range(len(freq) - 1))
+    if crossing is None:
+        raise MeasureError("loop gain does not fall to one within the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase_at = float(np.interp(crossing, logf, phase))
+    return float(np.abs(dc)), 10 ** crossing, 180 + phase_at
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def rejection(freq, h, f_max, f_spot):
+    """Worst rejection in dB up to f_max, and the rejection at f_spot."""
+    band = freq <= f_max
+    if not np.any(band) or freq[-1] < f_max:
+        raise MeasureError(f"sweep does not reach {f_max:g} Hz")
+    worst = float(np.min(-db(h[band])))
+    worst = min(worst, -gain_db_at(freq, h, f_max))
+    return worst, -gain_db_at(freq, h, f_spot)
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def _window(time, value, frequency, periods, end):
+    start = end - periods / frequency
+    if start < time[0] or end > time[-1] + 1e-12:
+        raise MeasureError("record is shorter than the analysis window")
+    points = 256 * periods
+    grid = start + np.arange(points) * (end - start) / points
+    return np.interp(grid, time, value)
+
+
+def harmonics(time, value, frequency, periods, end=None, count=9):
+    """Amplitudes of the first `count` harmonics over whole periods ending at `end`."""
+    end = time[-1] if end is None else end
+    samples = _window(time, value, frequency, periods, end)
+    spectrum = np.fft.rfft(samples) * 2 / len(samples)
+    return np.abs(spectrum[[periods * k for k in range(1, count + 1)]])
+
+
+def thd_pct(time, value, frequency, periods):
+    amplitudes = harmonics(time, value, frequency, periods)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 100 * float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def check_dead(levels, live=0.01):
+    """Fail when any named node already sits at or above `live` volts."""
+    awake = {name: value for name, value in levels.items() if abs(value) >= live}
+    if awake:
+        listed = ", ".join(f"{name} {value * 1e3:.1f} mV" for name, value in awake.items())
+        raise MeasureError(f"nodes are live before the supply ramp: {listed}")
+
+
+def settle_time(time, vrep, vreg, ramp_start, band=0.02):
+    """Time from ramp_start until VREG stays within band of VREP and of VREP's final value."""
+    final = vrep[-1]
+    if final <= 0:
+        raise MeasureError("VREP is not positive at the end of the run")
+    error = np.maximum(np.abs(vreg - vrep) / np.maximum(np.abs(vrep), 1e-9),
+                       np.abs(vreg - final) / final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise MeasureError("VREG is within the band from the start, so the ramp was not seen")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"VREG is not settled at the end of the run ({time[-1] * 1e6:.0f} us)")
+    return float(time[last + 1] - ramp_start)
