@@ -1,0 +1,69 @@
+* ------------------------------------------------------------------------------
+* soubiq_buf.sp   output source follower with cascoded bias
+* ------------------------------------------------------------------------------
+
+.subckt soubiq_buf vdd vss vcm vo vout
+
+* ------------------------------------------------------------------------------
+* Source follower
+* ------------------------------------------------------------------------------
+* The n-well is tied to vout to remove the body effect from vdd. Eight fingers
+* of 5 um keep the model in its width range, because a single 40 um finger
+* comes out about 0.13 V higher in threshold.
+* 100 nA, ID/W 2.5 nA/um at VSG 0.23 V, gm/ID 31/V (L=1 table)
+xmf   vss   vo    vout  vout  sg13_lv_pmos w=40u   l=1u   ng=8 ad=12p    as=12p    pd=80.6u ps=80.6u
+
+* ------------------------------------------------------------------------------
+* Cascoded bias source
+* ------------------------------------------------------------------------------
+* 25 nA each, ID/W 42 nA/um. The L=10 table read at half that density gives
+* gm/ID 20/V, and 13/V is simulated at W=0.6u, which keeps the source quiet.
+xms1  vx    vbp   vdd   vdd   sg13_lv_pmos w=0.6u  l=20u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+xms2  vx    vbp   vdd   vdd   sg13_lv_pmos w=0.6u  l=20u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+xms3  vx    vbp   vdd   vdd   sg13_lv_pmos w=0.6u  l=20u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+xms4  vx    vbp   vdd   vdd   sg13_lv_pmos w=0.6u  l=20u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+
+* ID/W 25 nA/um at VSG 0.35 V, gm/ID 23/V, VDSsat 0.11 V (L=5 table)
+xmc   vout  vgr   vx    vdd   sg13_lv_pmos w=4u    l=5u   ng=1 ad=1.2p   as=1.2p   pd=8.6u  ps=8.6u
+
+* ------------------------------------------------------------------------------
+* Mirror gate filter
+* ------------------------------------------------------------------------------
+* xmr sits at VSG of xmb with no DC current, so it acts as a resistor of
+* UT / (0.3 * I(xmb)), about 80 MOhm, that tracks the bias current.
+* The gate leakage of xms1-4 (about 30 pA at typ) drops 2 to 3 mV across it,
+* which lowers the source current by 3 to 4 percent.
+xmr   vbp   vgr   vbpd  vbpd  sg13_lv_pmos w=0.15u l=4u   ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
+
+* 9.7 pF puts the corner near 200 Hz and keeps the kT/C noise of xmr in budget
+xcf   vbp   vdd   cap_cmim w=80u l=80u
+
+* 1.1 nA, ID/W 2.2 nA/um, sets vgr about 0.25 V below vbpd for the xmr and
+* xmc gates, so vx follows vdd and xms1-4 see a constant VSD. xmb2 is about a
+* tenth of a unit replica, which keeps this branch near 1 nA.
+xmb   vgr   vgr   vbpd  vbpd  sg13_lv_pmos w=0.5u  l=4u   ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
+xmb2  vgr   vcm   vss   vss   sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* 25 nA diode, matched to xms1-4
+xmd   vbpd  vbpd  vdd   vdd   sg13_lv_pmos w=0.6u  l=20u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+
+* The cascode gate is on vout, the only quiet node high enough to hold nd near
+* 0.25 V at every corner. ID/W 12 nA/um at VGS 0.14 V, gm/ID 31/V (L=2 table)
+xmnc  vbpd  vout  nd    vss   sg13_lv_nmos w=2u    l=2u   ng=1 ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
+
+* Two copies of the unit replica NMOS carry 2 I_CTL and track it within 5 percent
+* over the corners. A wider single device drifts by 15 to 20 percent in the
+* model, so the remaining 0.3 I_CTL comes from one long device instead.
+xmn1  nd    vcm   vss   vss   sg13_lv_nmos w=0.6u  l=10u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+xmn2  nd    vcm   vss   vss   sg13_lv_nmos w=0.6u  l=10u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+xmn3  nd    vcm   vss   vss   sg13_lv_nmos w=0.6u  l=60u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+
+* Start-up path. With vout at zero xmnc is off and the bias would wait on
+* subthreshold leakage for milliseconds. Once nd rises above vcm this device
+* carries under 0.1 nA.
+xmst  vbpd  vcm   nd    vss   sg13_lv_nmos w=0.6u  l=10u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+
+.ends soubiq_buf
