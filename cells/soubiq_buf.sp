@@ -54,12 +54,11 @@ xmd   vbpd  vbpd  vdd   vdd   sg13_lv_pmos w=0.6u  l=20u  ng=1 ad=0.18p  as=0.18
 * 0.25 V at every corner. ID/W 12 nA/um at VGS 0.14 V, gm/ID 31/V (L=2 table)
 xmnc  vbpd  vout  nd    vss   sg13_lv_nmos w=2u    l=2u   ng=1 ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
 
-* Two copies of the unit replica NMOS carry 2 I_CTL and track it within 5 percent
-* over the corners. A wider single device drifts by 15 to 20 percent in the
-* model, so the remaining 0.3 I_CTL comes from one long device instead.
-xmn1  nd    vcm   vss   vss   sg13_lv_nmos w=0.6u  l=10u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
-xmn2  nd    vcm   vss   vss   sg13_lv_nmos w=0.6u  l=10u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
-xmn3  nd    vcm   vss   vss   sg13_lv_nmos w=0.6u  l=60u  ng=1 ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u
+* Three copies of the replica NMOS carry 3 I_CTL and track it over the corners,
+* because only an exact copy of the replica device follows it in the model.
+xmn1  nd    vcm   vss   vss   sg13_lv_nmos w=0.5u  l=40u  ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
+xmn2  nd    vcm   vss   vss   sg13_lv_nmos w=0.5u  l=40u  ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
+xmn3  nd    vcm   vss   vss   sg13_lv_nmos w=0.5u  l=40u  ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
 
 * Start-up path. With vout at zero xmnc is off and the bias would wait on
 * subthreshold leakage for milliseconds. Once nd rises above vcm this device
