@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := ac supply psrr thd noise power loop startup modes chip
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ check test signoff gmid deps clean
+.PHONY: typ check test signoff runs gmid deps clean
 
 # ------------------------------------------------------------------------------
 # Typical corner: every bench, results table and five-response plot
@@ -32,6 +32,33 @@ signoff:
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in the design notes
+# ------------------------------------------------------------------------------
+RUN      := $(PYTHON) scripts/run_deck.py
+NO_START := --swap cells/soubiq.sp=runs/soubiq_no_start.sp
+IDEAL    := --swap cells/soubiq.sp=runs/soubiq_ideal_rail.sp
+
+runs: deps
+	@mkdir -p build/runs
+	@for corner in typ slow_cold fast_hot; do \
+	    echo "== $$corner: start-up with and without soubiq_start"; \
+	    $(RUN) benches/startup.sp $$corner build/runs/start_$$corner --measure startup; \
+	    $(RUN) benches/startup.sp $$corner build/runs/no_start_$$corner $(NO_START) --measure startup; \
+	    echo "== $$corner: band-pass with the real and an ideal rail"; \
+	    $(RUN) benches/ac.sp $$corner build/runs/ac_$$corner --measure ac; \
+	    $(RUN) benches/ac.sp $$corner build/runs/ideal_ac_$$corner $(IDEAL) --measure ac; \
+	    $(RUN) benches/thd.sp $$corner build/runs/thd_$$corner --measure thd; \
+	    $(RUN) benches/thd.sp $$corner build/runs/ideal_thd_$$corner $(IDEAL) --measure thd; \
+	done 2>&1 | tee build/runs/summary.txt
+	@echo "== typ: 1 nA drawn from vcm" | tee -a build/runs/summary.txt
+	@$(RUN) benches/ac.sp typ build/runs/vcm_1n --param vcm_leak=1n --measure ac | tee -a build/runs/summary.txt
+	@echo "== slow_cold: start-up bench with an ideal control current (must fail)" | tee -a build/runs/summary.txt
+	@if $(RUN) benches/startup.sp slow_cold build/runs/live_ptat --param ptat_collapse=0 \
+	        --measure startup > build/runs/live_ptat.txt 2>&1; then \
+	    echo "the bench accepted a live start" | tee -a build/runs/summary.txt; exit 1; \
+	fi; tee -a build/runs/summary.txt < build/runs/live_ptat.txt
 
 # ------------------------------------------------------------------------------
 # Sizing tables

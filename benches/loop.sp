@@ -17,6 +17,7 @@ xbuf   vdd 0 vcm vo vout soubiq_buf
 lbreak vreg sense 1g
 cinj   sense inj 1
 vinj   inj  0 dc 0 ac 1
+iprobe 0    vreg dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -25,5 +26,11 @@ op
 echo "vreg_v = $&v(vreg)"
 ac dec 40 0.1 10meg
 wrdata loop.dat real(v(vreg)) imag(v(vreg)) real(v(sense)) imag(v(sense))
+
+* open-loop rail impedance, closed by the measured loop gain
+alter @vinj[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 0.1 10meg
+wrdata rail.dat real(v(vreg)) imag(v(vreg))
 .endc
 .end

@@ -43,6 +43,13 @@ def bench_supply(folder):
             "f0_shift_pct": 100 * abs(f_high - f_low) / f_low}
 
 
+def bench_vcm_load(folder):
+    f_none, _, _ = analysis.bandpass(*_ac(folder, "load_none.dat"))
+    f_limit, _, _ = analysis.bandpass(*_ac(folder, "load_limit.dat"))
+    return {"f0_unloaded_hz": f_none, "f0_loaded_hz": f_limit,
+            "f0_shift_pct": 100 * abs(f_limit - f_none) / f_none}
+
+
 def bench_psrr(folder):
     freq, h = _ac(folder, "psrr.dat")
     worst, spot = analysis.rejection(freq, h, F_PSRR_MAX, F_PSRR_MAX)
@@ -56,8 +63,15 @@ def bench_thd(folder):
 
 def bench_loop(folder):
     freq, (vreg, sense) = complex_pairs(read(folder / "loop.dat", 5))
-    dc, crossover, margin = analysis.loop_margin(freq, -vreg / sense)
-    return {"dc_loop_gain": dc, "crossover_hz": crossover, "pm_deg": margin}
+    loop_gain = -vreg / sense
+    dc, crossover, margin = analysis.loop_margin(freq, loop_gain)
+    rail_freq, (open_impedance,) = complex_pairs(read(folder / "rail.dat", 3))
+    if len(rail_freq) != len(freq) or not np.allclose(rail_freq, freq):
+        raise MeasureError("loop and rail sweeps differ")
+    impedance = analysis.closed_impedance(open_impedance, loop_gain)
+    worst, spot = analysis.impedance_figures(freq, impedance, F_SIGNAL, 2 * F_SIGNAL)
+    return {"dc_loop_gain": dc, "crossover_hz": crossover, "pm_deg": margin,
+            "rail_z_kohm": worst / 1e3, "rail_z_2f0_kohm": spot / 1e3}
 
 
 def bench_startup(folder):

@@ -120,6 +120,21 @@ def loop_margin(freq, loop_gain):
     return float(np.abs(dc)), 10 ** crossing, 180 + phase_at
 
 
+def closed_impedance(open_impedance, loop_gain):
+    """Impedance at the loop's breaking node once closed: Z_open / (1 + T)."""
+    return open_impedance / (1 + loop_gain)
+
+
+def impedance_figures(freq, impedance, f_band, f_spot):
+    """Largest |Z| from the first point to f_band, and |Z| at f_spot, in ohms."""
+    band = freq <= f_band
+    if not np.any(band) or freq[-1] < f_spot:
+        raise MeasureError("sweep does not cover the impedance band")
+    worst = max(float(np.max(np.abs(impedance[band]))),
+                10 ** (gain_db_at(freq, impedance, f_band) / 20))
+    return worst, 10 ** (gain_db_at(freq, impedance, f_spot) / 20)
+
+
 # ------------------------------------------------------------------------------
 # Supply rejection
 # ------------------------------------------------------------------------------

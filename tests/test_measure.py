@@ -256,3 +256,33 @@ def test_command_fails_on_missing_table(tmp_path):
     result = run_measure("ac", tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Rail impedance
+# ------------------------------------------------------------------------------
+
+def test_closed_impedance_known_answer():
+    freq = sweep(0.1, 1e7)
+    # 1 MOhm open-loop rail with a loop gain of 99 at DC reads 10 kOhm closed
+    loop_gain = two_pole_loop(freq, 99.0, 10.0, 10e3)
+    closed = analysis.closed_impedance(np.full(len(freq), 1e6 + 0j), loop_gain)
+    worst, spot = analysis.impedance_figures(freq, closed, 0.2, 1e6)
+    assert worst == pytest.approx(1e4, rel=1e-3)
+    assert spot == pytest.approx(1e6, rel=1e-2)
+
+
+@pytest.mark.parametrize("first,second", [(30e3, 45e3), (45e3, 30e3)])
+def test_impedance_takes_largest_in_band_in_both_orders(first, second):
+    freq = sweep(1.0, 1e5)
+    bump = lambda f, level: level / (1 + ((np.log10(freq) - np.log10(f)) / 0.02) ** 2)
+    impedance = bump(100.0, first) + bump(1000.0, second) + bump(30e3, 90e3) + 1.0
+    worst, spot = analysis.impedance_figures(freq, impedance, F0, 2 * F0)
+    assert worst == pytest.approx(45e3, rel=1e-2)
+    assert spot < 90e3
+
+
+def test_impedance_short_sweep_fails():
+    freq = sweep(1.0, 10e3)
+    with pytest.raises(MeasureError):
+        analysis.impedance_figures(freq, np.ones(len(freq)), F0, 2 * F0)

@@ -3,14 +3,17 @@
 * ------------------------------------------------------------------------------
 
 .param ictl0 = 10.4n
+.param vcm_leak = 20p
+.param ptat_collapse = 1
 
 * ------------------------------------------------------------------------------
 * PTAT control current
 * ------------------------------------------------------------------------------
 * The current collapses with VDD - ICTL, as a cascoded PTAT source does, so a
 * supply ramp starts from a dead control current and empty C_ref and C_cm.
+* ptat_collapse = 0 gives the ideal source, which is live before the ramp.
 .subckt bench_ptat vdd ictl
-bptat vdd ictl i = {ictl0}*(temper+273.15)/300.15*max(0, 1-exp(-max(v(vdd,ictl), 0)/0.05))
+bptat vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
 rout  vdd ictl 10g
 cout  vdd ictl 50f
 .ends
@@ -22,7 +25,7 @@ cout  vdd ictl 50f
 * The leakage fades below 0.1 V, as gate leakage does, so that a dead chip
 * is not pulled below ground before the supply ramp.
 .subckt bench_vcm_load vcm
-bleak vcm 0 i = 20p*min(1, max(v(vcm), 0)/0.1)
+bleak vcm 0 i = {vcm_leak}*min(1, max(v(vcm), 0)/0.1)
 cload vcm 0 2p
 .ends
 

@@ -1,0 +1,13 @@
+* ------------------------------------------------------------------------------
+* soubiq_ideal_rail.sp   top level with VREG an ideal copy of VREP
+* ------------------------------------------------------------------------------
+
+.subckt soubiq vdd vss ictl vin1 vin2a vin2b vin3 vcm vout
+xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm soubiq_core
+erail  vreg vss ictl vss 1
+
+* The regulator still holds C_ref and C_cm, but its own rail feeds nothing.
+xreg   vdd vss ictl spare spare vcm gate   soubiq_reg
+xstart vdd vss ictl spare gate vcm         soubiq_start
+xbuf   vdd vss vcm vo vout                 soubiq_buf
+.ends

@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------------------
+* soubiq_no_start.sp   top level with soubiq_start removed
+* ------------------------------------------------------------------------------
+
+.subckt soubiq vdd vss ictl vin1 vin2a vin2b vin3 vcm vout
+xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm soubiq_core
+xreg   vdd vss ictl vreg vreg vcm gate     soubiq_reg
+xbuf   vdd vss vcm vo vout                 soubiq_buf
+.ends
