@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := ac supply psrr thd noise power loop startup modes chip
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ check test signoff runs gmid deps clean
+.PHONY: typ check test signoff results runs gmid deps clean
 
 # ------------------------------------------------------------------------------
 # Typical corner: every bench, results table and five-response plot
@@ -32,6 +32,12 @@ signoff:
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# table of the last whole run, for the README
+results:
+	$(PYTHON) scripts/results.py build/signoff/soubiq/spec/values.csv \
+	    --run "signoff run signoff/soubiq.toml" > build/signoff/soubiq/results.md
+	cat build/signoff/soubiq/results.md
 
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes

@@ -20,6 +20,7 @@ op
 echo "vcm_v = $&v(vcm)"
 echo "vrep_v = $&v(ictl)"
 echo "vreg_v = $&v(xbench.xdut.vreg)"
+echo "vout_v = $&v(vout)"
 ac dec 200 500 100k
 wrdata ac.dat real(v(vout)) imag(v(vout))
 .endc

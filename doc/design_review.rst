@@ -93,3 +93,45 @@ are those of signoff/soubiq.toml unless another run is named.
      - C_ref of 25 pF and C_cm of 20 pF, both MIM, and start-up budgeted at
        slow_cold.
      - startup at slow_cold and 1.08 V, psrr
+
+2 Second review of the plan
+---------------------------
+
+Three further cases were raised by reading the plan. Each was run on the
+circuit at the shortest bench that shows it, and all three held for the plan.
+Each is now covered by a row of signoff/soubiq.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 26 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A loop dominated by the rail's load pole and crossing at 1 kHz has a DC
+       gain near 3 and a rail impedance above 100 kOhm, while an ordinary
+       mirror-loaded amplifier crosses near 14 kHz with little margin.
+     - blocker
+     - Series Rz-Cc from the pass gate to vdd with its zero near the load
+       pole. The loop now has a DC gain of 77 to 172, crosses near 4.7 kHz with
+       56 to 62 degrees, and holds the rail under 41 kOhm up to f0.
+     - loop (loop_pm, loop_dc_gain, rail_impedance, rail_impedance_2f0)
+   * - 13
+     - The bench control current was an ideal source, so the start-up run began
+       with VREP at 0.70 V and vcm at 0.27 V (slow_cold) and never saw empty
+       capacitors or a starved tail.
+     - serious
+     - The bench source collapses with VDD - VREP, and the start-up bench fails
+       unless VREP, vcm and VREG are all below 10 mV before the ramp. The ideal
+       source now fails that check (make runs).
+     - startup, chip
+   * - 14
+     - Current drawn from vcm is taken from the replica's NMOS. 1 nA drawn from
+       vcm lowers f0 by 3.5% at typ.
+     - serious
+     - vcm drives gates only, with at most 20 pA and 2 pF, and every bench
+       applies that load.
+     - vcm_load (vcm_load_shift), and every bench through its load

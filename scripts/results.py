@@ -23,33 +23,42 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", type=Path)
     parser.add_argument("--run", required=True, help="the command that made the values")
-    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "soubiq.limits.toml")
+    parser.add_argument("--config", type=Path, action="append",
+                        default=[ROOT / "signoff" / "soubiq.limits.toml", ROOT / "signoff" / "soubiq.toml"])
     args = parser.parse_args()
 
     if not args.values.is_file():
         sys.exit(f"results: {args.values} not found")
-    specs = tomllib.loads(args.limits.read_text())["spec"]
+    specs = [spec for path in args.config for spec in tomllib.loads(path.read_text()).get("spec", [])]
     table = {}
     with args.values.open() as handle:
         for record in csv.DictReader(handle):
             corner, _, condition = record["where"].partition(" ")
             if corner not in CORNERS:
                 sys.exit(f"results: unknown corner in {record['where']!r}")
+            if condition.startswith("sample "):
+                condition = "mismatch"
             key = (record["row"], condition)
-            table.setdefault(key, {})[corner] = (record["value"], record["netlist"])
+            cell = table.setdefault(key, {}).setdefault(corner, ([], record["netlist"]))
+            cell[0].append(float(record["value"]))
 
-    print(f"Figures from `{args.run}`; each cell names its netlist.\n")
-    print("| Row | Condition | Limit | Unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|---|" + "---|" * len(CORNERS))
+    corners = [corner for corner in CORNERS if any(corner in cells for cells in table.values())]
+    print(f"Figures from `{args.run}`, each with the netlist it was measured on.\n")
+    print("| Row | Condition | Limit | Unit | " + " | ".join(corners) + " |")
+    print("|---|---|---|---|" + "---|" * len(corners))
     for spec in specs:
         for (row, condition), cells in table.items():
             if row != spec["name"]:
                 continue
             entries = []
-            for corner in CORNERS:
+            for corner in corners:
                 if corner in cells:
-                    value, netlist = cells[corner]
-                    entries.append(f"{float(value):.4g} ({netlist})")
+                    values, netlist = cells[corner]
+                    if len(values) == 1:
+                        entries.append(f"{values[0]:.4g} ({netlist})")
+                    else:
+                        entries.append(f"{min(values):.4g} to {max(values):.4g} "
+                                       f"({len(values)} samples, {netlist})")
                 else:
                     entries.append("not run")
             stretch = " (stretch)" if spec.get("stretch") else ""

@@ -1,0 +1,246 @@
+SOUBIQ design notes
+===================
+
+1 Design
+--------
+
+SOUBIQ is a second-order universal Gm-C biquad in which every transconductor is
+a subthreshold CMOS inverter of sg13_lv devices on an internal rail, VREG. A
+replica inverter on VREP, with its input tied to its output, carries the PTAT
+control current I_CTL and settles at the unit trip point, vcm. An error
+amplifier copies VREP onto VREG through a PMOS pass device, so every filter
+inverter carries the replica's current scaled by its width. A PMOS source
+follower drives the band-pass output into the ADC's 2 pF.
+
+Figures in these notes come from the schematic. Those marked *sign-off* are
+from ``signoff run signoff/soubiq.toml``, and those marked *runs* are from
+``make runs``, which keeps its output in build/runs/summary.txt.
+
+2 Sizing
+--------
+
+Every device was sized from the gm/ID tables that ``make gmid`` writes into
+gmid/ for sg13_lv_nmos and sg13_lv_pmos at L = 1, 2, 5 and 10 um and at each
+corner. The table below gives the figures that set the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - NMOS slope factor n (L = 10 um)
+     - 1.22
+     - 1.16
+     - 1.24
+   * - PMOS slope factor n (L = 10 um)
+     - 1.15
+     - 1.15
+     - 1.15
+   * - NMOS gm*ro at VGS 0.2 V (L = 10 um)
+     - 49
+     - 53
+     - 45
+
+The unit inverter is an NMOS of 0.5 um by 40 um and a PMOS of 1 um by 20 um,
+each with 20 um2 of gate for matching. Both run near a gm/ID of 20/V, because
+unequal gm/ID in the two devices makes a second harmonic in every cell. The
+unit current is 10.4 nA at typ and the unit gm is 409 nS. C1 is 10.2 pF and C2
+9.3 pF of cap_cmim. C2 is drawn smaller because V2 carries four inverter gates,
+and because the ratio restores the Q lost to the inverter's finite gain.
+
+The inverter gain is 43 dB at typ and 39.7 dB at fast_hot. One lv NMOS can't
+reach 46 dB at a drain voltage equal to the trip point, because its gm*ro stays
+near 50 even at L = 10 um and barely rises beyond 40 um. The loss is taken up
+in C2/C1, and the all-pass stays within 0.5 dB from f0/10 to 10 f0 at every
+corner.
+
+3 Rail regulation
+-----------------
+
+3.1 Why the rail is regulated
+   In the published form of this biquad the inverters run from a split supply
+   that sets their transconductance, and the filter is tuned by that supply.
+   The inverter there runs from +-0.3 V and has 36.2 dB of supply rejection
+   (Design of a Low-Power Universal Gm-C Filter in Sub-Threshold Region,
+   M. Aghaei Jeshvaghani and M. Dolatshahi, in Persian, section 2, Table 1),
+   and f0 moves from 626 Hz to 84.3 kHz as the supply goes from +-0.4 V to
+   +-0.2 V (same paper, simulation results, Fig. 10). On a die that has digital
+   logic beside the filter and a supply of 1.08 V to 1.32 V, that tuning would
+   be noise and drift. SOUBIQ therefore sets VREG from the replica, which
+   draws a PTAT current, and the chip supply reaches the filter only through
+   the pass device, the amplifier and the bias sources.
+
+3.2 Loop and compensation
+   The rail must stay under 50 kOhm up to f0 and under 25 kOhm at 2 f0, because
+   the inverters' PMOS carry half of every output current (5.4 nA peak at f0
+   for 40 mVpp) and the rail's voltage moves every trip point together. The
+   14 units load VREG with only 1.45 uS, so the rail's own pole on about 1 nF
+   lies near 250 Hz, and the loop must hold the rail low well above it.
+
+   The error amplifier is an NMOS pair (2 um by 10 um) with a PMOS mirror and a
+   tail of three copies of the replica NMOS (32.6 nA at typ). VREG drives the
+   non-inverting input on the mirror's diode side, because the pass PMOS
+   inverts. A series Rz-Cc from the pass gate to vdd (34 MOhm of rhigh and
+   12 pF of MIM) puts a zero near 390 Hz, close to the rail's load pole, so the
+   loop keeps a high DC gain and crosses once near 4.7 kHz. VREG carries a PMOS
+   depletion bank of 0.65 nF to 0.82 nF and 200 pF of MIM above it.
+
+   The figures below are from sign-off (loop bench, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_cold
+        - fast_hot
+      * - DC loop gain (positive is negative feedback)
+        - 104
+        - 77
+        - 172
+      * - Phase margin (deg)
+        - 57.4
+        - 55.9
+        - 62.1
+      * - Crossover (kHz)
+        - 4.73
+        - 4.54
+        - 4.59
+      * - Rail impedance, largest from DC to f0 (kOhm)
+        - 37.5
+        - 35.6
+        - 40.5
+      * - Rail impedance at 2 f0 (kOhm)
+        - 16.3
+        - 14.2
+        - 18.2
+
+   The crossover is higher than the 1 kHz of the plan. Below the crossover the
+   rail impedance is about 1/(2 pi fc C_dec), so a 1 kHz loop on 1 nF leaves
+   160 kOhm at f0. The amplifier's noise on the rail (about 40 uVrms from
+   100 Hz to 20 kHz, from the regulator's block simulation) is therefore spread
+   to 5 kHz, and the whole output noise is 74 uVrms at typ and 80 uVrms at
+   fast_hot (sign-off).
+
+3.3 Ideal rail beside the real one
+   The run below replaces the regulator's output with an ideal copy of VREP
+   (runs/soubiq_ideal_rail.sp), so the difference is what the rail's impedance
+   and its signal current cost.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - f0, real rail (Hz)
+        - f0, ideal rail (Hz)
+        - Q, real
+        - Q, ideal
+        - THD, real (%)
+        - THD, ideal (%)
+      * - typ
+        - 6339
+        - 6304
+        - 0.987
+        - 1.000
+        - 0.50
+        - 0.54
+      * - slow_cold
+        - 5799
+        - 5766
+        - 0.981
+        - 0.995
+        - 0.36
+        - 0.36
+      * - fast_hot
+        - 6877
+        - 6848
+        - 0.979
+        - 0.990
+        - 1.26
+        - 1.31
+
+   The real rail raises f0 by 0.5% and lowers Q by about 1.3%, far from the
+   11% and Q = 0.56 of a 20 pF rail.
+
+4 Start-up
+----------
+
+A supply ramp leaves C_ref, C_cm and C_dec empty and the control current dead.
+As VDD rises the PTAT source charges C_ref (25 pF) and the replica raises vcm on
+C_cm (20 pF). vcm biases the amplifier's tail and the loop then charges C_dec
+through the pass device. soubiq_start is one long NMOS from the pass gate to
+VREG with its gate on vcm. It pulls the pass gate down while VREG is below vcm
+by a threshold, and once VREG has passed vcm its VGS is about -0.3 V, so it
+leaks 3.2 pA at fast_hot. The start-up bench checks that VREP, vcm and VREG are
+all below 10 mV before the ramp, and counts the time until VREG stays within 2%
+of VREP and of VREP's final value.
+
+The run below removes soubiq_start (runs/soubiq_no_start.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (VDD)
+     - With soubiq_start (us)
+     - Without soubiq_start (us)
+   * - typ (1.20 V)
+     - 2333
+     - 2371
+   * - slow_cold (1.08 V)
+     - 3140
+     - 3185
+   * - fast_hot (1.32 V)
+     - 1650
+     - 1656
+
+Without soubiq_start the loop still starts, about 40 us later, because the
+polarity of the loop lets vcm bias the tail as soon as the replica runs. The
+time is set by I_CTL charging C_ref and C_cm, not by the loop. soubiq_start is
+kept because it removes any dependence on the pass gate's starting state.
+
+5 The vcm pin
+-------------
+
+The replica's NMOS carries I_CTL less whatever the user draws from vcm, so a
+load on vcm lowers every unit current. With 1 nA drawn from vcm, f0 falls from
+6339 Hz to 6120 Hz (3.5%) at typ (runs). vcm may therefore drive gates only,
+with at most 20 pA of DC current and 2 pF. Every bench applies that load, and
+the vcm_load row holds the shift it causes under 0.5% (0.07% by sign-off).
+
+6 Departures from the plan
+--------------------------
+
+The circuit disagreed with the architecture's estimates in the places below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan
+     - Circuit
+   * - Inverter gain
+     - 46 dB
+     - 43 dB at typ, 39.7 dB at fast_hot, made up in C2/C1
+   * - Unit gm/I and gm
+     - 47/V, 489 nS
+     - 39/V, 409 nS, so sqrt(C1 C2) is 9.7 pF
+   * - Loop crossover
+     - near 1 kHz
+     - near 4.7 kHz, needed for the rail impedance
+   * - C_dec
+     - 0.5 nF to 1 nF, NMOS or PMOS accumulation, 0.05 mm2 to 0.1 mm2
+     - PMOS depletion bank of 0.16 mm2 plus 200 pF of MIM
+   * - Rail load
+     - 2.2 uS
+     - 1.45 uS
+   * - VREG at fast_hot
+     - 0.38 V
+     - 0.466 V
+   * - vout at typ and slow_cold
+     - 0.65 V and 0.75 V
+     - 0.46 V and 0.58 V, which leaves more headroom for the bias source
+   * - Buffer bias filter
+     - not sized
+     - 9.7 pF of MIM and an 80 MOhm MOS resistor

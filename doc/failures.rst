@@ -1,0 +1,98 @@
+SOUBIQ design failures
+======================
+
+Each failure below was met while the first cut was brought up on the schematic.
+The cause and the fix are given, and the figures come from block simulations or
+from the sign-off benches at the corner named.
+
+1 Core
+------
+
+1.1 Band-pass THD of 11.5% with an ideal rail
+   The first inverter had a weak-inversion PMOS (4 um by 10 um) against an NMOS
+   near moderate inversion. Their gm/ID of 29/V and 16.5/V did not match, so
+   every cell made 6.3% of second harmonic, and the input and damping cells add
+   their even-order currents at f0 because V2 equals -vin2a there. Both devices
+   now run near 20/V, which brings each cell to 0.3% HD2 and the band-pass to
+   0.5% at typ.
+
+1.2 Trip point of 0.107 V and 29 dB of gain at fast_hot
+   An NMOS of 0.6 um by 10 um let the trip point sink towards the threshold at
+   fast_hot, where the inverter lost its gain. The NMOS is now 40 um long, which
+   holds the trip point at 0.165 V. Going on to 60 um gained only 0.2 dB, because
+   the output conductance at a drain voltage equal to the trip point dominates.
+
+1.3 Inverter gain short of 46 dB
+   The gm/ID tables give an lv NMOS gm*ro of only 27 to 52 from L = 1 um to
+   10 um, and the inverter reaches 43 dB at typ and 39.7 dB at fast_hot. The
+   lost Q is restored by drawing C2 (9.3 pF) smaller than C1 (10.2 pF), and every
+   response keeps its window at all three corners.
+
+2 Regulator
+-----------
+
+2.1 NMOS decoupling leaking 0.75 nA/pF at fast_hot
+   An NMOS capacitor in inversion would draw about 0.75 uA for 1 nF. C_dec is
+   now a PMOS bank in depletion (gate on VREG, well on vss), which leaks
+   0.043 nA/pF, 27.5 nA in all at fast_hot.
+
+2.2 Operating point of very wide devices
+   A single 4500 um capacitor device never converged, and ngspice's fallback
+   gave a false operating point. The bank is split into 16 devices of 1000 um.
+
+2.3 Compensation resistor over substrate
+   With the body of the rhigh resistor on vss its own capacitance pulled the pass
+   gate towards vss and cost 20 dB of supply rejection (31 dB at 7 kHz). Its
+   body is now on vdd, so the layout must place it over an n-well on vdd.
+
+2.4 Phase margin lost with a larger Rz
+   Raising Rz from 26 MOhm to 34 MOhm dropped the margin to 50 degrees and raised
+   the rail impedance at f0. A 200 pF MIM stack on VREG restored both.
+
+2.5 Rail impedance with a 1 kHz crossover
+   Below the crossover the rail impedance is near 1/(2 pi fc C_dec), about
+   160 kOhm at 1 kHz with 1 nF. The loop now crosses near 4.7 kHz with 0.83 nF
+   to 1.04 nF on VREG, which keeps the rail under 41 kOhm up to f0.
+
+3 Buffer
+--------
+
+3.1 Offset of the bias filter resistor
+   A pseudo-resistor with its gate on the diode node was too weak against 7 pA
+   to 30 pA of gate leakage from the source devices, and its 14 mV to 48 mV of
+   offset cut the follower current by 20% to 60%. The filter resistor is now a
+   PMOS held at the VSG of a 1.1 nA diode, about 80 MOhm, which leaves 2.6 mV.
+
+3.2 Single-finger follower
+   A 40 um follower drawn as one finger models about 0.13 V higher in threshold,
+   which pushed the cascode into triode. It is drawn as eight 5 um fingers.
+
+3.3 Cascode gate on vo
+   The bias cascode with its gate on vo left the source's VSD following vdd
+   (43 dB of rejection at slow_cold) and fell into triode. Its gate is now on the
+   filter bias vgr.
+
+3.4 Output held near zero after the ramp
+   With vout at zero the NMOS reference cascode is off, and vout sat near 14 mV
+   for about 2 ms. A long start-up device from the reference diode to vcm fixes
+   this and carries under 0.1 nA once running.
+
+3.5 Reference current off by a factor of five
+   The buffer reference was first sized against a replica NMOS of 0.6 um by
+   10 um. When the core's unit NMOS became 0.5 um by 40 um, the same reference
+   devices would have carried about five times their current. The reference is
+   now three copies of the unit NMOS, so it follows I_CTL exactly.
+
+4 Benches
+---------
+
+4.1 vcm pulled below ground before the ramp
+   The first vcm load was an ideal 20 pA sink, which pulled the dead chip's vcm
+   to -44.5 mV and failed the start-up bench's check that every node is dead
+   before the ramp. The bench leakage now fades below 0.1 V, as gate leakage
+   does.
+
+4.2 Supply rejection measured with the loop open
+   A first supply-rejection run on the regulator used the deck with the loop
+   opened at AC and read 19 dB. Supply rejection is taken from the closed loop
+   only.
