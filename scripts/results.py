@@ -59,6 +59,8 @@ def main():
                     else:
                         entries.append(f"{min(values):.4g} to {max(values):.4g} "
                                        f"({len(values)} samples, {netlist})")
+                elif corner not in spec.get("corners", CORNERS):
+                    entries.append("not a row here")
                 else:
                     entries.append("not run")
             stretch = " (stretch)" if spec.get("stretch") else ""

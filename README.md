@@ -1,0 +1,145 @@
+# SOUBIQ
+
+SOUBIQ is a nanowatt second-order universal Gm-C biquad for IHP SG13G2, the
+band-pass stage ahead of the ADC in a sensor chip: 6.49 kHz, Q = 1, under
+0.8 uW. Every transconductor is a subthreshold CMOS inverter of sg13_lv devices
+and every integrating capacitor is a grounded cap_cmim. The inverters run from
+an internal rail, VREG, that a replica-bias loop regulates against a PTAT
+control current, so the chip supply no longer tunes the filter. A PMOS source
+follower drives the band-pass output into the ADC's 2 pF. The response
+(low-pass, band-pass, high-pass, notch or all-pass) is chosen by how the inputs
+are connected.
+
+## 1 Block diagram
+
+The blocks and their main nets are shown below.
+
+```
+ vdd ──┬────────────────────┬────────────────────────────────┬─────────────┐
+       │ PTAT control       │ soubiq_reg                     │ soubiq_buf  │
+       │ current (off chip) │   error amp       PMOS pass    │             │
+       ▼                    │                                │  PMOS       │
+ ictl ─► VREP ──────────────┼──(−) out ──┬──► gate           │  follower ─►├── vout
+       │  C_ref             │  (+)◄──┐   Rz─Cc to vdd        │     ▲       │   2 pF ADC
+       │                    │        └──── VREG ◄── drain    │     │       │
+       │ soubiq_core        │ soubiq_start ──► gate   C_dec  │     │       │
+       │ replica inverter ──┼──────► vcm  C_cm               │     │       │
+       └ on VREP            │                                │     │       │
+ vin1, vin2a, vin2b, vin3 ──► biquad on VREG ─────────► vo ──────────┘       │
+ vss ─────────────────────────────────────────────────────────────────────────┘
+```
+
+| Block | Contents | Ports |
+|---|---|---|
+| soubiq_inv | unit inverter transconductor | in out vreg vss |
+| soubiq_core | eleven filter inverters (summer at double width), replica, C1, C2 | vreg vrep vss vin1 vin2a vin2b vin3 vo vcm |
+| soubiq_reg | error amplifier, pass device, Rz-Cc, C_dec, C_ref, C_cm | vdd vss vrep vreg sense vcm gate |
+| soubiq_start | start-up pull-down on the pass gate | vdd vss vrep vreg gate vcm |
+| soubiq_buf | PMOS follower with cascoded, filtered bias | vdd vss vcm vo vout |
+| soubiq | top level, wiring only | vdd vss ictl vin1 vin2a vin2b vin3 vcm vout |
+
+The sense port of soubiq_reg is the amplifier's rail input. The top level ties
+it to VREG, and the loop bench opens it there for AC.
+
+## 2 Pins
+
+The top-level pins are listed below with their values at the typical corner.
+
+| Pin | Direction | Nominal | Notes |
+|---|---|---|---|
+| vdd | supply | 1.20 V | 1.08 V to 1.32 V |
+| vss | ground | 0 V | |
+| ictl | current in | 10.4 nA at 27 °C, PTAT | from a cascoded PTAT source on vdd, into VREP |
+| vin1 | input | vcm | low-pass weight |
+| vin2a, vin2b | input | vcm | band-pass weight each, together the all-pass weight |
+| vin3 | input | vcm | direct weight |
+| vcm | output | 0.22 V | replica trip point, for gates only: at most 20 pA DC and 2 pF |
+| vout | output | 0.46 V | band-pass (or selected) output into 2 pF |
+
+Current drawn from vcm is taken from the replica and lowers f0 (1 nA moves it
+by 3.5%), so vcm may bias the driver's gates but never a resistor. Unused inputs
+go to vcm.
+
+| Response | Inputs driven with the signal |
+|---|---|
+| low-pass | vin1 |
+| band-pass | vin2a |
+| high-pass | vin1, vin2a, vin3 |
+| notch | vin2a, vin3 |
+| all-pass | vin2a, vin2b, vin3 |
+
+## 3 Results
+
+The table below is written by `make results` from the spec/values.csv of
+`signoff run signoff/soubiq.toml`. Every figure is from the schematic (no layout
+is drawn yet). Rows below chip_bp_gain are the project's own.
+
+| Row | Condition | Limit | Unit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| f0 | - | 5192 to 7788 | Hz | 6339 (schematic) | 5799 (schematic) | 6877 (schematic) |
+| f0_supply_shift | - | <= 3 | % | 0.2205 (schematic) | 0.2362 (schematic) | 0.2374 (schematic) |
+| psrr | - | >= 40 | dB | 53.63 (schematic) | 53.78 (schematic) | 53.88 (schematic) |
+| q | mismatch | 0.8 to 1.25 |  | 0.956 to 1.016 (30 samples, schematic) | 0.9462 to 1.013 (30 samples, schematic) | 0.9504 to 1.006 (30 samples, schematic) |
+| thd | - | <= 3 | % | 0.495 (schematic) | 0.3558 (schematic) | 1.257 (schematic) |
+| noise | - | <= 120 | uVrms | 74.07 (schematic) | 69.08 (schematic) | 79.97 (schematic) |
+| power | - | <= 0.8 | uW | 0.4369 (schematic) | not a row here | not a row here |
+| psrr_100k (stretch) | - | >= 50 | dB | 63.51 (schematic) | 59.85 (schematic) | 64.06 (schematic) |
+| power_low (stretch) | - | <= 0.5 | uW | 0.4369 (schematic) | not a row here | not a row here |
+| loop_pm | - | >= 45 | deg | 57.37 (schematic) | 55.86 (schematic) | 62.06 (schematic) |
+| startup | vdd=1.08 | <= 5000 | us | 2338 (schematic) | 3140 (schematic) | 1660 (schematic) |
+| startup | vdd=1.32 | <= 5000 | us | 2329 (schematic) | 3141 (schematic) | 1650 (schematic) |
+| responses | - | >= 5 |  | 5 (schematic) | not a row here | not a row here |
+| chip_bp_gain | - | -3 to 1 | dB | -0.08293 (schematic) | -0.2749 (schematic) | -0.4025 (schematic) |
+| loop_dc_gain | - | >= 20 |  | 104.3 (schematic) | 76.55 (schematic) | 171.7 (schematic) |
+| rail_impedance | - | <= 50 | kOhm | 37.52 (schematic) | 35.56 (schematic) | 40.51 (schematic) |
+| rail_impedance_2f0 | - | <= 25 | kOhm | 16.34 (schematic) | 14.16 (schematic) | 18.17 (schematic) |
+| vcm_load_shift | - | <= 0.5 | % | 0.06843 (schematic) | 0.07393 (schematic) | 0.06349 (schematic) |
+
+The model row (model_f0) has no bench yet and stands in signoff/pending with the
+parts not yet built, among them the core layout, so the rows that the
+specification asks on the extracted core (f0, f0_supply_shift, psrr) are so far
+met on the schematic only. The five responses at typ are plotted in
+doc/responses_typ.png, and the design notes give the reasons behind the sizes.
+
+## 4 Set-up
+
+Two commands set up and run the project on a fresh machine. The first runs
+every bench at the typical corner and writes build/typ/results.md and
+doc/responses_typ.png; the second runs the unit tests and the whole sign-off.
+
+```
+make typ
+make check
+```
+
+Both install the Python packages they need (requirements.txt). The machine must
+also have:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off; `signoff run` judges every row |
+| ngspice 45 | every simulation, one thread a run |
+| IHP SG13G2 PDK under $PDK_ROOT/ihp-sg13g2 | device models and OSDI files |
+| Python 3.11 with numpy, matplotlib and pytest | bench measurements, tables and plots |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, which CI
+prints.
+
+Other targets are `make gmid` (the gm/ID tables in gmid/ and doc/gmid_typ.png),
+`make runs` (the runs outside CI that the design notes record) and
+`make results`.
+
+## 5 Contents
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block |
+| benches/ | ngspice decks, one a bench, and their shared sources |
+| measure/ | the figures that the benches compute from their tables |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | gm/ID tables, kit headers, the runs outside CI, tables and plots |
+| runs/ | top-level variants for the runs outside CI |
+| gmid/ | gm/ID tables, generated by scripts/gmid.py |
+| doc/ | design notes, design review, design failures and plots |
+| tests/ | unit tests of the measurements, with their cases |
