@@ -58,6 +58,14 @@ runs: deps
 	    $(RUN) benches/thd.sp $$corner build/runs/thd_$$corner --measure thd; \
 	    $(RUN) benches/thd.sp $$corner build/runs/ideal_thd_$$corner $(IDEAL) --measure thd; \
 	done 2>&1 | tee build/runs/summary.txt
+	@for corner in typ slow_cold fast_hot; do \
+	    echo "== $$corner: unit inverter at its trip point"; \
+	    $(RUN) runs/inverter.sp $$corner build/runs/inverter_$$corner; \
+	done 2>&1 | tee -a build/runs/summary.txt
+	@for corner in typ fast_hot; do \
+	    echo "== $$corner: released start-up and C_dec leakage"; \
+	    $(RUN) runs/leakage.sp $$corner build/runs/leakage_$$corner; \
+	done 2>&1 | tee -a build/runs/summary.txt
 	@echo "== typ: 1 nA drawn from vcm" | tee -a build/runs/summary.txt
 	@$(RUN) benches/ac.sp typ build/runs/vcm_1n --param vcm_leak=1n --measure ac | tee -a build/runs/summary.txt
 	@echo "== slow_cold: start-up bench with an ideal control current (must fail)" | tee -a build/runs/summary.txt

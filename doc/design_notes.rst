@@ -46,11 +46,13 @@ corner. The table below gives the figures that set the core.
 The unit inverter is an NMOS of 0.5 um by 40 um and a PMOS of 1 um by 20 um,
 each with 20 um2 of gate for matching. Both run near a gm/ID of 20/V, because
 unequal gm/ID in the two devices makes a second harmonic in every cell. The
-unit current is 10.4 nA at typ and the unit gm is 409 nS. C1 is 10.2 pF and C2
+unit current is 10.5 nA at typ and the unit gm is 411 nS, a gm/I of 39/V
+(runs, unit inverter). C1 is 10.2 pF and C2
 9.3 pF of cap_cmim. C2 is drawn smaller because V2 carries four inverter gates,
 and because the ratio restores the Q lost to the inverter's finite gain.
 
-The inverter gain is 43 dB at typ and 39.7 dB at fast_hot. One lv NMOS can't
+The inverter gain is 43.1 dB at typ, 43.9 dB at slow_cold and 39.7 dB at
+fast_hot (runs, unit inverter). One lv NMOS can't
 reach 46 dB at a drain voltage equal to the trip point, because its gm*ro stays
 near 50 even at L = 10 um and barely rises beyond 40 um. The loss is taken up
 in C2/C1, and the all-pass stays within 0.5 dB from f0/10 to 10 f0 at every
@@ -74,10 +76,10 @@ corner.
 
 3.2 Loop and compensation
    The rail must stay under 50 kOhm up to f0 and under 25 kOhm at 2 f0, because
-   the inverters' PMOS carry half of every output current (5.4 nA peak at f0
-   for 40 mVpp) and the rail's voltage moves every trip point together. The
-   14 units load VREG with only 1.45 uS, so the rail's own pole on about 1 nF
-   lies near 250 Hz, and the loop must hold the rail low well above it.
+   the inverters' PMOS carry half of every output current and the rail's
+   voltage moves every trip point together. The 14 units load VREG lightly, so
+   the rail's own pole on about 1 nF lies at a few hundred hertz, and the loop
+   must hold the rail low well above it.
 
    The error amplifier is an NMOS pair (2 um by 10 um) with a PMOS mirror and a
    tail of three copies of the replica NMOS (32.6 nA at typ). VREG drives the
@@ -119,10 +121,9 @@ corner.
 
    The crossover is higher than the 1 kHz of the plan. Below the crossover the
    rail impedance is about 1/(2 pi fc C_dec), so a 1 kHz loop on 1 nF leaves
-   160 kOhm at f0. The amplifier's noise on the rail (about 40 uVrms from
-   100 Hz to 20 kHz, from the regulator's block simulation) is therefore spread
-   to 5 kHz, and the whole output noise is 74 uVrms at typ and 80 uVrms at
-   fast_hot (sign-off).
+   160 kOhm at f0. The amplifier's noise on the rail is therefore spread to
+   about 5 kHz, and the whole output noise is 74 uVrms at typ and 80 uVrms at
+   fast_hot (sign-off), against 120 uVrms allowed.
 
 3.3 Ideal rail beside the real one
    The run below replaces the regulator's output with an ideal copy of VREP
@@ -195,6 +196,12 @@ The run below removes soubiq_start (runs/soubiq_no_start.sp).
      - 1650
      - 1656
 
+The leakage run (runs/leakage.sp) probes the released start-up device in the
+running circuit and holds a second regulator's rail at the running VREG with
+its pass device off. At fast_hot and 1.32 V the start-up device leaks 3.2 pA,
+against 50 pA allowed, and C_dec with the off pass device leaks 27.3 nA,
+against 30 nA allowed (runs).
+
 Without soubiq_start the loop still starts, about 40 us later, because the
 polarity of the loop lets vcm bias the tail as soon as the replica runs. The
 time is set by I_CTL charging C_ref and C_cm, not by the loop. soubiq_start is
@@ -225,16 +232,13 @@ The circuit disagreed with the architecture's estimates in the places below.
      - 43 dB at typ, 39.7 dB at fast_hot, made up in C2/C1
    * - Unit gm/I and gm
      - 47/V, 489 nS
-     - 39/V, 409 nS, so sqrt(C1 C2) is 9.7 pF
+     - 39/V, 411 nS, so sqrt(C1 C2) is 9.7 pF
    * - Loop crossover
      - near 1 kHz
      - near 4.7 kHz, needed for the rail impedance
    * - C_dec
      - 0.5 nF to 1 nF, NMOS or PMOS accumulation, 0.05 mm2 to 0.1 mm2
      - PMOS depletion bank of 0.16 mm2 plus 200 pF of MIM
-   * - Rail load
-     - 2.2 uS
-     - 1.45 uS
    * - VREG at fast_hot
      - 0.38 V
      - 0.466 V

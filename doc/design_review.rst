@@ -85,7 +85,7 @@ are those of signoff/soubiq.toml unless another run is named.
        of 3.4 mV per nA, or 5% of f0, and moves with VDD.
      - minor
      - Long-channel start-up devices leaking under 50 pA when released.
-     - supply, startup
+     - supply, startup, and the leakage run of make runs (3.2 pA at fast_hot)
    * - 11
      - C_ref was never sized. The bench source's 50 fF couples VDD into VREP,
        and a large C_ref slows start-up at slow_cold.

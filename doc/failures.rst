@@ -34,7 +34,7 @@ from the sign-off benches at the corner named.
 2.1 NMOS decoupling leaking 0.75 nA/pF at fast_hot
    An NMOS capacitor in inversion would draw about 0.75 uA for 1 nF. C_dec is
    now a PMOS bank in depletion (gate on VREG, well on vss), which leaks
-   0.043 nA/pF, 27.5 nA in all at fast_hot.
+   0.043 nA/pF, 27.3 nA in all at fast_hot (make runs, leakage).
 
 2.2 Operating point of very wide devices
    A single 4500 um capacitor device never converged, and ngspice's fallback
