@@ -61,6 +61,8 @@ runs: deps
 	@for corner in typ slow_cold fast_hot; do \
 	    echo "== $$corner: unit inverter at its trip point"; \
 	    $(RUN) runs/inverter.sp $$corner build/runs/inverter_$$corner; \
+	    echo "== $$corner: supply current by block"; \
+	    $(RUN) runs/currents.sp $$corner build/runs/currents_$$corner; \
 	done 2>&1 | tee -a build/runs/summary.txt
 	@for corner in typ fast_hot; do \
 	    echo "== $$corner: released start-up and C_dec leakage"; \

@@ -165,6 +165,36 @@ corner.
    The real rail raises f0 by 0.5% and lowers Q by about 1.3%, far from the
    11% and Q = 0.56 of a 20 pF rail.
 
+3.4 Supply current
+   The idle supply current of each block is given below from a transient of
+   runs/currents.sp (runs). The power row is judged by sign-off on the whole
+   circuit, 0.437 uW at typ.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - typ (nA)
+        - slow_cold (nA)
+        - fast_hot (nA)
+      * - Control current (bench PTAT source)
+        - 10.5
+        - 9.5
+        - 12.0
+      * - Regulator with core, amplifier and C_dec leakage
+        - 186
+        - 164
+        - 231
+      * - Buffer with its bias
+        - 168
+        - 148
+        - 196
+
+   The buffer runs its follower at 125 nA (four times a reference of three
+   replica NMOS), above the 100 nA that its pole with 2 pF needs, so the buffer
+   is the first place to save power if the 0.5 uW stretch row must hold at
+   every corner.
+
 4 Start-up
 ----------
 
