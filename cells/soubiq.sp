@@ -8,8 +8,8 @@ xreg   vdd vss ictl vreg vreg vcm gate     soubiq_reg
 xstart vdd vss ictl vreg gate vcm          soubiq_start
 xbuf   vdd vss vcm vo vout                 soubiq_buf
 
-* wire loads
-cw_vreg vreg vss 25f
-cw_vcm  vcm  vss 20f
-cw_vo   vo   vss 8f
+* wire loads between blocks, about 0.1 fF/um
+cw_vreg vreg vss 25f    $ 250 um, regulator to core
+cw_vcm  vcm  vss 20f    $ 200 um, core to regulator and buffer
+cw_vo   vo   vss 8f     $ 80 um, core to buffer
 .ends

@@ -30,17 +30,17 @@ xmc   vout  vgr   vx    vdd   sg13_lv_pmos w=4u    l=5u   ng=1 ad=1.2p   as=1.2p
 * Mirror gate filter
 * ------------------------------------------------------------------------------
 * xmr sits at VSG of xmb with no DC current, so it acts as a resistor of
-* UT / (0.3 * I(xmb)), about 80 MOhm, that tracks the bias current.
-* The gate leakage of xms1-4 (about 30 pA at typ) drops 2 to 3 mV across it,
-* which lowers the source current by 3 to 4 percent.
+* UT / (0.3 * I(xmb)), about 36 MOhm at typ, that tracks the bias current.
+* The gate leakage of xms1-4 (about 30 pA at typ) drops about 1 mV across it.
 xmr   vbp   vgr   vbpd  vbpd  sg13_lv_pmos w=0.15u l=4u   ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
 
-* 9.7 pF puts the corner near 200 Hz and keeps the kT/C noise of xmr in budget
+* 9.7 pF puts the corner near 450 Hz and keeps the kT/C noise of xmr in budget
 xcf   vbp   vdd   cap_cmim w=80u l=80u
 
-* 1.1 nA, ID/W 2.2 nA/um, sets vgr about 0.25 V below vbpd for the xmr and
-* xmc gates, so vx follows vdd and xms1-4 see a constant VSD. xmb2 is about a
-* tenth of a unit replica, which keeps this branch near 1 nA.
+* 2.4 nA at typ, ID/W 5 nA/um, sets vgr about 0.25 V below vbpd for the xmr
+* and xmc gates, so vx follows vdd and xms1-4 see a constant VSD. Keep xmb2
+* near a quarter of a unit replica, because at 1.3 nA the cascode xmc falls
+* into triode at slow_cold.
 xmb   vgr   vgr   vbpd  vbpd  sg13_lv_pmos w=0.5u  l=4u   ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
 xmb2  vgr   vcm   vss   vss   sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
 

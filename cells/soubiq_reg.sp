@@ -26,9 +26,8 @@ xpass  vreg   gate   vdd   vdd  sg13_lv_pmos  w=6u    l=10u  ng=1  ad=1.8p   as=
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* Rz sets the crossover and Rz*Cc puts the zero near the rail's load pole. The
-* resistor must be placed over an n-well on vdd, so that its own capacitance
-* holds the pass gate to vdd. Over substrate it costs 20 dB of supply rejection.
+* Place Rz over an n-well on vdd, so that its own capacitance holds the pass
+* gate to vdd. Over substrate it costs 20 dB of supply rejection.
 xrz    gate   comp   vdd   rhigh     w=0.5u  l=527u  b=19       $ 34 MOhm at 1360 Ohm/sq
 xcc    comp   vdd    cap_cmim        w=89u   l=89u              $ 12 pF, zero near 390 Hz
 

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt soubiq_start vdd vss vrep vreg gate vcm
+* vdd and vrep are not used by this circuit and are kept for the block's ports.
 
 * ------------------------------------------------------------------------------
 * Gate pull-down

@@ -190,8 +190,8 @@ corner.
         - 148
         - 196
 
-   The buffer runs its follower at 125 nA (four times a reference of three
-   replica NMOS), above the 100 nA that its pole with 2 pF needs, so the buffer
+   The buffer runs its follower at about 130 nA (four times a reference of
+   three replica NMOS), above the 100 nA that its pole with 2 pF needs, so the buffer
    is the first place to save power if the 0.5 uW stretch row must hold at
    every corner.
 
@@ -277,4 +277,4 @@ The circuit disagreed with the architecture's estimates in the places below.
      - 0.46 V and 0.58 V, which leaves more headroom for the bias source
    * - Buffer bias filter
      - not sized
-     - 9.7 pF of MIM and an 80 MOhm MOS resistor
+     - 9.7 pF of MIM and a MOS resistor of about 36 MOhm

@@ -61,7 +61,8 @@ from the sign-off benches at the corner named.
    A pseudo-resistor with its gate on the diode node was too weak against 7 pA
    to 30 pA of gate leakage from the source devices, and its 14 mV to 48 mV of
    offset cut the follower current by 20% to 60%. The filter resistor is now a
-   PMOS held at the VSG of a 1.1 nA diode, about 80 MOhm, which leaves 2.6 mV.
+   PMOS held at the VSG of a small diode branch (2.4 nA at typ), which leaves
+   about 1 mV.
 
 3.2 Single-finger follower
    A 40 um follower drawn as one finger models about 0.13 V higher in threshold,
@@ -82,6 +83,11 @@ from the sign-off benches at the corner named.
    10 um. When the core's unit NMOS became 0.5 um by 40 um, the same reference
    devices would have carried about five times their current. The reference is
    now three copies of the unit NMOS, so it follows I_CTL exactly.
+
+3.6 Bias branch too weak at slow_cold
+   Lengthening xmb2 from 100 um to 220 um to bring the filter branch from
+   2.4 nA to 1.3 nA left the cascode xmc in triode at slow_cold, where supply
+   rejection fell to 38.2 dB (psrr bench). xmb2 stays at 100 um.
 
 4 Benches
 ---------
