@@ -14,6 +14,9 @@ xcore  vreg ictl 0 vcm vcm vcm vcm vo vcm soubiq_core
 xreg   vdd 0 ictl vreg sense vcm gate soubiq_reg
 xstart vdd 0 ictl vreg gate vcm soubiq_start
 xbuf   vdd 0 vcm vo vout soubiq_buf
+cw_vreg vreg 0 25f
+cw_vcm  vcm  0 20f
+cw_vo   vo   0 8f
 lbreak vreg sense 1g
 cinj   sense inj 1
 vinj   inj  0 dc 0 ac 1

@@ -221,7 +221,7 @@ The run below removes soubiq_start (runs/soubiq_no_start.sp).
      - 2371
    * - slow_cold (1.08 V)
      - 3140
-     - 3185
+     - 3186
    * - fast_hot (1.32 V)
      - 1650
      - 1656

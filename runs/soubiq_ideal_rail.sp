@@ -10,4 +10,9 @@ erail  vreg vss ictl vss 1
 xreg   vdd vss ictl spare spare vcm gate   soubiq_reg
 xstart vdd vss ictl spare gate vcm         soubiq_start
 xbuf   vdd vss vcm vo vout                 soubiq_buf
+
+* wire loads between blocks, as in soubiq
+cw_vreg vreg vss 25f
+cw_vcm  vcm  vss 20f
+cw_vo   vo   vss 8f
 .ends

@@ -6,4 +6,9 @@
 xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm soubiq_core
 xreg   vdd vss ictl vreg vreg vcm gate     soubiq_reg
 xbuf   vdd vss vcm vo vout                 soubiq_buf
+
+* wire loads between blocks, as in soubiq
+cw_vreg vreg vss 25f
+cw_vcm  vcm  vss 20f
+cw_vo   vo   vss 8f
 .ends
