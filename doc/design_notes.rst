@@ -235,7 +235,7 @@ against 30 nA allowed (runs).
 Without soubiq_start the loop still starts, about 40 us later, because the
 polarity of the loop lets vcm bias the tail as soon as the replica runs. The
 time is set by I_CTL charging C_ref and C_cm, not by the loop. soubiq_start is
-kept because it removes any dependence on the pass gate's starting state.
+kept so that start-up does not rest on the loop's own polarity alone.
 
 5 The vcm pin
 -------------
