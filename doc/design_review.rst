@@ -99,7 +99,8 @@ are those of signoff/soubiq.toml unless another run is named.
 
 Three further cases were raised by reading the plan. Each was run on the
 circuit at the shortest bench that shows it, and all three held for the plan.
-Each is now covered by a row of signoff/soubiq.toml.
+Each is now covered by a row of signoff/soubiq.toml. The figures below are from
+the schematic, by sign-off (case 12) and by make runs (cases 13 and 14).
 
 .. list-table::
    :header-rows: 1

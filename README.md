@@ -43,7 +43,8 @@ it to VREG, and the loop bench opens it there for AC.
 
 ## 2 Pins
 
-The top-level pins are listed below with their values at the typical corner.
+The top-level pins are listed below with their values at the typical corner,
+from the ac bench on the schematic.
 
 | Pin | Direction | Nominal | Notes |
 |---|---|---|---|
@@ -57,7 +58,7 @@ The top-level pins are listed below with their values at the typical corner.
 | vout | output | 0.46 V | band-pass (or selected) output into 2 pF |
 
 Current drawn from vcm is taken from the replica and lowers f0 (1 nA moves it
-by 3.5%), so vcm may bias the driver's gates but never a resistor. Unused inputs
+by 3.5% at typ in `make runs`, schematic), so vcm may bias the driver's gates but never a resistor. Unused inputs
 go to vcm.
 
 | Response | Inputs driven with the signal |
