@@ -36,18 +36,20 @@ def bench_ac(folder):
     return {"f0_hz": f0, "q": q, "bp_peak_db": peak_db}
 
 
+def _f0_shift(folder, reference, other):
+    f_reference, _, _ = analysis.bandpass(*_ac(folder, reference))
+    f_other, _, _ = analysis.bandpass(*_ac(folder, other))
+    return f_reference, f_other, 100 * abs(f_other - f_reference) / f_reference
+
+
 def bench_supply(folder):
-    f_low, _, _ = analysis.bandpass(*_ac(folder, "supply_low.dat"))
-    f_high, _, _ = analysis.bandpass(*_ac(folder, "supply_high.dat"))
-    return {"f0_low_vdd_hz": f_low, "f0_high_vdd_hz": f_high,
-            "f0_shift_pct": 100 * abs(f_high - f_low) / f_low}
+    f_low, f_high, shift = _f0_shift(folder, "supply_low.dat", "supply_high.dat")
+    return {"f0_low_vdd_hz": f_low, "f0_high_vdd_hz": f_high, "f0_shift_pct": shift}
 
 
 def bench_vcm_load(folder):
-    f_none, _, _ = analysis.bandpass(*_ac(folder, "load_none.dat"))
-    f_limit, _, _ = analysis.bandpass(*_ac(folder, "load_limit.dat"))
-    return {"f0_unloaded_hz": f_none, "f0_loaded_hz": f_limit,
-            "f0_shift_pct": 100 * abs(f_limit - f_none) / f_none}
+    f_none, f_limit, shift = _f0_shift(folder, "load_none.dat", "load_limit.dat")
+    return {"f0_unloaded_hz": f_none, "f0_loaded_hz": f_limit, "f0_shift_pct": shift}
 
 
 def bench_psrr(folder):

@@ -117,7 +117,7 @@ def loop_margin(freq, loop_gain):
         raise MeasureError("loop gain does not fall to one within the sweep")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase_at = float(np.interp(crossing, logf, phase))
-    return float(np.sign(dc.real) * np.abs(dc)), 10 ** crossing, 180 + phase_at
+    return float(np.abs(dc)), 10 ** crossing, 180 + phase_at
 
 
 def closed_impedance(open_impedance, loop_gain):

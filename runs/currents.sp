@@ -2,7 +2,6 @@ SOUBIQ supply current of each block
 * ------------------------------------------------------------------------------
 * currents.sp   idle supply current by block, from a transient
 * ------------------------------------------------------------------------------
-.include cells/soubiq_inv.sp
 .include benches/lib/sources.sp
 
 * one supply source a block

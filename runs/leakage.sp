@@ -2,7 +2,6 @@ SOUBIQ leakage of the released start-up and of C_dec
 * ------------------------------------------------------------------------------
 * leakage.sp   start-up and decoupling leakage at the corner's supply
 * ------------------------------------------------------------------------------
-.include cells/soubiq_inv.sp
 .include benches/lib/sources.sp
 
 * ------------------------------------------------------------------------------

@@ -27,7 +27,6 @@ def main():
     parser.add_argument("deck", type=Path)
     parser.add_argument("corner", choices=sorted(kit.CORNERS))
     parser.add_argument("rundir", type=Path)
-    parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="a .param placed after the deck's own")
     parser.add_argument("--swap", action="append", default=[], metavar="OLD=NEW",
@@ -37,8 +36,6 @@ def main():
 
     lines = (ROOT / args.deck).read_text().splitlines()
     header = kit.header(args.corner)
-    if args.vdd is not None:
-        header = re.sub(r"\.param vdd=\S+", f".param vdd={args.vdd}", header)
     swaps = dict(item.split("=", 1) for item in args.swap)
     body = [f".include {ROOT / 'cells' / (leaf + '.sp')}" for leaf in LEAVES]
     for line in lines[1:]:
