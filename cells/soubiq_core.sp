@@ -46,16 +46,7 @@ xrep      vcm    vcm  vrep  vss  soubiq_inv
 * ------------------------------------------------------------------------------
 * C2 is drawn smaller than C1 because v2 also carries four inverter gates (about
 * 0.9 pF against 0.25 pF on u1). The ratio sets Q to 1.0 at 43 dB inverter gain.
-xc1       u1     vss  cap_cmim  w=82.3u  l=82.3u   $ 10.2 pF
-xc2       v2     vss  cap_cmim  w=78.7u  l=78.7u   $ 9.3 pF
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwu1      u1     vss  15f   $ 150 um, inverter row to C1
-cwv2      v2     vss  30f   $ 300 um, C2 and four gates along the row
-cwv2b     v2b    vss  10f   $ 100 um within the row
-cwvo      vo     vss  10f   $ 100 um to the core edge
-cwvreg    vreg   vss  40f   $ 400 um of rail along the inverter row
+xc1       u1     vss  cap_cmim  w=81.1u  l=81.1u   $ 9.9 pF
+xc2       v2     vss  cap_cmim  w=77.5u  l=77.5u   $ 9.0 pF
 
 .ends soubiq_core
