@@ -8,12 +8,14 @@ JOBS    ?= $(shell nproc)
 BENCHES := ac supply psrr thd noise power loop startup modes chip
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ check test signoff results runs gmid deps clean
+GDS     := build/gds/soubiq_core.gds
+
+.PHONY: typ check test signoff results runs crossings rules layout gds gmid deps clean
 
 # ------------------------------------------------------------------------------
 # Typical corner: every bench, results table and five-response plot
 # ------------------------------------------------------------------------------
-typ: deps
+typ: deps gds
 	$(SIGNOFF) sim signoff/soubiq.toml $(BENCHES) --corner typ --samples 0 -j $(JOBS) --out build/typ
 	$(PYTHON) scripts/results.py build/typ/spec/values.csv --run "make typ" > build/typ/results.md
 	$(PYTHON) scripts/plot_modes.py build/typ/spec/modes/typ doc/responses_typ.png
@@ -22,12 +24,12 @@ typ: deps
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-check: test signoff
+check: test rules signoff
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -75,6 +77,32 @@ runs: deps
 	        --measure startup > build/runs/live_ptat.txt 2>&1; then \
 	    echo "the bench accepted a live start" | tee -a build/runs/summary.txt; exit 1; \
 	fi; tee -a build/runs/summary.txt < build/runs/live_ptat.txt
+
+# ------------------------------------------------------------------------------
+# Short benches at every corner crossing, outside CI
+# ------------------------------------------------------------------------------
+crossings: deps gds
+	$(PYTHON) scripts/crossings.py config build/crossings
+	$(PYTHON) scripts/crossings.py sweep build/crossings --signoff $(SIGNOFF)
+	$(PYTHON) scripts/crossings.py table build/crossings
+
+# ------------------------------------------------------------------------------
+# Layout rules measured by the project's own scripts (LU.b, wide-line space)
+# ------------------------------------------------------------------------------
+rules: gds
+	@status=0; \
+	$(PYTHON) layout/rules/lu_b.py $(GDS) --cell soubiq_core || status=1; \
+	$(PYTHON) layout/rules/wide_space.py $(GDS) --cell soubiq_core || status=1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Core layout and its plot
+# ------------------------------------------------------------------------------
+gds: deps
+	$(PYTHON) layout/soubiq_core.py
+
+layout: gds
+	$(PYTHON) layout/plot_core.py $(GDS) doc/layout_core.png
 
 # ------------------------------------------------------------------------------
 # Sizing tables

@@ -5,6 +5,7 @@ SOUBIQ band-pass centre frequency and Q
 .include cells/soubiq.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
+.include benches/lib/nodeset.sp
 
 vdd    vdd  0 {vdd}
 vs1    s1   0 0
@@ -17,10 +18,7 @@ xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 set wr_singlescale
 set wr_vecnames
 op
-echo "vcm_v = $&v(vcm)"
-echo "vrep_v = $&v(ictl)"
-echo "vreg_v = $&v(xbench.xdut.vreg)"
-echo "vout_v = $&v(vout)"
+wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 ac dec 200 500 100k
 wrdata ac.dat real(v(vout)) imag(v(vout))
 .endc

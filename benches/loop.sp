@@ -21,12 +21,13 @@ lbreak vreg sense 1g
 cinj   sense inj 1
 vinj   inj  0 dc 0 ac 1
 iprobe 0    vreg dc 0 ac 0
+.nodeset v(ictl)=0.6 v(vreg)=0.6 v(sense)=0.6 v(vcm)=0.22 v(gate)={vdd-0.45} v(xreg.diode)={vdd-0.45} v(xreg.tail)=0.15
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-echo "vreg_v = $&v(vreg)"
+wrdata op.dat v(ictl) v(vreg) v(vcm) v(gate)
 ac dec 40 0.1 10meg
 wrdata loop.dat real(v(vreg)) imag(v(vreg)) real(v(sense)) imag(v(sense))
 

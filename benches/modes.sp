@@ -5,6 +5,7 @@ SOUBIQ five responses of the universal connection
 .include cells/soubiq.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
+.include benches/lib/nodeset.sp
 
 vdd    vdd  0 {vdd}
 vs1    s1   0 dc 0 ac 0
@@ -17,6 +18,7 @@ xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 set wr_singlescale
 set wr_vecnames
 op
+wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 
 * low-pass
 alter @vs1[acmag] = 1

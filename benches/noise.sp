@@ -5,6 +5,7 @@ SOUBIQ output noise
 .include cells/soubiq.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
+.include benches/lib/nodeset.sp
 
 vdd    vdd  0 {vdd}
 vs1    s1   0 0
@@ -14,7 +15,10 @@ vs3    s3   0 0
 xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
+wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 noise v(vout) vs2a dec 50 100 20k
 setplot noise2
 let noise_uv = onoise_total*1e6

@@ -16,8 +16,8 @@ xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 .control
 set wr_singlescale
 set wr_vecnames
-save ictl xbench.xdut.vreg vcm
-tran 2u 7m 0 2u
-wrdata startup.dat v(ictl) v(xbench.xdut.vreg) v(vcm)
+save ictl xbench.xdut.vreg vcm vout
+tran 2u 8m 0 2u
+wrdata startup.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(vout)
 .endc
 .end

@@ -5,6 +5,7 @@ SOUBIQ f0 shift over the supply range
 .include cells/soubiq.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
+.include benches/lib/nodeset.sp
 
 .param vsupply = {vdd}
 vdd    vdd  0 {vsupply}
@@ -22,7 +23,7 @@ set wr_vecnames
 alterparam vsupply = 1.08
 reset
 op
-echo "vreg_low_vdd_v = $&v(xbench.xdut.vreg)"
+wrdata op_supply_low.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 ac dec 200 500 100k
 wrdata supply_low.dat real(v(vout)) imag(v(vout))
 
@@ -30,7 +31,7 @@ wrdata supply_low.dat real(v(vout)) imag(v(vout))
 alterparam vsupply = 1.32
 reset
 op
-echo "vreg_high_vdd_v = $&v(xbench.xdut.vreg)"
+wrdata op_supply_high.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 ac dec 200 500 100k
 wrdata supply_high.dat real(v(vout)) imag(v(vout))
 .endc

@@ -5,6 +5,7 @@ SOUBIQ band-pass distortion for 40 mVpp at f0
 .include cells/soubiq.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
+.include benches/lib/nodeset.sp
 
 vdd    vdd  0 {vdd}
 vs1    s1   0 0
@@ -16,6 +17,8 @@ xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 .control
 set wr_singlescale
 set wr_vecnames
+op
+wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 save vout
 * ten periods, the last four analysed
 tran 0.25u 1.5408m 0 0.25u

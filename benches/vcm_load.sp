@@ -5,6 +5,7 @@ SOUBIQ f0 against the load on the vcm pin
 .include cells/soubiq.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
+.include benches/lib/nodeset.sp
 
 vdd    vdd  0 {vdd}
 vs1    s1   0 0
@@ -21,6 +22,7 @@ set wr_vecnames
 alterparam vcm_leak = 0
 reset
 op
+wrdata op_load_none.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 ac dec 200 500 100k
 wrdata load_none.dat real(v(vout)) imag(v(vout))
 
@@ -28,6 +30,7 @@ wrdata load_none.dat real(v(vout)) imag(v(vout))
 alterparam vcm_leak = 20p
 reset
 op
+wrdata op_load_limit.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 ac dec 200 500 100k
 wrdata load_limit.dat real(v(vout)) imag(v(vout))
 .endc

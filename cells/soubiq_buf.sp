@@ -45,6 +45,27 @@ xmb   vgr   vgr   vbpd  vbpd  sg13_lv_pmos w=0.5u  l=4u   ng=1 ad=0.15p  as=0.15
 xmb2  vgr   vcm   vss   vss   sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
 
 * ------------------------------------------------------------------------------
+* Start-up bypass of the filter
+* ------------------------------------------------------------------------------
+* xmr alone needs about 1 ms a decade to bring vbp onto vbpd at slow_cold, and
+* vbpd keeps moving until VREP has settled. The supply ramp couples boost up
+* through xcb, so xbyp ties vbp to vbpd from the start. Once vout is up, xbrel2
+* drains boost at about 0.12 I_CTL, which holds the bypass on for about 1.5 ms,
+* long enough for VREP to settle at every corner. The inverter xbip/xbin is at a
+* rail in both states and draws no static current.
+xcb   vdd    boost  cap_cmim w=45u l=45u                                                                     $ 3 pF
+xbrel1 boost vout   rel    vss  sg13_lv_nmos w=0.15u l=10u  ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u   $ closes once vout is up
+xbrel2 rel   vcm    vss    vss  sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u   $ 0.12 of a replica NMOS
+xbip  boostn boost  vdd    vdd  sg13_lv_pmos w=0.15u l=10u  ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
+xbin  boostn boost  vss    vss  sg13_lv_nmos w=0.15u l=10u  ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
+xbyp  vbpd   boostn vbp    vdd  sg13_lv_pmos w=1u    l=1u   ng=1 ad=0.3p   as=0.3p   pd=2.6u  ps=2.6u    $ VSG -0.35 V or less once released
+
+* Latch boost low once released. Held only by xbrel, boost would follow vdd
+* through xcb, and the channel of xbrel1 would pass that ripple onto vout
+* (psrr at 100 kHz fell from 63 dB to 47 dB).
+xhold boost  boostn vss    vss  sg13_lv_nmos w=0.5u  l=1u   ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
+
+* ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
 * 25 nA diode, matched to xms1-4

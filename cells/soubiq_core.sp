@@ -46,7 +46,15 @@ xrep      vcm    vcm  vrep  vss  soubiq_inv
 * ------------------------------------------------------------------------------
 * C2 is drawn smaller than C1 because v2 also carries four inverter gates (about
 * 0.9 pF against 0.25 pF on u1). The ratio sets Q to 1.0 at 43 dB inverter gain.
-xc1       u1     vss  cap_cmim  w=81.1u  l=81.1u   $ 9.9 pF
-xc2       v2     vss  cap_cmim  w=77.5u  l=77.5u   $ 9.0 pF
+* Each is four equal units, because the kit allows at most 5625 um2 of MIM per
+* device (MIM.g). Four units keep the area of one 81.1 um or 77.5 um square.
+xc1a      u1     vss  cap_cmim  w=40.55u  l=40.55u   $ C1 9.9 pF in all
+xc1b      u1     vss  cap_cmim  w=40.55u  l=40.55u
+xc1c      u1     vss  cap_cmim  w=40.55u  l=40.55u
+xc1d      u1     vss  cap_cmim  w=40.55u  l=40.55u
+xc2a      v2     vss  cap_cmim  w=38.75u  l=38.75u   $ C2 9.0 pF in all
+xc2b      v2     vss  cap_cmim  w=38.75u  l=38.75u
+xc2c      v2     vss  cap_cmim  w=38.75u  l=38.75u
+xc2d      v2     vss  cap_cmim  w=38.75u  l=38.75u
 
 .ends soubiq_core

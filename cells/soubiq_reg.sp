@@ -13,10 +13,14 @@ xin2   gate   vrep   tail  vss  sg13_lv_nmos  w=2u    l=10u  ng=1  ad=0.6p   as=
 xld1   diode  diode  vdd   vdd  sg13_lv_pmos  w=0.6u  l=10u  ng=1  ad=0.18p  as=0.18p  pd=1.8u   ps=1.8u    $ ID/W 27 nA/um, the density of xpass, so the gate rests at the diode voltage
 xld2   gate   diode  vdd   vdd  sg13_lv_pmos  w=0.6u  l=10u  ng=1  ad=0.18p  as=0.18p  pd=1.8u   ps=1.8u    $ matched to xld1
 
-* tail, three copies of the replica NMOS
-xtail1 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u    $ unit NMOS, 3 x I_CTL in all
+* Tail, five copies of the replica NMOS. The tail is wide, so that Rz can be
+* small at the same loop gain, which keeps the gate pole Rz Cgs clear of the
+* crossover when rhigh runs 25% high.
+xtail1 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u    $ unit NMOS, 5 x I_CTL in all
 xtail2 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
 xtail3 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
+xtail4 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
+xtail5 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
 
 * ------------------------------------------------------------------------------
 * Pass device
@@ -28,8 +32,8 @@ xpass  vreg   gate   vdd   vdd  sg13_lv_pmos  w=6u    l=10u  ng=1  ad=1.8p   as=
 * ------------------------------------------------------------------------------
 * Place Rz over an n-well on vdd, so that its own capacitance holds the pass
 * gate to vdd. Over substrate it costs 20 dB of supply rejection.
-xrz    gate   comp   vdd   rhigh     w=0.5u  l=527u  b=19       $ 34 MOhm at 1360 Ohm/sq
-xcc    comp   vdd    cap_cmim        w=89u   l=89u              $ 12 pF, zero near 390 Hz
+xrz    gate   comp   vdd   rhigh     w=0.5u  l=527u  b=11       $ 20.5 MOhm, twelve segments of 527u
+xcc    comp   vdd    cap_cmim        w=115u  l=115u             $ 20 pF, zero near 390 Hz
 
 * ------------------------------------------------------------------------------
 * Rail decoupling

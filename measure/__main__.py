@@ -15,7 +15,7 @@ import numpy as np
 
 from . import MeasureError
 from . import analysis
-from .table import complex_pairs, read
+from .table import complex_pairs, read, read_point
 
 F_SIGNAL = 6490.0
 THD_PERIODS = 4
@@ -23,6 +23,15 @@ CHIP_PERIODS = 8
 F_PSRR_MAX = 100e3
 RAMP_START = 0.0
 RESPONSES = ["lowpass", "bandpass", "highpass", "notch", "allpass"]
+POINT = ["vrep", "vreg", "vcm", "gate"]
+SETTLE_BAND = 1e-3
+
+
+def _working(folder, name="op.dat", prefix=""):
+    """Operating-point figures, after checking that the loop is regulating."""
+    point = read_point(folder / name, POINT)
+    analysis.check_working(point)
+    return {f"{prefix}{node}_v": value for node, value in point.items()}
 
 
 def _ac(folder, name):
@@ -32,11 +41,14 @@ def _ac(folder, name):
 
 def bench_ac(folder):
     freq, h = _ac(folder, "ac.dat")
+    figures = _working(folder)
     f0, peak_db, q = analysis.bandpass(freq, h)
-    return {"f0_hz": f0, "q": q, "bp_peak_db": peak_db}
+    return figures | {"f0_hz": f0, "q": q, "bp_peak_db": peak_db}
 
 
 def _f0_shift(folder, reference, other):
+    for table in (reference, other):
+        _working(folder, "op_" + table)
     f_reference, _, _ = analysis.bandpass(*_ac(folder, reference))
     f_other, _, _ = analysis.bandpass(*_ac(folder, other))
     return f_reference, f_other, 100 * abs(f_other - f_reference) / f_reference
@@ -54,16 +66,27 @@ def bench_vcm_load(folder):
 
 def bench_psrr(folder):
     freq, h = _ac(folder, "psrr.dat")
+    figures = _working(folder)
     worst, spot = analysis.rejection(freq, h, F_PSRR_MAX, F_PSRR_MAX)
-    return {"psrr_db": worst, "psrr_100k_db": spot}
+    return figures | {"psrr_db": worst, "psrr_100k_db": spot}
 
 
 def bench_thd(folder):
+    figures = _working(folder)
     time, vout = read(folder / "thd.dat", 2)
-    return {"thd_pct": analysis.thd_pct(time, vout, F_SIGNAL, THD_PERIODS)}
+    return figures | {"thd_pct": analysis.thd_pct(time, vout, F_SIGNAL, THD_PERIODS)}
+
+
+def bench_noise(folder):
+    return _working(folder)
+
+
+def bench_power(folder):
+    return _working(folder)
 
 
 def bench_loop(folder):
+    figures = _working(folder)
     freq, (vreg, sense) = complex_pairs(read(folder / "loop.dat", 5))
     loop_gain = -vreg / sense
     dc, crossover, margin = analysis.loop_margin(freq, loop_gain)
@@ -72,17 +95,21 @@ def bench_loop(folder):
         raise MeasureError("loop and rail sweeps differ")
     impedance = analysis.closed_impedance(open_impedance, loop_gain)
     worst, spot = analysis.impedance_figures(freq, impedance, F_SIGNAL, 2 * F_SIGNAL)
-    return {"dc_loop_gain": dc, "crossover_hz": crossover, "pm_deg": margin,
+    return figures | {"dc_loop_gain": dc, "crossover_hz": crossover, "pm_deg": margin,
             "rail_z_kohm": worst / 1e3, "rail_z_2f0_kohm": spot / 1e3}
 
 
 def bench_startup(folder):
-    time, vrep, vreg, vcm = read(folder / "startup.dat", 4)
+    time, vrep, vreg, vcm, vout = read(folder / "startup.dat", 5)
     analysis.check_dead({"vrep": vrep[0], "vreg": vreg[0], "vcm": vcm[0]})
-    return {"settle_us": 1e6 * analysis.settle_time(time, vrep, vreg, RAMP_START)}
+    latest, own = analysis.settle_time(time, {"vreg": vreg, "vout": vout}, RAMP_START, SETTLE_BAND)
+    return {"settle_us": 1e6 * latest, "vreg_settle_us": 1e6 * own["vreg"],
+            "vout_settle_us": 1e6 * own["vout"], "vreg_final_v": vreg[-1],
+            "vrep_final_v": vrep[-1], "vout_final_v": vout[-1]}
 
 
 def bench_modes(folder):
+    _working(folder)
     f0 = analysis.bandpass(*_ac(folder, "bandpass.dat"))[0]
     figures, passed = {}, 0
     for kind in RESPONSES:

@@ -185,17 +185,35 @@ def check_dead(levels, live=0.01):
         raise MeasureError(f"nodes are live before the supply ramp: {listed}")
 
 
-def settle_time(time, vrep, vreg, ramp_start, band=0.02):
-    """Time from ramp_start until VREG stays within band of VREP and of VREP's final value."""
-    final = vrep[-1]
-    if final <= 0:
-        raise MeasureError("VREP is not positive at the end of the run")
-    error = np.maximum(np.abs(vreg - vrep) / np.maximum(np.abs(vrep), 1e-9),
-                       np.abs(vreg - final) / final)
-    outside = np.nonzero(error > band)[0]
-    if len(outside) == 0:
-        raise MeasureError("VREG is within the band from the start, so the ramp was not seen")
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise MeasureError(f"VREG is not settled at the end of the run ({time[-1] * 1e6:.0f} us)")
-    return float(time[last + 1] - ramp_start)
+def check_working(point, rail_tolerance=2e-3, vcm_least=0.1):
+    """Fail unless the operating point is the regulated state, not the dead one."""
+    error = point["vreg"] - point["vrep"]
+    if abs(error) > rail_tolerance:
+        raise MeasureError(f"VREG is {error * 1e3:+.1f} mV from VREP at the operating point "
+                           f"(VREP {point['vrep'] * 1e3:.1f} mV, VREG {point['vreg'] * 1e3:.1f} mV)")
+    if point["vcm"] < vcm_least:
+        raise MeasureError(f"vcm is {point['vcm'] * 1e3:.1f} mV at the operating point")
+
+
+def settle_time(time, signals, ramp_start, band=1e-3, hold=0.5e-3):
+    """Time from ramp_start until every signal stays within band of its final value.
+
+    The final value is the last sample, so each signal must also have held
+    within a quarter of the band over the last `hold` seconds of the run.
+    Returns the latest settle time and each signal's own.
+    """
+    if time[-1] - time[0] <= hold:
+        raise MeasureError("record is shorter than the final hold")
+    tail = time >= time[-1] - hold
+    own = {}
+    for name, value in signals.items():
+        final = value[-1]
+        drift = float(np.max(value[tail]) - np.min(value[tail]))
+        if drift > band / 4:
+            raise MeasureError(f"{name} moves {drift * 1e3:.2f} mV in the last "
+                               f"{hold * 1e6:.0f} us, so the run ends before it settles")
+        outside = np.nonzero(np.abs(value - final) > band)[0]
+        if len(outside) == 0:
+            raise MeasureError(f"{name} is within the band from the start, so the ramp was not seen")
+        own[name] = float(time[outside[-1] + 1] - ramp_start)
+    return max(own.values()), own

@@ -52,3 +52,27 @@ def complex_pairs(columns):
     scale = columns[0]
     vectors = [columns[k] + 1j * columns[k + 1] for k in range(1, len(columns), 2)]
     return scale, vectors
+
+
+def read_point(path, names):
+    """Named values of a one-row table that wrdata writes after an op.
+
+    ngspice repeats the first vector as the scale column, so the header holds
+    one more field than `names`.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    header, fields = lines[0].split(), lines[1].split()
+    if len(header) != len(names) + 1 or len(fields) != len(names) + 1:
+        raise MeasureError(f"{path}: expected {len(names) + 1} columns")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number: {lines[1].strip()}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: not finite: {lines[1].strip()}")
+    return dict(zip(names, values))

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, analysis
-from measure.table import read
+from measure.table import read, read_point
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -189,24 +189,122 @@ def test_harmonic_gain_known_answer():
     assert 20 * np.log10(ratio) == pytest.approx(-6.02, abs=0.01)
 
 
-def startup_record(tau=1e-3, stop=10e-3, final=0.55):
-    time = np.linspace(0, stop, 10001)
-    vrep = final * (1 - np.exp(-time / tau))
-    vreg = final * (1 - np.exp(-time / (1.5 * tau)))
-    return time, vrep, vreg
+def startup_record(tau_vreg=0.5e-3, tau_vout=0.8e-3, stop=10e-3):
+    time = np.linspace(0, stop, 20001)
+    vreg = 0.6 * (1 - np.exp(-time / tau_vreg))
+    vout = 0.46 * (1 - np.exp(-time / tau_vout))
+    return time, vreg, vout
 
 
 def test_settle_known_answer():
-    time, vrep, vreg = startup_record()
-    # vreg within 2% of the final value at 1.5 ms * ln(50) = 5.87 ms, and of vrep before that
-    settle = analysis.settle_time(time, vrep, vreg, 0.0)
-    assert settle == pytest.approx(1.5e-3 * np.log(50), rel=1e-2)
+    time, vreg, vout = startup_record()
+    # within 1 mV of the end value at tau ln(V / 1 mV): 3.20 ms for vreg, 4.91 ms for vout
+    latest, own = analysis.settle_time(time, {"vreg": vreg, "vout": vout}, 0.0)
+    assert own["vreg"] == pytest.approx(0.5e-3 * np.log(600), rel=5e-3)
+    assert own["vout"] == pytest.approx(0.8e-3 * np.log(460), rel=5e-3)
+    assert latest == own["vout"]
+
+
+@pytest.mark.parametrize("taus", [(0.5e-3, 0.8e-3), (0.8e-3, 0.5e-3)])
+def test_settle_takes_the_later_signal_in_both_orders(taus):
+    time, vreg, vout = startup_record(*taus)
+    latest, own = analysis.settle_time(time, {"vreg": vreg, "vout": vout}, 0.0)
+    assert latest == pytest.approx(max(own.values()))
+    assert latest == pytest.approx(0.8e-3 * np.log(600 if taus[0] > taus[1] else 460), rel=5e-3)
+
+
+def test_settle_counts_from_the_ramp():
+    time, vreg, vout = startup_record()
+    latest, _ = analysis.settle_time(time, {"vreg": vreg, "vout": vout}, 1e-3)
+    assert latest == pytest.approx(0.8e-3 * np.log(460) - 1e-3, rel=5e-3)
 
 
 def test_settle_not_reached_fails():
-    time, vrep, vreg = startup_record(tau=5e-3)
+    time, vreg, vout = startup_record(tau_vout=3e-3)
+    with pytest.raises(MeasureError, match="vout"):
+        analysis.settle_time(time, {"vreg": vreg, "vout": vout}, 0.0)
+
+
+def test_settle_of_a_flat_record_fails():
+    time, vreg, _ = startup_record()
     with pytest.raises(MeasureError):
-        analysis.settle_time(time, vrep, vreg, 0.0)
+        analysis.settle_time(time, {"vreg": vreg, "vout": np.full(len(time), 0.46)}, 0.0)
+
+
+def test_settle_of_a_short_record_fails():
+    time, vreg, vout = startup_record(stop=0.4e-3)
+    with pytest.raises(MeasureError):
+        analysis.settle_time(time, {"vreg": vreg, "vout": vout}, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+WORKING = {"vrep": 0.5947, "vreg": 0.5951, "vcm": 0.2207, "gate": 0.8069}
+
+
+def test_working_point_passes():
+    analysis.check_working(WORKING)
+
+
+@pytest.mark.parametrize("error", [+2.5e-3, -2.5e-3])
+def test_rail_error_fails_in_both_signs(error):
+    with pytest.raises(MeasureError, match="VREG"):
+        analysis.check_working(WORKING | {"vreg": WORKING["vrep"] + error})
+
+
+def test_rail_error_inside_tolerance_passes():
+    analysis.check_working(WORKING | {"vreg": WORKING["vrep"] - 1.9e-3})
+
+
+def test_dead_state_fails():
+    with pytest.raises(MeasureError):
+        analysis.check_working({"vrep": 0.035, "vreg": 0.0, "vcm": 0.0, "gate": 1.08})
+
+
+def test_low_vcm_fails():
+    with pytest.raises(MeasureError, match="vcm"):
+        analysis.check_working(WORKING | {"vcm": 0.095})
+
+
+def write_point(path, values):
+    names = ["ictl", "v(ictl)", "v(xbench.xdut.vreg)", "v(vcm)", "v(xbench.xdut.gate)"]
+    row = [values[0]] + list(values)
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{v:.8e}" for v in row) + "\n")
+
+
+def test_read_point_known_answer(tmp_path):
+    write_point(tmp_path / "op.dat", [0.5947, 0.5951, 0.2207, 0.8069])
+    point = read_point(tmp_path / "op.dat", ["vrep", "vreg", "vcm", "gate"])
+    assert point == pytest.approx(WORKING)
+
+
+def test_read_point_with_two_rows_fails(tmp_path):
+    write_point(tmp_path / "op.dat", [0.5947, 0.5951, 0.2207, 0.8069])
+    path = tmp_path / "op.dat"
+    path.write_text(path.read_text() + path.read_text().splitlines()[1] + "\n")
+    with pytest.raises(MeasureError):
+        read_point(path, ["vrep", "vreg", "vcm", "gate"])
+
+
+def test_read_point_garbled_fails(tmp_path):
+    (tmp_path / "op.dat").write_text("ictl v(ictl) v(vreg) v(vcm) v(gate)\n0.59 0.59 nan 0.22 0.8\n")
+    with pytest.raises(MeasureError):
+        read_point(tmp_path / "op.dat", ["vrep", "vreg", "vcm", "gate"])
+
+
+def test_read_point_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_point(tmp_path / "op.dat", ["vrep", "vreg", "vcm", "gate"])
+
+
+def test_command_fails_on_dead_operating_point(tmp_path):
+    (tmp_path / "ac.dat").write_text((CASES / "bandpass_ac.dat").read_text())
+    write_point(tmp_path / "op.dat", [0.035, 0.0, 0.0, 1.08])
+    result = run_measure("ac", tmp_path)
+    assert result.returncode != 0
+    assert "VREG" in result.stderr
 
 
 @pytest.mark.parametrize("levels", [{"vrep": 0.0, "vcm": 0.02}, {"vrep": 0.02, "vcm": 0.0}])
@@ -245,11 +343,13 @@ def run_measure(bench, folder):
 
 def test_command_prints_figures_of_a_written_table(tmp_path):
     (tmp_path / "ac.dat").write_text((CASES / "bandpass_ac.dat").read_text())
+    write_point(tmp_path / "op.dat", [0.5947, 0.5951, 0.2207, 0.8069])
     result = run_measure("ac", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["f0_hz"]) == pytest.approx(6310.0, rel=5e-3)
     assert float(figures["q"]) == pytest.approx(1.0, rel=2e-2)
+    assert float(figures["vreg_v"]) == pytest.approx(0.5951)
 
 
 def test_command_fails_on_missing_table(tmp_path):

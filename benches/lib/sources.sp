@@ -5,6 +5,7 @@
 .param ictl0 = 10.4n
 .param vcm_leak = 20p
 .param ptat_collapse = 1
+.param ictl_noise = 1
 
 * ------------------------------------------------------------------------------
 * PTAT control current
@@ -12,10 +13,16 @@
 * The current collapses with VDD - ICTL, as a cascoded PTAT source does, so a
 * supply ramp starts from a dead control current and empty C_ref and C_cm.
 * ptat_collapse = 0 gives the ideal source, which is live before the ramp.
+*
+* The B-source is silent, so rnoise and gnoise add the shot noise of a 1:1
+* mirror in weak inversion, 2 x 2qI. rnoise is UT/I at 300.15 K, so its 4kT/R
+* equals 4qI at every temperature. ictl_noise = 0 turns it off.
 .subckt bench_ptat vdd ictl
-bptat vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
-rout  vdd ictl 10g
-cout  vdd ictl 50f
+bptat  vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
+rout   vdd ictl 10g
+cout   vdd ictl 50f
+rnoise nz   0    {25.865m/ictl0}
+gnoise vdd  ictl nz 0 {ictl_noise*ictl0/25.865m}
 .ends
 
 * ------------------------------------------------------------------------------
