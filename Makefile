@@ -111,7 +111,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py gmid --plot doc/gmid_typ.png
 
 deps:
-	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 clean:

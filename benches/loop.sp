@@ -22,6 +22,7 @@ cinj   sense inj 1
 vinj   inj  0 dc 0 ac 1
 iprobe 0    vreg dc 0 ac 0
 .nodeset v(ictl)=0.6 v(vreg)=0.6 v(sense)=0.6 v(vcm)=0.22 v(gate)={vdd-0.45} v(xreg.diode)={vdd-0.45} v(xreg.tail)=0.15
++ v(xbuf.boost)=0 v(xbuf.boostn)={vdd}
 
 .control
 set wr_singlescale

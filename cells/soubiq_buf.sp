@@ -65,6 +65,10 @@ xbyp  vbpd   boostn vbp    vdd  sg13_lv_pmos w=1u    l=1u   ng=1 ad=0.3p   as=0.
 * (psrr at 100 kHz fell from 63 dB to 47 dB).
 xhold boost  boostn vss    vss  sg13_lv_nmos w=0.5u  l=1u   ng=1 ad=0.15p  as=0.15p  pd=1.6u  ps=1.6u
 
+* 0.5 pF slows the latch edge to microseconds. With a few femtofarads on
+* boostn the edge stopped the transient (timestep too small, ss, 70 C).
+xcbn  boostn vss    cap_cmim w=18u l=18u
+
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------

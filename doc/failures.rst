@@ -1,9 +1,10 @@
 SOUBIQ design failures
 ======================
 
-Each failure below was met while the first cut was brought up on the schematic.
-The cause and the fix are given, and the figures come from block simulations or
-from the sign-off benches at the corner named.
+Each failure below was met while the circuit was brought up on the schematic,
+repaired at the crossings of its ranges, or drawn. The cause and the fix are
+given, and the figures come from block simulations or from the sign-off
+benches at the corner named.
 
 1 Core
 ------
@@ -89,6 +90,21 @@ from the sign-off benches at the corner named.
    2.4 nA to 1.3 nA left the cascode xmc in triode at slow_cold, where supply
    rejection fell to 38.2 dB (psrr bench). xmb2 stays at 100 um.
 
+3.7 Bypass too weak to pass levels near vdd
+   The first start-up bypass of the mirror filter was an NMOS from vbp to vbpd
+   with its gate coupled to vdd. With vbp and vbpd within 0.1 V of vdd before
+   the reference runs, its VGS was about 0.1 V with body effect, so it never
+   conducted, and vout still settled at 5.51 ms at ss, 0 C, 1.08 V (startup
+   bench). The bypass is now a PMOS whose gate is driven low through an
+   inverter of boost, which brings that crossing to 3.86 ms.
+
+3.8 Supply ripple through the bypass release
+   With boost held at vss only by the release devices, boost followed vdd
+   through the 3 pF of xcb, and the channel of xbrel1, whose gate is vout,
+   passed that ripple to the output. psrr_100k fell from 63.7 dB to 46.6 dB at
+   typ (psrr bench, schematic). An NMOS latched by boostn now holds boost at
+   vss once released, and psrr_100k is 64.0 dB.
+
 4 Benches
 ---------
 
@@ -102,3 +118,22 @@ from the sign-off benches at the corner named.
    A first supply-rejection run on the regulator used the deck with the loop
    opened at AC and read 19 dB. Supply rejection is taken from the closed loop
    only.
+
+4.3 Loop deck in the dead state
+   With the amplifier tail widened to five replica copies, the operating point
+   of the loop deck failed at ss, 0 C, 1.08 V, and ngspice's fallback stopped
+   with VREP at 10 mV and VREG at zero. The first sweep read this as a loop
+   gain of -0.2. The ac deck at the same crossing reached the working state,
+   so the circuit was sound and only the solver's guess was not. Every deck
+   that starts from a DC solution now sets nodesets on VREP, VREG, vcm, the
+   pass gate and the amplifier's internal nodes, writes its operating point,
+   and fails unless VREG is within 2 mV of VREP and vcm is above 0.1 V.
+
+5 Layout
+--------
+
+5.1 Capacitors over the MIM area limit
+   C1 (81.1 um square) and C2 (77.5 um square) were each drawn as one
+   cap_cmim, and the kit's deck allows at most 5,625 um2 of MIM in one device
+   (MIM.g). Each is now four equal units of half the side, in the schematic
+   and in the layout, which keeps the sized area exactly.

@@ -3,6 +3,7 @@
 # crossings.py   short benches at every corner crossing
 # ------------------------------------------------------------------------------
 import argparse
+import os
 import csv
 import io
 import json
@@ -23,7 +24,7 @@ MAIN_FIGURES = [
     "ac.f0_hz", "ac.q", "loop.pm_deg", "loop.dc_loop_gain", "startup.settle_us",
     "chip.bp_gain_db", "psrr.psrr_db", "psrr.psrr_100k_db",
 ]
-JOBS = 3
+JOBS = int(os.environ.get("CROSSINGS_JOBS", "3"))
 
 # Keys copied from the configuration, so that a layout key there is followed
 COPIED_TABLES = ["vars", "library", "spice"]
@@ -286,7 +287,8 @@ def judge(runs, benches, spec_rows):
         low, high = spec.get("min"), spec.get("max")
         values, lost = figure_values(runs, figure)
         line = summary(spec["name"], figure, values, lost, spec.get("unit", ""))
-        line["limit"] = limit_text(low, high) + (" (stretch)" if spec.get("stretch") else "")
+        line["stretch"] = bool(spec.get("stretch"))
+        line["limit"] = limit_text(low, high) + (" (stretch)" if line["stretch"] else "")
         if "statistic" in spec:
             line["status"] = f"not judged, the row takes the {spec['statistic']} of samples"
             lines.append(line)
@@ -323,7 +325,7 @@ def places(crossings, named=3):
 
 def summary(row, figure, values, lost, unit):
     line = {"row": row, "figure": figure, "unit": unit, "worst": None, "where": None,
-            "lost": lost, "misses": []}
+            "lost": lost, "misses": [], "stretch": False}
     if values:
         line["least"] = min(values, key=lambda key: (not math.isnan(values[key]), values[key]))
         line["greatest"] = max(values, key=lambda key: (math.isnan(values[key]), values[key]))
@@ -355,10 +357,19 @@ def crossing_rows(runs, benches, corners, lines):
                 row[figure] = run["lost"]
             else:
                 row[figure] = number(run["figures"][key]) if key in run["figures"] else "missing"
-        row["misses"] = " ".join(line["row"] for line in lines if name in line["misses"])
+        missed = [line for line in lines if name in line["misses"]]
+        row["misses"] = " ".join(line["row"] + (" (stretch)" if line["stretch"] else "")
+                                 for line in missed)
+        binding = [line for line in missed if not line["stretch"]]
         row["failures"] = "; ".join(f"{bench}: {runs[name][bench]['error']}"
                                     for bench in benches if "error" in runs[name][bench])
-        row["status"] = "failed" if row["failures"] else ("misses" if row["misses"] else "ok")
+        lost = [line["row"] for line in lines if line["row"] != "-" and name in line["lost"]]
+        if row["failures"]:
+            row["status"] = "failed"
+        elif lost:
+            row["status"] = "no figure for " + " ".join(lost)
+        else:
+            row["status"] = "misses" if binding else "ok"
         rows.append(row)
     return rows
 
@@ -380,7 +391,7 @@ def markdown(header, body):
 def table_md(rows, lines, netlist, command):
     figures = [key for key in rows[0] if "." in key]
     body = [[row["crossing"]] + [row[figure] for figure in figures]
-            + [row["misses"] or ("-" if row["status"] == "ok" else "")]
+            + [row["misses"] or "-"]
             for row in rows]
     failures = [f"- {row['crossing']}: {row['failures']}" for row in rows if row["failures"]]
 
@@ -396,7 +407,7 @@ def table_md(rows, lines, netlist, command):
             line["status"],
         ])
 
-    text = [f"Figures from `{command}`. {netlist}.", "",
+    text = [f"Figures from `{command}`. {netlist}. A stretch row gates nothing.", "",
             "Each crossing is listed below with the figures that its benches printed.", "",
             markdown(["Crossing"] + figures + ["Rows missed"], body), ""]
     if failures:

@@ -48,7 +48,7 @@ def main():
     params = [f".param {item}" for item in args.param]
     end = max(k for k, line in enumerate(body) if line.strip().lower() == ".end")
     body[end:end] = params
-    deck = "\n".join([lines[0], header.rstrip(), ".option method=gear reltol=1e-4", *body]) + "\n"
+    deck = "\n".join([lines[0], header.rstrip(), ".option method=gear reltol=1e-4 itl1=1000", *body]) + "\n"
 
     log = kit.run(deck, args.rundir, name="run")
     for line in log.splitlines():

@@ -217,3 +217,25 @@ def test_cells_left_out_of_the_schematic_list_are_extracted():
     words = crossings.netlist_words("Schematic of soubiq_reg, soubiq_buf",
                                     ["soubiq_core", "soubiq_reg", "soubiq_buf"])
     assert words == "Schematic of soubiq_reg, soubiq_buf; extracted layout of soubiq_core"
+
+
+def test_stretch_miss_is_listed_and_gates_nothing():
+    runs, _ = log_runs()
+    stretch = [{"name": "q_tight", "figure": "ac.q", "min": 0.98, "stretch": True}]
+    lines = crossings.judge(runs, BENCHES, stretch)
+    rows = crossings.crossing_rows(runs, BENCHES, [
+        {"name": name, "process": name[:2], "vdd": 1.2, "temp": 27} for name in NAMES], lines)
+    assert rows[1]["misses"] == "q_tight (stretch)"
+    assert rows[1]["status"] == "ok"
+
+
+def test_figure_missing_from_a_finished_run_is_not_ok():
+    runs, _ = log_runs()
+    del runs["fs_typ_0c_1v08"]["ac"]["figures"]["q"]
+    spec = [{"name": "q", "figure": "ac.q", "min": 0.8, "max": 1.25}]
+    lines = crossings.judge(runs, BENCHES, spec)
+    rows = crossings.crossing_rows(runs, BENCHES, [
+        {"name": name, "process": name[:2], "vdd": 1.2, "temp": 27} for name in NAMES], lines)
+    assert rows[2]["ac.q"] == "missing"
+    assert rows[2]["status"] == "no figure for q"
+    assert "missing at fs_typ_0c_1v08" in lines[0]["status"]

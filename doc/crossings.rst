@@ -1,0 +1,178 @@
+SOUBIQ corner crossings
+=======================
+
+1 Crossings
+-----------
+
+The sign-off corners pair each MOS corner with passives and a temperature of
+the same direction (typ, slow_cold and fast_hot). The crossings run each
+block's shortest bench at every combination that the specification's ranges
+allow, so that a block which only fails with mixed corners is found before the
+corners count as closed. They run outside CI.
+
+The crossings are every combination of the values below, 60 in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+   * - MOS process
+     - tt, ss, ff, sf, fs
+   * - res, cap and hbt, together
+     - typ, wcs, bcs
+   * - Temperature
+     - 0 °C and 70 °C
+   * - VDD
+     - 1.08 V and 1.32 V
+
+The temperature and supply ends are taken from the locked corners. A crossing
+is named by its process, passives, temperature and supply, for example
+ss_wcs_70c_1v08.
+
+Each block is covered by the benches below, which run at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Figures
+   * - soubiq_core
+     - ac
+     - f0_hz, q
+   * - soubiq_reg
+     - loop
+     - pm_deg, dc_loop_gain, rail_z_kohm, rail_z_2f0_kohm
+   * - soubiq_start
+     - startup
+     - settle_us
+   * - soubiq_buf
+     - chip, psrr
+     - bp_gain_db, psrr_db, psrr_100k_db
+
+The benches also print their operating point (vrep_v, vreg_v, vcm_v and the
+pass gate, gate_v), which goes into the tables with the other figures.
+
+2 Running
+---------
+
+``make crossings`` runs three steps of ``scripts/crossings.py``:
+
+1. It writes build/crossings/crossings.toml from signoff/soubiq.toml. The
+   library, cells, SPICE options and benches are copied as they stand, so a
+   drawn block is simulated from its extracted layout exactly as in sign-off.
+   The specification's corners and rows are left out, and one corner is added
+   for each crossing.
+2. It runs ``signoff sim build/crossings/crossings.toml ac loop startup chip
+   psrr --corner <every crossing> -j 3 --samples 0 --out build/crossings/runs``
+   and keeps the printed lines in build/crossings/sim.log.
+3. It writes build/crossings/table.csv and build/crossings/table.md, with one
+   line for each crossing and the worst case of each figure under it.
+
+The limits are read from the sign-off configuration and the file that it
+includes at the time of the run. A run that fails is listed with its first
+error line, and a run that has no line in the log is listed as such. The
+target exits with an error when a run fails or a row other than a stretch row
+is missed. An unfinished or unreadable log writes no table. The sweep of 300
+runs took 5 min 50 s on three cores.
+
+3 Results
+---------
+
+The table below gives the worst case of each row over the 60 crossings, from
+``make crossings`` with the extracted layout of soubiq_core and the schematics
+of soubiq_reg, soubiq_start and soubiq_buf. Every one of the 300 runs finished.
+For a row with a window, the worst case is the value nearest to either limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+     - Status
+   * - f0
+     - 5192 to 7788 Hz
+     - 7266.5 Hz
+     - ff_bcs_0c_1v32
+     - met
+   * - q
+     - 0.8 to 1.25
+     - 0.963
+     - ff_wcs_70c_1v32
+     - met
+   * - loop_pm
+     - >= 45 deg
+     - 58.3 deg
+     - ff_wcs_0c_1v32
+     - met
+   * - loop_dc_gain
+     - >= 20
+     - 68.2
+     - ss_typ_70c_1v08
+     - met
+   * - rail_impedance
+     - <= 50 kOhm
+     - 45.0 kOhm
+     - ss_bcs_70c_1v08
+     - met
+   * - rail_impedance_2f0
+     - <= 25 kOhm
+     - 19.5 kOhm
+     - ff_wcs_0c_1v32
+     - met
+   * - startup
+     - <= 5000 us
+     - 4096 us
+     - ss_wcs_0c_1v08
+     - met
+   * - chip_bp_gain
+     - -3 to 1 dB
+     - 0.016 dB
+     - ss_typ_0c_1v08
+     - met
+   * - psrr
+     - >= 40 dB
+     - 44.6 dB
+     - ff_bcs_0c_1v32
+     - met
+   * - psrr_100k (stretch)
+     - >= 50 dB
+     - 45.95 dB
+     - fs_bcs_0c_1v08
+     - missed at all 60
+
+The stretch row psrr_100k is missed at every crossing, with 45.95 dB to
+47.3 dB. It gates nothing. At 36 of the 60 crossings the psrr figure lies within
+0.05 dB of it, so the worst rejection from DC to 100 kHz is found at 100 kHz
+there. The mismatch rows f0_mismatch and psrr_mismatch hold the limits
+of f0 and psrr, and the crossings run no samples, so they add nothing here.
+
+The operating point spans the ranges below over the crossings, from the ac
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Lowest
+     - Crossing
+     - Highest
+     - Crossing
+   * - VREG
+     - 0.466 V
+     - ff_typ_70c_1v08
+     - 0.703 V
+     - ss_typ_0c_1v32
+   * - vcm
+     - 0.164 V
+     - ff_typ_70c_1v08
+     - 0.268 V
+     - ss_typ_0c_1v32
+   * - Pass gate
+     - 0.632 V
+     - ss_typ_0c_1v08
+     - 0.988 V
+     - ff_typ_70c_1v32
