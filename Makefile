@@ -70,6 +70,10 @@ runs: deps
 	    echo "== $$corner: released start-up and C_dec leakage"; \
 	    $(RUN) runs/leakage.sp $$corner build/runs/leakage_$$corner; \
 	done 2>&1 | tee -a build/runs/summary.txt
+	@echo "== typ: output noise with and without the control-current noise" | tee -a build/runs/summary.txt
+	@$(RUN) benches/noise.sp typ build/runs/noise_typ --measure noise | tee -a build/runs/summary.txt
+	@$(RUN) benches/noise.sp typ build/runs/noise_quiet_typ --param ictl_noise=0 --measure noise \
+	    | tee -a build/runs/summary.txt
 	@echo "== typ: 1 nA drawn from vcm" | tee -a build/runs/summary.txt
 	@$(RUN) benches/ac.sp typ build/runs/vcm_1n --param vcm_leak=1n --measure ac | tee -a build/runs/summary.txt
 	@echo "== slow_cold: start-up bench with an ideal control current (must fail)" | tee -a build/runs/summary.txt

@@ -65,8 +65,9 @@ pass gate, gate_v), which goes into the tables with the other figures.
    The specification's corners and rows are left out, and one corner is added
    for each crossing.
 2. It runs ``signoff sim build/crossings/crossings.toml ac loop startup chip
-   psrr --corner <every crossing> -j 3 --samples 0 --out build/crossings/runs``
-   and keeps the printed lines in build/crossings/sim.log.
+   psrr --corner <every crossing> -j N --samples 0 --out build/crossings/runs``
+   and keeps the printed lines in build/crossings/sim.log. N is 3, or
+   CROSSINGS_JOBS where that is set.
 3. It writes build/crossings/table.csv and build/crossings/table.md, with one
    line for each crossing and the worst case of each figure under it.
 
@@ -75,15 +76,17 @@ includes at the time of the run. A run that fails is listed with its first
 error line, and a run that has no line in the log is listed as such. The
 target exits with an error when a run fails or a row other than a stretch row
 is missed. An unfinished or unreadable log writes no table. The sweep of 300
-runs took 5 min 50 s on three cores.
+runs took 3 min 42 s with CROSSINGS_JOBS=7 on eight cores.
 
 3 Results
 ---------
 
 The table below gives the worst case of each row over the 60 crossings, from
-``make crossings`` with the extracted layout of soubiq_core and the schematics
-of soubiq_reg, soubiq_start and soubiq_buf. Every one of the 300 runs finished.
-For a row with a window, the worst case is the value nearest to either limit.
+``CROSSINGS_JOBS=7 make crossings`` on the final circuit, with the extracted
+layout of soubiq_core and the schematics of soubiq_reg, soubiq_start and
+soubiq_buf. Every one of the 300 runs finished and every row is met at every
+crossing. For a row with a window, the worst case is the value nearest to
+either limit, and the other end is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -92,63 +95,65 @@ For a row with a window, the worst case is the value nearest to either limit.
      - Limit
      - Worst
      - Crossing
-     - Status
+     - Other end
    * - f0
      - 5192 to 7788 Hz
-     - 7266.5 Hz
+     - 7266 Hz
      - ff_bcs_0c_1v32
-     - met
+     - 5762 Hz (ss_wcs_70c_1v08)
    * - q
      - 0.8 to 1.25
      - 0.963
      - ff_wcs_70c_1v32
-     - met
+     - 1.014 (ss_bcs_0c_1v08)
    * - loop_pm
      - >= 45 deg
      - 58.3 deg
      - ff_wcs_0c_1v32
-     - met
+     -
    * - loop_dc_gain
      - >= 20
      - 68.2
      - ss_typ_70c_1v08
-     - met
+     -
    * - rail_impedance
      - <= 50 kOhm
      - 45.0 kOhm
      - ss_bcs_70c_1v08
-     - met
+     -
    * - rail_impedance_2f0
      - <= 25 kOhm
      - 19.5 kOhm
      - ff_wcs_0c_1v32
-     - met
+     -
    * - startup
      - <= 5000 us
-     - 4096 us
+     - 4246 us
      - ss_wcs_0c_1v08
-     - met
+     -
    * - chip_bp_gain
      - -3 to 1 dB
-     - 0.016 dB
-     - ss_typ_0c_1v08
-     - met
+     - -0.61 dB
+     - ff_wcs_70c_1v08
+     - +0.016 dB (ss_typ_0c_1v08)
    * - psrr
      - >= 40 dB
-     - 44.6 dB
-     - ff_bcs_0c_1v32
-     - met
+     - 52.8 dB
+     - ff_wcs_0c_1v32
+     -
    * - psrr_100k (stretch)
      - >= 50 dB
-     - 45.95 dB
-     - fs_bcs_0c_1v08
-     - missed at all 60
+     - 60.0 dB
+     - ss_bcs_0c_1v08
+     -
 
-The stretch row psrr_100k is missed at every crossing, with 45.95 dB to
-47.3 dB. It gates nothing. At 36 of the 60 crossings the psrr figure lies within
-0.05 dB of it, so the worst rejection from DC to 100 kHz is found at 100 kHz
-there. The mismatch rows f0_mismatch and psrr_mismatch hold the limits
-of f0 and psrr, and the crossings run no samples, so they add nothing here.
+f0 is lowest with slow devices, slow passives and a hot die, and highest with
+fast devices, fast passives and a cold die, because the slope factor and the
+MIM corner move f0 the same way and f0 falls by about 3% from 0 C to 70 C.
+Start-up is slowest at ss, 0 C with wcs passives, where the control current is
+lowest and C_ref and C_cm are largest. The mismatch rows f0_mismatch and
+psrr_mismatch hold the limits of f0 and psrr, and the crossings run no
+samples, so they repeat the f0 and psrr lines.
 
 The operating point spans the ranges below over the crossings, from the ac
 bench.
@@ -176,3 +181,38 @@ bench.
      - ss_typ_0c_1v08
      - 0.988 V
      - ff_typ_70c_1v32
+
+4 Crossings that failed
+-----------------------
+
+The crossings below missed a row or stopped a bench on an earlier version of
+the circuit or the benches. Each was mended, and each is kept as a corner of
+signoff/crossings.toml, which CI runs with the specification's limits on f0,
+psrr, thd, loop_pm and startup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Failure
+     - Mended by
+   * - ff_wcs_0c_1v32
+     - loop_pm 43.97 deg. rhigh runs 25% high at wcs, which pulls the gate
+       pole Rz Cgs of the pass device towards the crossover.
+     - Amplifier tail of five replica copies with Rz of 20.5 MOhm and Cc of
+       20 pF, so the same loop gain is reached with a smaller Rz. 58.3 deg now.
+   * - fs_wcs_0c_1v08
+     - The operating point fell into the dead state on the first circuit
+       (design review, finding 16). It was not reproduced here, because every
+       bench converged at fs, 0 C and 1.08 V with typ, wcs and bcs passives.
+     - Every bench that starts from a DC solution checks its operating point.
+   * - ss_typ_0c_1v08
+     - The loop deck, and later every deck once the buffer had its start-up
+       latch, stopped in the dead state (VREP 130 mV, VREG 1.6 mV). The
+       operating-point check failed the run.
+     - Nodesets on the amplifier's nodes and on the latch, and up to 1000
+       Newton steps (itl1) before the fallback.
+   * - ss_bcs_70c_1v08
+     - The start-up transient stopped at 2.32 ms (timestep too small) at the
+       regenerative edge of the buffer's start-up latch.
+     - 0.5 pF on boostn, which slows the edge to microseconds.

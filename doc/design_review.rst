@@ -136,3 +136,80 @@ the schematic, by sign-off (case 12) and by make runs (cases 13 and 14).
      - vcm drives gates only, with at most 20 pA and 2 pF, and every bench
        applies that load.
      - vcm_load (vcm_load_shift), and every bench through its load
+
+3 Review of the first circuit
+-----------------------------
+
+The first circuit, which met every row at the three sign-off corners, was run
+at crossings of process, passives, temperature and supply beyond those
+corners and with extra supply ramps, steps and overloads. Each case below was
+shown by a simulation of the schematic. The fixes were made at the cause, and
+no limit was eased. Crossings are named by process, passives, temperature and
+supply (ff_wcs_0c_1v32 is ff MOS with wcs passives at 0 C and 1.32 V), and
+the figures after each fix come from ``CROSSINGS_JOBS=7 make crossings`` with
+the extracted core unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At ff_wcs_0c_1v32 loop_pm was 43.97 deg with the crossover at
+       5.93 kHz. Above the Rz-Cc zero the loop gain scales with Rz, which is
+       25% high at wcs, and the pole of Rz with the pass gate's capacitance
+       sits near the crossover.
+     - serious
+     - The amplifier tail is five replica copies instead of three, Rz is
+       20.5 MOhm instead of 34 MOhm and Cc is 20 pF, so the same loop gain is
+       reached with the gate pole further out. The worst margin over the 60
+       crossings is 58.3 deg, and the rail stays under 45.0 kOhm up to f0.
+     - loop_pm at ff_wcs_0c_1v32 in signoff/crossings.toml, loop at every
+       crossing
+   * - 16
+     - At fs, 0 C and 1.08 V the operating point fell into the dead state
+       and psrr and thd were measured on it. This circuit converged at that
+       crossing, but the loop deck with the wider tail, and later every deck
+       with the buffer's start-up latch, stopped in the dead state at
+       ss_typ_0c_1v08 (VREP 130 mV, VREG 1.6 mV).
+     - serious
+     - Every bench that starts from a DC solution writes its operating point
+       and fails unless VREG is within 2 mV of VREP and vcm is above 0.1 V.
+       Nodesets on the rails, the amplifier and the latch, and up to 1000
+       Newton steps, reach the working state at all 60 crossings.
+     - fs_wcs_0c_1v08 and ss_typ_0c_1v08 in signoff/crossings.toml, every
+       DC-started bench
+   * - 17
+     - At slow_cold the start-up figure was read when VREG came within 2% of
+       VREP, while VREG was still 13.9 mV short and vout needed 6.14 ms. vout
+       lagged because the buffer's mirror filter (xmr with xcf) settles slowly
+       at low current.
+     - serious
+     - settle_us is the time until VREG and vout each stay within 1 mV of
+       their final values. A PMOS bypass holds the filter's two ends together
+       from the supply ramp until vout has been up for about 1.5 ms, and a
+       latch then holds it off. slow_cold reads 4246 us at 1.08 V and 4224 us
+       at 1.32 V, the worst of all crossings.
+     - startup at both supply ends at every corner, ss_bcs_70c_1v08 in
+       signoff/crossings.toml
+   * - 18
+     - The sign-off corners do not bound f0. Its extremes lie at crossings,
+       and mismatch reached 5438 Hz at slow_cold.
+     - minor
+     - The crossings are recorded in the corner crossings document, f0 over
+       30 mismatch samples is a row at every sign-off corner, and C1 and C2
+       were resized so that the extracted core reads 6481 Hz at typ. f0 spans
+       5762 Hz (ss_wcs_70c_1v08) to 7266 Hz (ff_bcs_0c_1v32).
+     - f0_mismatch, crossings
+   * - 19
+     - The bench's control current was a noiseless B-source, so the noise
+       row left out the source's own shot noise.
+     - minor
+     - The noise bench's source carries the shot noise of a 1:1 mirror in
+       weak inversion, 4qI. It adds 13.1 uVrms in quadrature to 73.3 uVrms at
+       typ (make runs, schematic core).
+     - noise
