@@ -8,10 +8,10 @@
 * Error amplifier
 * ------------------------------------------------------------------------------
 * The rail drives the diode side of the mirror, because the pass device inverts.
-xin1   diode  sense  tail  vss  sg13_lv_nmos  w=2u    l=10u  ng=1  ad=0.6p   as=0.6p   pd=4.6u   ps=4.6u    $ ID/W 8 nA/um at VGS 0.15 V, gm/ID 29, L=10u table
-xin2   gate   vrep   tail  vss  sg13_lv_nmos  w=2u    l=10u  ng=1  ad=0.6p   as=0.6p   pd=4.6u   ps=4.6u    $ matched to xin1
-xld1   diode  diode  vdd   vdd  sg13_lv_pmos  w=0.6u  l=10u  ng=1  ad=0.18p  as=0.18p  pd=1.8u   ps=1.8u    $ ID/W 27 nA/um, the density of xpass, so the gate rests at the diode voltage
-xld2   gate   diode  vdd   vdd  sg13_lv_pmos  w=0.6u  l=10u  ng=1  ad=0.18p  as=0.18p  pd=1.8u   ps=1.8u    $ matched to xld1
+xin1   diode  sense  tail  vss  sg13_lv_nmos  w=6u    l=30u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ W/L of 0.2 for gm/ID near 29, 180 um2 for 0.5 mV of offset
+xin2   gate   vrep   tail  vss  sg13_lv_nmos  w=6u    l=30u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ matched to xin1
+xld1   diode  diode  vdd   vdd  sg13_lv_pmos  w=1.8u  l=30u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ W/L of xpass, so the gate rests at the diode voltage, 54 um2 for matching
+xld2   gate   diode  vdd   vdd  sg13_lv_pmos  w=1.8u  l=30u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ matched to xld1
 
 * Tail, five copies of the replica NMOS. The tail is wide, so that Rz can be
 * small at the same loop gain, which keeps the gate pole Rz Cgs clear of the

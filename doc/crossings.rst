@@ -76,7 +76,7 @@ includes at the time of the run. A run that fails is listed with its first
 error line, and a run that has no line in the log is listed as such. The
 target exits with an error when a run fails or a row other than a stretch row
 is missed. An unfinished or unreadable log writes no table. The sweep of 300
-runs took 3 min 42 s with CROSSINGS_JOBS=7 on eight cores.
+runs took 4 min 21 s with CROSSINGS_JOBS=7 on eight cores.
 
 3 Results
 ---------
@@ -98,52 +98,52 @@ either limit, and the other end is given beside it.
      - Other end
    * - f0
      - 5192 to 7788 Hz
-     - 7266 Hz
+     - 7275 Hz
      - ff_bcs_0c_1v32
-     - 5762 Hz (ss_wcs_70c_1v08)
+     - 5759 Hz (ss_wcs_70c_1v08)
    * - q
      - 0.8 to 1.25
-     - 0.963
+     - 0.961
      - ff_wcs_70c_1v32
-     - 1.014 (ss_bcs_0c_1v08)
+     - 1.013 (ss_bcs_0c_1v08)
    * - loop_pm
      - >= 45 deg
-     - 58.3 deg
+     - 53.4 deg
      - ff_wcs_0c_1v32
      -
    * - loop_dc_gain
      - >= 20
-     - 68.2
+     - 91.8
      - ss_typ_70c_1v08
      -
    * - rail_impedance
      - <= 50 kOhm
-     - 45.0 kOhm
+     - 43.0 kOhm
      - ss_bcs_70c_1v08
      -
    * - rail_impedance_2f0
      - <= 25 kOhm
-     - 19.5 kOhm
+     - 20.8 kOhm
      - ff_wcs_0c_1v32
      -
    * - startup
      - <= 5000 us
-     - 4246 us
+     - 4260 us
      - ss_wcs_0c_1v08
      -
    * - chip_bp_gain
      - -3 to 1 dB
      - -0.61 dB
      - ff_wcs_70c_1v08
-     - +0.016 dB (ss_typ_0c_1v08)
+     - +0.011 dB (ss_typ_0c_1v08)
    * - psrr
      - >= 40 dB
-     - 52.8 dB
+     - 52.1 dB
      - ff_wcs_0c_1v32
      -
    * - psrr_100k (stretch)
      - >= 50 dB
-     - 60.0 dB
+     - 60.4 dB
      - ss_bcs_0c_1v08
      -
 
@@ -200,7 +200,8 @@ psrr, thd, loop_pm and startup.
      - loop_pm 43.97 deg. rhigh runs 25% high at wcs, which pulls the gate
        pole Rz Cgs of the pass device towards the crossover.
      - Amplifier tail of five replica copies with Rz of 20.5 MOhm and Cc of
-       20 pF, so the same loop gain is reached with a smaller Rz. 58.3 deg now.
+       20 pF, so the same loop gain is reached with a smaller Rz. 53.4 deg
+       now, with the larger amplifier devices that hold its offset.
    * - fs_wcs_0c_1v08
      - The operating point fell into the dead state on the first circuit
        (design review, finding 16). It was not reproduced here, because every

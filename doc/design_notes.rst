@@ -12,9 +12,13 @@ amplifier copies VREP onto VREG through a PMOS pass device, so every filter
 inverter carries the replica's current scaled by its width. A PMOS source
 follower drives the band-pass output into the ADC's 2 pF.
 
-Figures in these notes come from the schematic. Those marked *sign-off* are
-from ``signoff run signoff/soubiq.toml``, and those marked *runs* are from
-``make runs``, which keeps its output in build/runs/summary.txt.
+Figures in these notes come from the schematic of the regulator, start-up and
+buffer, with the core as named beside each figure (schematic, or extracted
+from its layout). Those marked *sign-off* are from ``signoff run
+signoff/soubiq.toml``, which simulates the extracted core, those marked *runs*
+are from ``make runs``, which simulates the schematic core and keeps its
+output in build/runs/summary.txt, and those marked *crossings* are from
+``CROSSINGS_JOBS=7 make crossings`` with the extracted core.
 
 2 Sizing
 --------
@@ -47,9 +51,13 @@ The unit inverter is an NMOS of 0.5 um by 40 um and a PMOS of 1 um by 20 um,
 each with 20 um2 of gate for matching. Both run near a gm/ID of 20/V, because
 unequal gm/ID in the two devices makes a second harmonic in every cell. The
 unit current is 10.5 nA at typ and the unit gm is 411 nS, a gm/I of 39/V
-(runs, unit inverter). C1 is 10.2 pF and C2
-9.3 pF of cap_cmim. C2 is drawn smaller because V2 carries four inverter gates,
-and because the ratio restores the Q lost to the inverter's finite gain.
+(runs, unit inverter). C1 is 9.9 pF and C2
+9.0 pF of cap_cmim. C2 is drawn smaller because V2 carries four inverter gates,
+and because the ratio restores the Q lost to the inverter's finite gain. Both
+were scaled down by 3% from the first cut, because the drawn core's wiring
+lowers f0 by about 0.7%, and the extracted core reads 6482 Hz at typ
+(sign-off). Each is drawn as four equal units, because the kit allows at most
+5,625 um2 of MIM in one device.
 
 The inverter gain is 43.1 dB at typ, 43.9 dB at slow_cold and 39.7 dB at
 fast_hot (runs, unit inverter). One lv NMOS can't
@@ -82,12 +90,28 @@ corner.
    must hold the rail low well above it.
 
    The error amplifier is an NMOS pair (2 um by 10 um) with a PMOS mirror and a
-   tail of three copies of the replica NMOS (32.6 nA at typ). VREG drives the
-   non-inverting input on the mirror's diode side, because the pass PMOS
-   inverts. A series Rz-Cc from the pass gate to vdd (34 MOhm of rhigh and
-   12 pF of MIM) puts a zero near 390 Hz, close to the rail's load pole, so the
-   loop keeps a high DC gain and crosses once near 4.7 kHz. VREG carries a PMOS
+   tail of five copies of the replica NMOS (about 52 nA at typ). VREG drives
+   the non-inverting input on the mirror's diode side, because the pass PMOS
+   inverts. A series Rz-Cc from the pass gate to vdd (20.5 MOhm of rhigh and
+   20 pF of MIM) puts a zero near 390 Hz, close to the rail's load pole, so the
+   loop keeps a high DC gain and crosses once near 5 kHz. VREG carries a PMOS
    depletion bank of 0.65 nF to 0.82 nF and 200 pF of MIM above it.
+
+   Above the zero the loop gain is gm_amp Rz gm_pass over s C_dec, and the
+   pole of Rz with the pass gate's capacitance is the next one out. The first
+   circuit had three tail copies and 34 MOhm, and at ff MOS with wcs passives,
+   0 C and 1.32 V that pole came close enough to the crossover to leave
+   43.97 deg. The wider tail gives the same loop gain with a smaller Rz, so the
+   rail impedance below the crossover, 1/(gm_amp Rz gm_pass), is unchanged
+   while the gate pole moves out. Over the 60 crossings the margin is at least
+   53.4 deg and the rail stays under 43.0 kOhm up to f0 (crossings).
+
+   The input pair is 6 um by 30 um and the mirror 1.8 um by 30 um. An offset
+   between VREG and VREP moves every unit current by about 1.4% per mV, and
+   with the first pair (2 um by 10 um) and mirror (0.6 um by 10 um) it had a
+   sigma of 1.3 mV over 30 samples. The larger devices keep every W/L and bring
+   it to 0.43 mV, with 1.32 mV the largest of 90 samples (signoff sim ac with
+   30 samples at each corner).
 
    The figures below are from sign-off (loop bench, schematic).
 
@@ -265,7 +289,7 @@ The circuit disagreed with the architecture's estimates in the places below.
      - 39/V, 411 nS, so sqrt(C1 C2) is 9.7 pF
    * - Loop crossover
      - near 1 kHz
-     - near 4.7 kHz, needed for the rail impedance
+     - near 5 kHz, needed for the rail impedance
    * - C_dec
      - 0.5 nF to 1 nF, NMOS or PMOS accumulation, 0.05 mm2 to 0.1 mm2
      - PMOS depletion bank of 0.16 mm2 plus 200 pF of MIM

@@ -117,8 +117,8 @@ the schematic, by sign-off (case 12) and by make runs (cases 13 and 14).
        mirror-loaded amplifier crosses near 14 kHz with little margin.
      - blocker
      - Series Rz-Cc from the pass gate to vdd with its zero near the load
-       pole. The loop now has a DC gain of 77 to 172, crosses near 4.7 kHz with
-       56 to 62 degrees, and holds the rail under 41 kOhm up to f0.
+       pole. The first circuit had a DC gain of 77 to 172, crossed near 4.7 kHz with
+       56 to 62 degrees, and held the rail under 41 kOhm up to f0.
      - loop (loop_pm, loop_dc_gain, rail_impedance, rail_impedance_2f0)
    * - 13
      - The bench control current was an ideal source, so the start-up run began
@@ -167,7 +167,7 @@ the extracted core unless another run is named.
      - The amplifier tail is five replica copies instead of three, Rz is
        20.5 MOhm instead of 34 MOhm and Cc is 20 pF, so the same loop gain is
        reached with the gate pole further out. The worst margin over the 60
-       crossings is 58.3 deg, and the rail stays under 45.0 kOhm up to f0.
+       crossings is 53.4 deg, and the rail stays under 43.0 kOhm up to f0.
      - loop_pm at ff_wcs_0c_1v32 in signoff/crossings.toml, loop at every
        crossing
    * - 16
@@ -192,7 +192,7 @@ the extracted core unless another run is named.
      - settle_us is the time until VREG and vout each stay within 1 mV of
        their final values. A PMOS bypass holds the filter's two ends together
        from the supply ramp until vout has been up for about 1.5 ms, and a
-       latch then holds it off. slow_cold reads 4246 us at 1.08 V and 4224 us
+       latch then holds it off. slow_cold reads 4260 us at 1.08 V and 4237 us
        at 1.32 V, the worst of all crossings.
      - startup at both supply ends at every corner, ss_bcs_70c_1v08 in
        signoff/crossings.toml
@@ -202,8 +202,8 @@ the extracted core unless another run is named.
      - minor
      - The crossings are recorded in the corner crossings document, f0 over
        30 mismatch samples is a row at every sign-off corner, and C1 and C2
-       were resized so that the extracted core reads 6481 Hz at typ. f0 spans
-       5762 Hz (ss_wcs_70c_1v08) to 7266 Hz (ff_bcs_0c_1v32).
+       were resized so that the extracted core reads 6482 Hz at typ. f0 spans
+       5759 Hz (ss_wcs_70c_1v08) to 7275 Hz (ff_bcs_0c_1v32).
      - f0_mismatch, crossings
    * - 19
      - The bench's control current was a noiseless B-source, so the noise

@@ -26,7 +26,7 @@ benches at the corner named.
 1.3 Inverter gain short of 46 dB
    The gm/ID tables give an lv NMOS gm*ro of only 27 to 52 from L = 1 um to
    10 um, and the inverter reaches 43 dB at typ and 39.7 dB at fast_hot. The
-   lost Q is restored by drawing C2 (9.3 pF) smaller than C1 (10.2 pF), and every
+   lost Q is restored by drawing C2 (now 9.0 pF) smaller than C1 (9.9 pF), and every
    response keeps its window at all three corners.
 
 2 Regulator
@@ -52,8 +52,18 @@ benches at the corner named.
 
 2.5 Rail impedance with a 1 kHz crossover
    Below the crossover the rail impedance is near 1/(2 pi fc C_dec), about
-   160 kOhm at 1 kHz with 1 nF. The loop now crosses near 4.7 kHz with 0.83 nF
-   to 1.04 nF on VREG, which keeps the rail under 41 kOhm up to f0.
+   160 kOhm at 1 kHz with 1 nF. The first circuit crossed near 4.7 kHz with 0.83 nF
+   to 1.04 nF on VREG, which kept the rail under 41 kOhm up to f0.
+
+2.6 Amplifier offset against the working-state check
+   In the whole sign-off run, 17 of the 90 mismatch samples of the ac and psrr
+   benches failed the operating-point check, because VREG sat up to 2.8 mV
+   from VREP. This was the error amplifier's own offset, with a sigma of
+   1.3 mV from an input pair of 2 um by 10 um and a mirror of 0.6 um by 10 um,
+   and it moves f0 by about 1.4% per mV. The pair is now 6 um by 30 um and the
+   mirror 1.8 um by 30 um, at the same W/L, and the largest offset of 90
+   samples is 1.32 mV. The loop margin fell from 58.3 deg to 53.4 deg at the
+   worst crossing, and the DC loop gain rose from 68 to 92.
 
 3 Buffer
 --------
