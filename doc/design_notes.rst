@@ -113,7 +113,7 @@ corner.
    it to 0.43 mV, with 1.32 mV the largest of 90 samples (signoff sim ac with
    30 samples at each corner).
 
-   The figures below are from sign-off (loop bench, schematic).
+   The figures below are from sign-off (loop bench, extracted core).
 
    .. list-table::
       :header-rows: 1
@@ -123,31 +123,36 @@ corner.
         - slow_cold
         - fast_hot
       * - DC loop gain (positive is negative feedback)
-        - 104
-        - 77
-        - 172
+        - 148
+        - 105
+        - 286
       * - Phase margin (deg)
-        - 57.4
-        - 55.9
-        - 62.1
+        - 67.3
+        - 65.2
+        - 71.0
       * - Crossover (kHz)
-        - 4.73
-        - 4.54
-        - 4.59
+        - 5.51
+        - 5.50
+        - 5.00
       * - Rail impedance, largest from DC to f0 (kOhm)
-        - 37.5
-        - 35.6
-        - 40.5
+        - 29.2
+        - 25.8
+        - 36.5
       * - Rail impedance at 2 f0 (kOhm)
-        - 16.3
-        - 14.2
-        - 18.2
+        - 16.9
+        - 15.1
+        - 17.9
 
    The crossover is higher than the 1 kHz of the plan. Below the crossover the
    rail impedance is about 1/(2 pi fc C_dec), so a 1 kHz loop on 1 nF leaves
    160 kOhm at f0. The amplifier's noise on the rail is therefore spread to
-   about 5 kHz, and the whole output noise is 74 uVrms at typ and 80 uVrms at
-   fast_hot (sign-off), against 120 uVrms allowed.
+   about 5 kHz, and the whole output noise is 74.1 uVrms at typ and 80.4 uVrms
+   at fast_hot (sign-off), against 120 uVrms allowed.
+
+   The noise bench gives the control current the shot noise of a 1:1 mirror in
+   weak inversion, 4qI, because a real PTAT source is a mirror. Without it the
+   output noise at typ is 72.9 uVrms, so the source adds 13.2 uVrms in
+   quadrature (runs, schematic core).
 
 3.3 Ideal rail beside the real one
    The run below replaces the regulator's output with an ideal copy of VREP
@@ -165,34 +170,34 @@ corner.
         - THD, real (%)
         - THD, ideal (%)
       * - typ
-        - 6339
-        - 6304
+        - 6530
+        - 6486
         - 0.987
-        - 1.000
-        - 0.50
-        - 0.54
+        - 1.001
+        - 0.44
+        - 0.56
       * - slow_cold
-        - 5799
-        - 5766
+        - 5979
+        - 5937
         - 0.981
         - 0.995
-        - 0.36
-        - 0.36
+        - 0.31
+        - 0.37
       * - fast_hot
-        - 6877
-        - 6848
-        - 0.979
+        - 7079
+        - 7031
+        - 0.980
         - 0.990
-        - 1.26
-        - 1.31
+        - 1.24
+        - 1.34
 
-   The real rail raises f0 by 0.5% and lowers Q by about 1.3%, far from the
-   11% and Q = 0.56 of a 20 pF rail.
+   The real rail raises f0 by 0.7% and lowers Q by 1.0% to 1.4%, far from the
+   11% and Q = 0.56 of a 20 pF rail (runs, schematic core).
 
 3.4 Supply current
    The idle supply current of each block is given below from a transient of
-   runs/currents.sp (runs). The power row is judged by sign-off on the whole
-   circuit, 0.437 uW at typ.
+   runs/currents.sp (runs, schematic core). The power row is judged by
+   sign-off on the whole circuit, 0.464 uW at typ.
 
    .. list-table::
       :header-rows: 1
@@ -206,13 +211,13 @@ corner.
         - 9.5
         - 12.0
       * - Regulator with core, amplifier and C_dec leakage
-        - 186
-        - 164
-        - 231
+        - 208
+        - 185
+        - 256
       * - Buffer with its bias
         - 168
         - 148
-        - 196
+        - 199
 
    The buffer runs its follower at about 130 nA (four times a reference of
    three replica NMOS), above the 100 nA that its pole with 2 pF needs, so the buffer
@@ -229,8 +234,19 @@ through the pass device. soubiq_start is one long NMOS from the pass gate to
 VREG with its gate on vcm. It pulls the pass gate down while VREG is below vcm
 by a threshold, and once VREG has passed vcm its VGS is about -0.3 V, so it
 leaks 3.2 pA at fast_hot. The start-up bench checks that VREP, vcm and VREG are
-all below 10 mV before the ramp, and counts the time until VREG stays within 2%
-of VREP and of VREP's final value.
+all below 10 mV before the ramp, and counts the time until VREG and vout each
+stay within 1 mV of their final values.
+
+The buffer's bias has a slow path of its own. Its mirror gate vbp is filtered
+by xmr, a MOS resistor of about 100 MOhm at slow_cold, and 9.7 pF, which needs
+about 1 ms for each decade of settling, while the reference vbpd keeps moving
+until VREP has settled. A PMOS bypass, xbyp, ties vbp to vbpd from the supply
+ramp on. Its gate comes through an inverter from boost, which xcb couples up
+with the ramp. Once vout is up, a branch of about 0.12 I_CTL drains boost, so
+the bypass lets go about 1.5 ms later, and xhold then latches boost at vss.
+Without the bypass vout needed 5.58 ms at ss, 0 C and 1.08 V, and the worst
+crossing now reads 4.26 ms (crossings). Both parts of the latch sit at a rail
+when released and draw no static current.
 
 The run below removes soubiq_start (runs/soubiq_no_start.sp).
 
@@ -241,32 +257,33 @@ The run below removes soubiq_start (runs/soubiq_no_start.sp).
      - With soubiq_start (us)
      - Without soubiq_start (us)
    * - typ (1.20 V)
-     - 2333
-     - 2371
+     - 3497
+     - 3511
    * - slow_cold (1.08 V)
-     - 3140
-     - 3186
+     - 4260
+     - 4260
    * - fast_hot (1.32 V)
-     - 1650
-     - 1656
+     - 2428
+     - 2430
 
 The leakage run (runs/leakage.sp) probes the released start-up device in the
 running circuit and holds a second regulator's rail at the running VREG with
 its pass device off. At fast_hot and 1.32 V the start-up device leaks 3.2 pA,
-against 50 pA allowed, and C_dec with the off pass device leaks 27.3 nA,
+against 50 pA allowed, and C_dec with the off pass device leaks 27.4 nA,
 against 30 nA allowed (runs).
 
-Without soubiq_start the loop still starts, about 40 us later, because the
-polarity of the loop lets vcm bias the tail as soon as the replica runs. The
-time is set by I_CTL charging C_ref and C_cm, not by the loop. soubiq_start is
-kept so that start-up does not rest on the loop's own polarity alone.
+Without soubiq_start the loop still starts, because the polarity of the loop
+lets vcm bias the tail as soon as the replica runs. The time is set by I_CTL
+charging C_ref and C_cm and by the buffer's bias, not by the loop, so the two
+columns differ by under 15 us. soubiq_start is kept so that start-up does not
+rest on the loop's own polarity alone.
 
 5 The vcm pin
 -------------
 
 The replica's NMOS carries I_CTL less whatever the user draws from vcm, so a
 load on vcm lowers every unit current. With 1 nA drawn from vcm, f0 falls from
-6339 Hz to 6120 Hz (3.5%) at typ (runs). vcm may therefore drive gates only,
+6530 Hz to 6304 Hz (3.5%) at typ (runs, schematic core). vcm may therefore drive gates only,
 with at most 20 pA of DC current and 2 pF. Every bench applies that load, and
 the vcm_load row holds the shift it causes under 0.5% (0.07% by sign-off).
 
@@ -286,7 +303,7 @@ The circuit disagreed with the architecture's estimates in the places below.
      - 43 dB at typ, 39.7 dB at fast_hot, made up in C2/C1
    * - Unit gm/I and gm
      - 47/V, 489 nS
-     - 39/V, 411 nS, so sqrt(C1 C2) is 9.7 pF
+     - 39/V, 411 nS, so sqrt(C1 C2) is 9.4 pF
    * - Loop crossover
      - near 1 kHz
      - near 5 kHz, needed for the rail impedance
@@ -301,4 +318,7 @@ The circuit disagreed with the architecture's estimates in the places below.
      - 0.46 V and 0.58 V, which leaves more headroom for the bias source
    * - Buffer bias filter
      - not sized
-     - 9.7 pF of MIM and a MOS resistor of about 36 MOhm
+     - 9.7 pF of MIM and a MOS resistor of about 36 MOhm, bypassed at start-up
+   * - Error amplifier tail
+     - 30 nA with its bias
+     - five replica copies, about 52 nA at typ, so that Rz can be 20.5 MOhm

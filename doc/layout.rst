@@ -142,41 +142,59 @@ specification's f0 range, 5192 Hz to 7788 Hz.
 6 Results
 ---------
 
-The table below gives f0 with the schematic core and with the extracted core.
-The ac rows come from ``signoff sim signoff/soubiq.toml ac --corner CORNER
---samples 0``, without and with ``--schematic``, in which the regulator,
-start-up and buffer are schematics. The core_f0 rows come from ``signoff sim
-signoff/soubiq_core.toml core_f0`` in the same way.
+The table below gives the three rows that the specification judges on the
+extracted core, with the schematic core beside them. The extracted figures
+are from ``signoff run signoff/soubiq.toml`` in CI, and the schematic ones from
+``signoff sim signoff/soubiq.toml ac supply psrr --samples 0 --schematic``. In
+both the regulator, start-up and buffer are schematics.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Row
      - Netlist of the core
      - typ
      - slow_cold
      - fast_hot
-   * - ac, f0 at vout
+   * - f0
      - schematic
-     - 6529 Hz
-     - 5983 Hz
-     - 7072 Hz
-   * - ac, f0 at vout
+     - 6530 Hz
+     - 5979 Hz
+     - 7079 Hz
+   * - f0
      - extracted layout
-     - 6481 Hz
-     - 5943 Hz
-     - 7014 Hz
-   * - core_f0, f0 at vo
+     - 6482 Hz
+     - 5938 Hz
+     - 7022 Hz
+   * - f0_supply_shift
      - schematic
-     - 6496 Hz
-     - 5944 Hz
-     - 7049 Hz
-   * - core_f0, f0 at vo
+     - 0.057%
+     - 0.086%
+     - 0.111%
+   * - f0_supply_shift
      - extracted layout
-     - 6448 Hz
-     - 5904 Hz
-     - 6992 Hz
+     - 0.055%
+     - 0.087%
+     - 0.110%
+   * - psrr
+     - schematic
+     - 56.9 dB
+     - 54.7 dB
+     - 56.8 dB
+   * - psrr
+     - extracted layout
+     - 56.9 dB
+     - 54.7 dB
+     - 56.7 dB
 
-Wiring lowers f0 by 0.7% to 0.8% at every corner. Most of it is the
+Wiring lowers f0 by 0.7% to 0.8% at every corner, and the extracted core
+reads 6482 Hz at typ, 0.1% under 6.49 kHz. Most of the shift is the
 capacitance of the u1 and v2 tracks and straps to vss and VREG (about 40 fF and
-75 fF), against 9.9 pF and 9.0 pF. No capacitor was resized for the layout.
+75 fF), against 9.9 pF and 9.0 pF, and the extraction holds 300 fF of wiring in
+all. C1 and C2 were sized 3% below the first cut before the core was drawn, so
+that the extracted f0 would land on 6.49 kHz. Supply rejection and the supply
+shift of f0 do not move with the layout, because they are set by the
+regulator and the buffer.
+
+The core_f0 row reads 6448 Hz, 5904 Hz and 6992 Hz at typ, slow_cold and
+fast_hot on the extracted core (``signoff run signoff/soubiq_core.toml`` in CI).

@@ -49,7 +49,7 @@ described in doc/layout.rst.
 ## 2 Pins
 
 The top-level pins are listed below with their values at the typical corner,
-from the ac bench on the schematic.
+from the ac bench with the extracted core.
 
 | Pin | Direction | Nominal | Notes |
 |---|---|---|---|
@@ -77,35 +77,42 @@ go to vcm.
 ## 3 Results
 
 The table below is written by `make results` from the spec/values.csv of
-`signoff run signoff/soubiq.toml`. Every figure is from the schematic (no layout
-is drawn yet). Rows below chip_bp_gain are the project's own.
+`signoff run signoff/soubiq.toml`, run by CI in a fresh clone. Every figure
+comes from the extracted layout of soubiq_core with the schematics of
+soubiq_reg, soubiq_start and soubiq_buf. signoff labels such a figure
+"schematic", because it calls a figure extracted only when every block of its
+bench is drawn. Rows below chip_bp_gain are the project's own.
 
 | Row | Condition | Limit | Unit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| f0 | - | 5192 to 7788 | Hz | 6339 (schematic) | 5799 (schematic) | 6877 (schematic) |
-| f0_supply_shift | - | <= 3 | % | 0.2205 (schematic) | 0.2362 (schematic) | 0.2374 (schematic) |
-| psrr | - | >= 40 | dB | 53.63 (schematic) | 53.78 (schematic) | 53.88 (schematic) |
-| q | mismatch | 0.8 to 1.25 |  | 0.956 to 1.016 (30 samples, schematic) | 0.9462 to 1.013 (30 samples, schematic) | 0.9504 to 1.006 (30 samples, schematic) |
-| thd | - | <= 3 | % | 0.495 (schematic) | 0.3558 (schematic) | 1.257 (schematic) |
-| noise | - | <= 120 | uVrms | 74.07 (schematic) | 69.08 (schematic) | 79.97 (schematic) |
-| power | - | <= 0.8 | uW | 0.4369 (schematic) | not a row here | not a row here |
-| psrr_100k (stretch) | - | >= 50 | dB | 63.51 (schematic) | 59.85 (schematic) | 64.06 (schematic) |
-| power_low (stretch) | - | <= 0.5 | uW | 0.4369 (schematic) | not a row here | not a row here |
-| loop_pm | - | >= 45 | deg | 57.37 (schematic) | 55.86 (schematic) | 62.06 (schematic) |
-| startup | vdd=1.08 | <= 5000 | us | 2338 (schematic) | 3140 (schematic) | 1660 (schematic) |
-| startup | vdd=1.32 | <= 5000 | us | 2329 (schematic) | 3141 (schematic) | 1650 (schematic) |
+| f0 | - | 5192 to 7788 | Hz | 6482 (schematic) | 5938 (schematic) | 7022 (schematic) |
+| f0_supply_shift | - | <= 3 | % | 0.05545 (schematic) | 0.0872 (schematic) | 0.1103 (schematic) |
+| psrr | - | >= 40 | dB | 56.9 (schematic) | 54.67 (schematic) | 56.72 (schematic) |
+| q | mismatch | 0.8 to 1.25 |  | 0.9736 to 1.014 (30 samples, schematic) | 0.9653 to 1.009 (30 samples, schematic) | 0.9697 to 1.006 (30 samples, schematic) |
+| thd | - | <= 3 | % | 0.434 (schematic) | 0.3077 (schematic) | 1.23 (schematic) |
+| noise | - | <= 120 | uVrms | 74.06 (schematic) | 68.85 (schematic) | 80.44 (schematic) |
+| power | - | <= 0.8 | uW | 0.4639 (schematic) | not a row here | not a row here |
+| psrr_100k (stretch) | - | >= 50 | dB | 64.7 (schematic) | 60.57 (schematic) | 65.35 (schematic) |
+| power_low (stretch) | - | <= 0.5 | uW | 0.4639 (schematic) | not a row here | not a row here |
+| loop_pm | - | >= 45 | deg | 67.3 (schematic) | 65.22 (schematic) | 71.02 (schematic) |
+| startup | vdd=1.08 | <= 5000 | us | 3477 (schematic) | 4260 (schematic) | 2437 (schematic) |
+| startup | vdd=1.32 | <= 5000 | us | 3522 (schematic) | 4237 (schematic) | 2428 (schematic) |
 | responses | - | >= 5 |  | 5 (schematic) | not a row here | not a row here |
-| chip_bp_gain | - | -3 to 1 | dB | -0.08293 (schematic) | -0.2749 (schematic) | -0.4025 (schematic) |
-| loop_dc_gain | - | >= 20 |  | 104.3 (schematic) | 76.55 (schematic) | 171.7 (schematic) |
-| rail_impedance | - | <= 50 | kOhm | 37.52 (schematic) | 35.56 (schematic) | 40.51 (schematic) |
-| rail_impedance_2f0 | - | <= 25 | kOhm | 16.34 (schematic) | 14.16 (schematic) | 18.17 (schematic) |
-| vcm_load_shift | - | <= 0.5 | % | 0.06843 (schematic) | 0.07393 (schematic) | 0.06349 (schematic) |
+| chip_bp_gain | - | -3 to 1 | dB | -0.03501 (schematic) | -0.1603 (schematic) | -0.3981 (schematic) |
+| loop_dc_gain | - | >= 20 |  | 148.2 (schematic) | 104.7 (schematic) | 286.2 (schematic) |
+| rail_impedance | - | <= 50 | kOhm | 29.15 (schematic) | 25.75 (schematic) | 36.51 (schematic) |
+| rail_impedance_2f0 | - | <= 25 | kOhm | 16.89 (schematic) | 15.08 (schematic) | 17.92 (schematic) |
+| vcm_load_shift | - | <= 0.5 | % | 0.06901 (schematic) | 0.07658 (schematic) | 0.06383 (schematic) |
+| f0_mismatch | mismatch | 5192 to 7788 | Hz | 6353 to 6703 (30 samples, schematic) | 5804 to 6162 (30 samples, schematic) | 6900 to 7230 (30 samples, schematic) |
+| psrr_mismatch | mismatch | >= 40 | dB | 56.59 to 57.09 (30 samples, schematic) | 54.48 to 55.05 (30 samples, schematic) | 56.4 to 56.9 (30 samples, schematic) |
 
-The model row (model_f0) has no bench yet and stands in signoff/pending with the
-parts not yet built, among them the core layout, so the rows that the
-specification asks on the extracted core (f0, f0_supply_shift, psrr) are so far
-met on the schematic only. The five responses at typ are plotted in
-doc/responses_typ.png, and the design notes give the reasons behind the sizes.
+Only the model row (model_f0) is open. Its bench does not exist yet, and it
+stands in signoff/pending with the model, the fault that must move a model
+figure and the datasheet. signoff/soubiq_core.toml passes the drawn core's DRC,
+LVS and extraction, and signoff/crossings.toml holds the crossings of process,
+passives, temperature and supply that once failed (doc/crossings.rst). The five
+responses at typ are plotted in doc/responses_typ.png, and the design notes
+give the reasons behind the sizes.
 
 ## 4 Set-up
 
