@@ -27,11 +27,11 @@ POINT = ["vrep", "vreg", "vcm", "gate"]
 SETTLE_BAND = 1e-3
 
 
-def _working(folder, name="op.dat", prefix=""):
+def _working(folder, name="op.dat"):
     """Operating-point figures, after checking that the loop is regulating."""
     point = read_point(folder / name, POINT)
     analysis.check_working(point)
-    return {f"{prefix}{node}_v": value for node, value in point.items()}
+    return {f"{node}_v": value for node, value in point.items()}
 
 
 def _ac(folder, name):
