@@ -14,6 +14,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results import limit_text
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/soubiq.toml")
 
@@ -242,14 +244,6 @@ def worst(values, low, high):
     return name, values[name]
 
 
-def limit_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f">= {low:g}"
-    return f"<= {high:g}"
-
-
 def columns(runs, benches):
     seen = list(MAIN_FIGURES)
     for bench in benches:
@@ -288,7 +282,7 @@ def judge(runs, benches, spec_rows):
         values, lost = figure_values(runs, figure)
         line = summary(spec["name"], figure, values, lost, spec.get("unit", ""))
         line["stretch"] = bool(spec.get("stretch"))
-        line["limit"] = limit_text(low, high) + (" (stretch)" if line["stretch"] else "")
+        line["limit"] = limit_text(spec) + (" (stretch)" if line["stretch"] else "")
         if "statistic" in spec:
             line["status"] = f"not judged, the row takes the {spec['statistic']} of samples"
             lines.append(line)
