@@ -107,7 +107,7 @@ def plot(results, path):
         axis.set_xlim(1e-12, 1e-5)
         axis.grid(True, which="both", alpha=0.3)
     axes[0].legend(fontsize=6)
-    figure.suptitle(f"sg13_lv devices at typ, |VDS| = {VDS} V")
+    figure.suptitle(f"sg13_lv devices at typ, |VDS| = {VDS} V (scripts/gmid.py)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

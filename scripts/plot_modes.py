@@ -22,7 +22,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("rundir", type=Path, help="run folder of the modes bench")
     parser.add_argument("png", type=Path)
-    parser.add_argument("--title", default="SOUBIQ responses at vout, typ, extracted core (make typ)")
+    parser.add_argument("--title", default="SOUBIQ responses at vout, typ, extracted core (make typ, scripts/plot_modes.py)")
     args = parser.parse_args()
 
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
