@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS     := build/gds/soubiq_core.gds
 
-.PHONY: typ check test signoff results runs crossings rules layout gds gmid deps clean
+.PHONY: typ check test signoff results runs model crossings rules layout gds gmid deps clean ctl curves
 
 # ------------------------------------------------------------------------------
 # Typical corner: every bench, results table and five-response plot
@@ -83,6 +83,20 @@ runs: deps
 	fi; tee -a build/runs/summary.txt < build/runs/live_ptat.txt
 
 # ------------------------------------------------------------------------------
+# Model records: parameters from the model bench, long records, transistor THD
+# ------------------------------------------------------------------------------
+CORNERS := typ slow_cold fast_hot
+
+model: deps gds
+	@for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim signoff/soubiq.toml model --corner $$corner --samples 0 \
+	        --out build/model/$$corner/sim || exit 1; \
+	    $(PYTHON) -m model records build/model/$$corner/sim/spec/model/$$corner/params.json \
+	        build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/thd_points.py typ build/model/typ/thd --jobs 3
+
+# ------------------------------------------------------------------------------
 # Short benches at every corner crossing, outside CI
 # ------------------------------------------------------------------------------
 crossings: deps gds
@@ -115,8 +129,45 @@ gmid:
 	$(PYTHON) scripts/gmid.py gmid --plot doc/gmid_typ.png
 
 deps:
-	@$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, gdstk" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet: control-current resistance and typical curves
+# ------------------------------------------------------------------------------
+CTL_TABLE := build/ctl/table.txt
+CROSSINGS := build/crossings/table.csv
+PLOT      := $(PYTHON) scripts/plot_curves.py
+
+# The 10 GOhm runs take the benches' own value, the 1 GOhm runs override it.
+ctl: deps
+	@mkdir -p build/ctl
+	@printf "%-10s %-6s %10s %12s\n" corner rout f0_hz shift_pct > $(CTL_TABLE)
+	@for corner in typ slow_cold fast_hot; do \
+	    for rout in 10g 1g; do \
+	        if [ $$rout = 10g ]; then param=""; else param="--param ictl_rout=$$rout"; fi; \
+	        ac=build/ctl/ac_$${corner}_$$rout; supply=build/ctl/supply_$${corner}_$$rout; \
+	        $(RUN) benches/ac.sp $$corner $$ac $$param --measure ac > $$ac.txt || exit 1; \
+	        $(RUN) benches/supply.sp $$corner $$supply $$param --measure supply > $$supply.txt || exit 1; \
+	        f0=$$(awk '$$1 == "f0_hz" {print $$3}' $$ac.txt); \
+	        shift=$$(awk '$$1 == "f0_shift_pct" {print $$3}' $$supply.txt); \
+	        if [ -z "$$f0" ] || [ -z "$$shift" ]; then echo "ctl: no figure in $$ac.txt or $$supply.txt"; exit 1; fi; \
+	        printf "%-10s %-6s %10.1f %12.3f\n" $$corner $$rout $$f0 $$shift >> $(CTL_TABLE); \
+	    done; \
+	done
+	@echo "f0 and its supply shift against the control source's resistance (schematic core)"
+	@cat $(CTL_TABLE)
+
+curves: deps
+	@test -f $(GDS) || { echo "curves: $(GDS) missing, run make gds first"; exit 1; }
+	@test -f $(CROSSINGS) || { echo "curves: $(CROSSINGS) missing, run make crossings first"; exit 1; }
+	$(SIGNOFF) sim signoff/soubiq.toml psrr noise --corner typ --samples 0 -j 2 --out build/curves/typ
+	$(SIGNOFF) sim signoff/soubiq.toml startup --corner slow_cold --at vdd=1.08 --samples 0 --out build/curves/startup
+	$(SIGNOFF) sim signoff/soubiq.toml ac --corner typ,slow_cold,fast_hot --samples 0 -j 2 --out build/curves/ac
+	$(PLOT) psrr build/curves/typ/spec/psrr/typ/psrr.dat doc/psrr_typ.png
+	$(PLOT) noise build/curves/typ/spec/noise/typ/noise_density.dat doc/noise_typ.png
+	$(PLOT) startup build/curves/startup/spec/startup/slow_cold_vdd_1.08/startup.dat doc/startup_slow_cold.png
+	$(PLOT) f0temp $(CROSSINGS) build/curves/ac/spec/values.csv doc/f0_temperature.png

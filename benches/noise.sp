@@ -20,6 +20,8 @@ set wr_vecnames
 op
 wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 noise v(vout) vs2a dec 50 100 20k
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total*1e6
 echo "noise_uvrms = $&noise_uv"

@@ -130,30 +130,41 @@ def regulator(work):
 
 
 def bias_noise(work):
-    """Rail and vcm noise densities and their cross spectrum <v_rail v_vcm*>.
-
-    The real part comes from the noise of v(vreg) - v(vcm). The imaginary part
-    comes from v(vreg) minus an all-pass copy of vcm, whose phase is known, at
-    the all-pass corner that gives the best-conditioned figure at each frequency.
-    """
     freq, rail = read(work / "rail_noise.dat", 2)
-    rail_psd = rail ** 2
-    vcm_psd = read(work / "vcm_noise.dat", 2)[1] ** 2
-    difference = read(work / "cross_noise.dat", 2)[1] ** 2
-    real = (rail_psd + vcm_psd - difference) / 2
+    vcm = read(work / "vcm_noise.dat", 2)[1]
+    difference = read(work / "cross_noise.dat", 2)[1]
+    shifted = {corner: read(work / f"allpass_{corner}.dat", 2)[1] ** 2 for corner in ALLPASS_CORNERS}
+    return (freq, rail ** 2, vcm ** 2,
+            cross_spectrum(freq, rail ** 2, vcm ** 2, difference ** 2, shifted))
+
+
+def cross_spectrum(freq, rail_psd, vcm_psd, difference_psd, shifted_psd):
+    """Cross spectrum <v_rail v_vcm*> from noise densities of combinations.
+
+    difference_psd is the density of v_rail - v_vcm, which gives the real part.
+    shifted_psd maps an all-pass corner fc to the density of v_rail minus vcm
+    through (1 - s/wc)/(1 + s/wc). Its known phase gives the imaginary part,
+    taken at each frequency from the corner that conditions it best.
+    """
+    sizes = {len(freq), len(rail_psd), len(vcm_psd), len(difference_psd)}
+    sizes |= {len(values) for values in shifted_psd.values()}
+    if len(sizes) != 1 or not shifted_psd:
+        raise ModelError("the noise densities differ in length or no all-pass run is given")
+    real = (rail_psd + vcm_psd - difference_psd) / 2
     imag, conditioning = np.zeros_like(freq), np.zeros_like(freq)
-    for corner in ALLPASS_CORNERS:
-        shifted = read(work / f"allpass_{corner}.dat", 2)[1] ** 2
+    for corner, density in shifted_psd.items():
         theta = 2 * np.arctan(freq / corner)
-        estimate = (np.cos(theta) * real - (rail_psd + vcm_psd - shifted) / 2) / np.sin(theta)
+        estimate = (np.cos(theta) * real - (rail_psd + vcm_psd - density) / 2) / np.sin(theta)
         better = np.abs(np.sin(theta)) > conditioning
         imag[better] = estimate[better]
         conditioning[better] = np.abs(np.sin(theta))[better]
+    if conditioning.min() < 0.5:
+        raise ModelError("the all-pass corners leave a frequency without a usable phase")
     cross = real + 1j * imag
     coherence = np.abs(cross) ** 2 / (rail_psd * vcm_psd)
     if np.any(coherence > 1.05):
         raise ModelError(f"rail-vcm coherence reaches {coherence.max():.2f}, above 1")
-    return freq, rail_psd, vcm_psd, cross
+    return cross
 
 
 def device_tables(work, vrail):
@@ -178,27 +189,54 @@ def device_tables(work, vrail):
 
 def unit_point(work, vtrip, vrail):
     run_deck(work, "unit_point", VTRIP=f"{vtrip:.6f}", VRAIL=f"{vrail:.6f}")
-    columns = []
-    for name in ("in", "out", "rail"):
-        data = table(work / f"y_{name}.dat", 7)
-        if len(data) != 10:
-            raise ModelError(f"y_{name}.dat: expected ten frequencies")
-        # source currents flow into the unit's terminal with the opposite sign
-        current = -(data[:, 1::2] + 1j * data[:, 2::2])
-        columns.append(current)
-    y = np.stack(columns, axis=-1)                          # frequency, terminal, driven
-    omega = 2 * np.pi * table(work / "y_in.dat", 7)[:, 0]
-    conductance = y[0].real
-    capacitance = y[0].imag / omega[0]
-    spread = np.abs(y[-1].imag / omega[-1] - capacitance).max() / np.abs(capacitance).max()
-    if spread > 0.02:
-        raise ModelError(f"unit capacitance differs by {100 * spread:.1f}% between 1 and 10 kHz")
+    tables = [table(work / f"y_{name}.dat", 7) for name in ("in", "out", "rail")]
+    conductance, capacitance = admittance(tables)
     freq, density = read(work / "unit_noise.dat", 2)
     return {
         "unit_capacitance_f": capacitance.tolist(),
         "unit_conductance_s": conductance.tolist(),
         "unit_noise": {"freq_hz": freq.tolist(), "psd_a2_hz": (density ** 2).tolist()},
     }
+
+
+def admittance(tables):
+    """Conductance and capacitance matrices of the unit from three AC runs.
+
+    Each table holds the frequency and the complex currents of the in, out and
+    rail sources while one terminal is driven. A source's current flows into
+    the unit's terminal with the opposite sign.
+    """
+    frequencies = tables[0][:, 0]
+    if len(frequencies) < 2:
+        raise ModelError("the admittance runs need at least two frequencies")
+    for data in tables:
+        if data.shape != (len(frequencies), 7) or not np.allclose(data[:, 0], frequencies):
+            raise ModelError("the admittance runs differ in their frequencies")
+    y = np.stack([-(data[:, 1::2] + 1j * data[:, 2::2]) for data in tables], axis=-1)
+    omega = 2 * np.pi * frequencies
+    conductance = y[0].real
+    capacitance = y[0].imag / omega[0]
+    spread = np.abs(y[-1].imag / omega[-1] - capacitance).max() / np.abs(capacitance).max()
+    if spread > 0.02:
+        raise ModelError(f"unit capacitance differs by {100 * spread:.1f}% across the AC runs")
+    return conductance, capacitance
+
+
+def mismatch_figures(at_trip, stepped, step):
+    """Trip-point and gain sigma of unit copies from their output currents.
+
+    at_trip holds each copy's output current with input and output at the
+    nominal trip point, stepped the same with the input raised by step.
+    """
+    at_trip, stepped = np.asarray(at_trip, float), np.asarray(stepped, float)
+    if at_trip.shape != stepped.shape or at_trip.size < 8:
+        raise ModelError("mismatch needs the same eight or more copies in both runs")
+    gm = (at_trip - stepped) / step
+    if np.any(gm <= 0):
+        raise ModelError("a unit copy has no positive transconductance")
+    offset = at_trip / gm
+    gain = gm / gm.mean() - 1
+    return float(offset.std(ddof=1)), float(gain.std(ddof=1))
 
 
 def unit_mismatch(work, header, vtrip, vrail):
@@ -211,13 +249,8 @@ def unit_mismatch(work, header, vtrip, vrail):
              VSTEP=f"{vtrip + TRIP_STEP:.6f}", COPIES=copies, CURRENTS=currents)
     at_trip = table(work / "copies_at_trip.dat", MISMATCH_COPIES + 1)[0, 1:]
     stepped = table(work / "copies_stepped.dat", MISMATCH_COPIES + 1)[0, 1:]
-    gm = (at_trip - stepped) / TRIP_STEP
-    if np.any(gm <= 0):
-        raise ModelError("a unit copy has no positive transconductance")
-    offset = at_trip / gm
-    gain = gm / gm.mean() - 1
-    return {"trip_sigma_v": float(offset.std(ddof=1)), "gain_sigma": float(gain.std(ddof=1)),
-            "copies": MISMATCH_COPIES}
+    trip_sigma, gain_sigma = mismatch_figures(at_trip, stepped, TRIP_STEP)
+    return {"trip_sigma_v": trip_sigma, "gain_sigma": gain_sigma, "copies": MISMATCH_COPIES}
 
 
 def capacitors(work, devices):

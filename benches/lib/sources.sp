@@ -6,6 +6,7 @@
 .param vcm_leak = 20p
 .param ptat_collapse = 1
 .param ictl_noise = 1
+.param ictl_rout = 10g
 
 * ------------------------------------------------------------------------------
 * PTAT control current
@@ -19,7 +20,7 @@
 * equals 4qI at every temperature. ictl_noise = 0 turns it off.
 .subckt bench_ptat vdd ictl
 bptat  vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
-rout   vdd ictl 10g
+rout   vdd ictl {ictl_rout}
 cout   vdd ictl 50f
 rnoise nz   0    {25.865m/ictl0}
 gnoise vdd  ictl nz 0 {ictl_noise*ictl0/25.865m}

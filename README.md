@@ -10,6 +10,9 @@ follower drives the band-pass output into the ADC's 2 pF. The response
 (low-pass, band-pass, high-pass, notch or all-pass) is chosen by how the inputs
 are connected.
 
+The datasheet, doc/datasheet.rst, gives the pins, the control current, the
+operating conditions, every figure with its source and the typical curves.
+
 ## 1 Block diagram
 
 The blocks and their main nets are shown below.
