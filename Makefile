@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
-BENCHES := ac supply psrr thd noise power loop startup modes chip
+BENCHES := ac supply psrr thd noise power loop startup modes chip model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS     := build/gds/soubiq_core.gds
@@ -27,7 +27,7 @@ typ: deps gds
 check: test rules signoff
 
 test: deps
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 signoff: gds
 	@for config in $(CONFIGS); do \
@@ -95,6 +95,7 @@ model: deps gds
 	        build/model/$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/thd_points.py typ build/model/typ/thd --jobs 3
+	$(PYTHON) scripts/plot_model.py build/model/typ --thd doc/thd_typ.png --noise doc/model_noise_typ.png
 
 # ------------------------------------------------------------------------------
 # Short benches at every corner crossing, outside CI

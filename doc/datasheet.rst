@@ -606,7 +606,175 @@ The drawn core is plotted below from its GDS by ``layout/plot_core.py``
 .. image:: layout_core.png
    :width: 100%
 
-7 Power
+7 Behavioural model
+-------------------
+
+The model (model/) is a Python description of the core's node equations. Each
+of the fourteen unit inverters is its NMOS and PMOS drain currents, read from
+device tables by cubic splines, with its gate and output capacitance as a
+3 x 3 matrix of the in, out and rail terminals. The KCL of v2b, u1, v2, vo and
+VREG is solved for the operating point, linearised for the five responses and
+the noise, and solved by harmonic balance for distortion. The regulator is a
+Norton source at VREG with its measured output impedance, so the units' signal
+current moves the rail as it does on the chip. Each unit carries a seeded trip
+offset and current factor for mismatch, and the thermal and flicker noise
+fitted to its own spectrum. The noise of the rail and of vcm enters with its
+measured cross spectrum, because both come from the control current and the
+replica.
+
+The parameters come from block simulations that the model bench makes at each
+corner through signoff's header and netlist, so nothing is typed in from an
+earlier run. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - NMOS and PMOS drain current over gate and drain voltage, 0 to 0.9 V in
+       5 mV steps
+     - DC sweeps of the replica's own devices, copied from the core netlist
+   * - Unit trip point, admittance matrix and output current noise
+     - operating point, AC at 1 kHz to 10 kHz and .noise of one unit on VREG
+   * - Trip-offset and current-factor sigma of one unit
+     - 128 copies of the unit with the corner's mismatch models, seed 1
+   * - C1, C2 and the wiring capacitance
+     - the MIM units of the core netlist measured at the corner, and the
+       extracted capacitors (extracted core)
+   * - Rail impedance, rail and vcm noise and their cross spectrum
+     - soubiq_reg and soubiq_start with the replica, the core's current drawn
+       by a noiseless sink
+
+The model bench (``model`` in signoff/soubiq.toml) then runs the transistor
+band-pass on its own and compares it with the model at the core output vo. The
+figures of the last run, ``make model`` (extracted core), are given below.
+The model_f0 row of section 5 allows 5% at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - f0, model (Hz)
+     - 6492.0
+     - 5942.1
+     - 7053.4
+   * - f0, transistors (Hz)
+     - 6483.2
+     - 5938.9
+     - 7022.8
+   * - model_f0 error (%)
+     - 0.14
+     - 0.05
+     - 0.43
+   * - Q, model / transistors
+     - 0.9946 / 0.9936
+     - 0.9872 / 0.9868
+     - 0.9924 / 0.9870
+   * - Noise at vo, 100 Hz to 20 kHz, model / .noise (uVrms)
+     - 71.6 / 71.5
+     - 67.0 / 66.9
+     - 77.4 / 77.0
+
+The long records that CI can't run on transistors come from the model
+(``make model``, ``python3 -m model records`` on the bench's parameters of the
+extracted core) and are given below. The noise record is 1.0 s long at
+131 kHz. Its Welch spectrum, integrated over 100 Hz to 20 kHz, agrees with the
+analytic integral within 0.9%. The mismatch rows use 1000 seeded draws (seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Noise at vo, analytic / 1 s record (uVrms)
+     - 71.6 / 72.2
+     - 67.0 / 67.6
+     - 77.4 / 77.9
+   * - Band-pass input for 1 dB compression at 6.49 kHz (mVpp)
+     - 264
+     - 372
+     - 137
+   * - f0 over 1000 draws, min to max (Hz)
+     - 6357 to 6668
+     - 5803 to 6122
+     - 6930 to 7220
+   * - f0 sigma (Hz)
+     - 48.9
+     - 50.6
+     - 44.4
+   * - Q over 1000 draws, min to max
+     - 0.959 to 1.032
+     - 0.948 to 1.028
+     - 0.961 to 1.025
+
+THD at vo for a tone at 6.49 kHz is given below at the typical corner for each
+connection with an output at f0, from the model and, at 10, 40 and 100 mVpp,
+from transistor transients (``scripts/thd_points.py``, schematic core). The
+model's curves at every level are plotted further below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Connection
+     - 10 mVpp, model / transistors (%)
+     - 40 mVpp, model / transistors (%)
+     - 100 mVpp, model / transistors (%)
+   * - low-pass
+     - 0.038 / 0.050
+     - 0.26 / 0.26
+     - 1.44 / 1.47
+   * - band-pass
+     - 0.113 / 0.112
+     - 0.44 / 0.43
+     - 1.06 / 1.02
+   * - high-pass
+     - 0.100 / 0.111
+     - 0.78 / 0.81
+     - 4.15 / 4.26
+   * - all-pass
+     - 0.338 / 0.330
+     - 1.35 / 1.32
+     - 3.30 / 3.15
+
+.. image:: thd_typ.png
+   :width: 80%
+
+The model's output noise density at the typical corner is plotted below with
+the spectrum of its 1 s record and the transistor .noise density of the model
+bench's own run (``make model``, ``scripts/plot_model.py``).
+
+.. image:: model_noise_typ.png
+   :width: 80%
+
+The model shows the following about the circuit.
+
+- The fourteen units give 65.8 uVrms of the 71.6 uVrms at typ. The rail and
+  the part of vcm that moves with it give 26.5 uVrms, and the rest of vcm
+  9.8 uVrms. The rail and vcm noise are coherent below about 1 kHz and nearly
+  independent near f0, so their cross spectrum changes the total by only
+  0.2% (71.8 uVrms when taken as independent).
+- The unit's flicker corner lies near 260 Hz, and the fitted flicker slope is
+  1.000 at every corner, so the band from 100 Hz up carries some flicker
+  noise from every unit.
+- Distortion grows fastest in the high-pass, and the all-pass is the worst
+  connection up to about 75 mVpp. The band-pass compresses by 1 dB at 137 mVpp
+  at fast_hot, where the trip point is lowest (0.165 V), against 264 mVpp at
+  typ.
+- Mismatch moves f0 by 0.75% (one sigma) at typ. The model's range over
+  1000 draws, 6357 Hz to 6668 Hz, is close to the 6353 Hz to 6703 Hz of the
+  30 transistor samples of the f0_mismatch row.
+- The planted C_dec fault of the sign-off configuration (a MOS decoupling
+  bank of 100 um copies) raises the rail impedance at 2 f0 to 53 kOhm. The
+  model bench tracks it at typ: f0 falls from 6492 Hz to 6440 Hz in the model
+  and from 6483 Hz to 6432 Hz on transistors, and the output noise rises from
+  71.6 uVrms to 87.5 uVrms because the rail noise grows with the impedance.
+
+8 Power
 -------
 
 The supply current of each block is given below from a transient of
@@ -651,7 +819,7 @@ typ,slow_cold,fast_hot --samples 0`` gives 0.370 uW and 0.616 uW at the
 other corners, so the 0.5 uW stretch limit, stated at typ, is not held at
 fast_hot.
 
-8 Area
+9 Area
 ------
 
 Only soubiq_core is drawn. The other blocks are estimated from their
@@ -682,8 +850,8 @@ bank below it.
      - 236,000
      - about 0.24 mm2 before placement and wiring
 
-9 Limits of verification
-------------------------
+10 Limits of verification
+-------------------------
 
 The figures above come from the runs named beside them, and the points below
 were not simulated or drawn.

@@ -147,3 +147,29 @@ benches at the corner named.
    cap_cmim, and the kit's deck allows at most 5,625 um2 of MIM in one device
    (MIM.g). Each is now four equal units of half the side, in the schematic
    and in the layout, which keeps the sized area exactly.
+
+6 Model
+-------
+
+6.1 Rail noise left over below zero
+   The first model bench split the rail noise into a part shared with vcm,
+   through one transfer from vcm to VREG measured by an AC current into the
+   control-current node, and an independent rest. At typ the rest came out
+   negative from about 300 Hz to 100 kHz, down to -1.6 times the rail density
+   near 30 kHz, because the replica's own device noise reaches vcm and VREG
+   through other transfers than the control current does. The bench now
+   measures the cross spectrum of VREG and vcm from the noise of v(vreg) -
+   v(vcm) and of v(vreg) minus a noiseless all-pass copy of vcm at seven
+   corners, and the model splits rail and vcm noise by a Cholesky factor.
+
+6.2 Unit noise fit above 250 kHz
+   The unit's output current noise rises above about 250 kHz, which a thermal
+   plus flicker fit can't follow, and a fit over the whole spectrum missed by
+   up to 22%. The fit now stops at 100 kHz, above the noise band and the
+   record's useful range, and misses by 0.3% at every corner.
+
+6.3 Harmonic balance slowed by threaded BLAS
+   With the machine busy, multi-threaded OpenBLAS made each 252 x 252
+   harmonic-balance solve about 100 times slower. The model sets one BLAS
+   thread before numpy loads, and once more at run time through ctypes for a
+   test session that has already loaded numpy.

@@ -118,11 +118,9 @@ def regulator(work):
     analysis.check_working({"vrep": point["ictl"], "vreg": point["vreg"], "vcm": point["vcm"]})
     freq, (z,) = complex_pairs(read(work / "rail_z.dat", 3))
     noise_freq, rail_psd, vcm_psd, cross = bias_noise(work)
-    rail_on_z = np.interp(np.log10(freq), np.log10(noise_freq), rail_psd)
     return point, {
         "rail": {"freq_hz": freq.tolist(), "impedance_re_ohm": z.real.tolist(),
-                 "impedance_im_ohm": z.imag.tolist(), "noise_psd_v2_hz": rail_on_z.tolist()},
-        "vcm_noise": {"freq_hz": noise_freq.tolist(), "psd_v2_hz": vcm_psd.tolist()},
+                 "impedance_im_ohm": z.imag.tolist()},
         "bias_noise": {"freq_hz": noise_freq.tolist(), "rail_psd_v2_hz": rail_psd.tolist(),
                        "vcm_psd_v2_hz": vcm_psd.tolist(), "cross_re_v2_hz": cross.real.tolist(),
                        "cross_im_v2_hz": cross.imag.tolist()},

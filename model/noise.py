@@ -80,7 +80,7 @@ def _interpolate(freq, grid, values):
 # ------------------------------------------------------------------------------
 
 def sources(biquad, freq):
-    """Each noise source's density and its transfer to vo, as {name: (psd, transfer)}.
+    """Each independent noise source's density and its transfer to vo, as {name: (psd, transfer)}.
 
     The units carry current noise, the rail and vcm voltage noise.
     """
@@ -93,20 +93,29 @@ def sources(biquad, freq):
         found[name] = (unit_psd, impedance[:, biquad.index[net]])
 
     # The rail noise enters as a Norton current v_n Y_reg at vreg, or as the
-    # rail voltage itself when the rail is ideal.
-    rail = params.rail
-    rail_psd = _interpolate(freq, rail.freq_hz, rail.noise_psd_v2_hz)
+    # rail voltage itself when the rail is ideal. vcm noise moves every input
+    # and the vcm net together.
     if biquad.ideal_rail:
         rail_transfer = biquad.node_response((RAIL,), freq)[:, biquad.output]
     else:
         rail_transfer = impedance[:, biquad.rail] * biquad.rail_admittance(freq)
-    found["rail"] = (rail_psd, rail_transfer)
+    vcm_transfer = biquad.node_response(INPUTS + ("vcm",), freq)[:, biquad.output]
 
-    # vcm noise moves every input and the vcm net together. It is taken as
-    # uncorrelated with the rail noise, which is an approximation because both
-    # come from the replica loop.
-    vcm_psd = _interpolate(freq, params.vcm_noise.freq_hz, params.vcm_noise.psd)
-    found["vcm"] = (vcm_psd, biquad.node_response(INPUTS + ("vcm",), freq)[:, biquad.output])
+    # Rail and vcm noise share the control current and the replica, so they are
+    # split into two independent sources (a Cholesky factor of their 2 x 2
+    # density matrix): one that drives the rail and the part of vcm that goes
+    # with it, and the rest of vcm.
+    bias = params.bias_noise
+    rail_psd = _interpolate(freq, bias.freq_hz, bias.rail_psd)
+    vcm_psd = _interpolate(freq, bias.freq_hz, bias.vcm_psd)
+    cross = (_interpolate(freq, bias.freq_hz, bias.cross.real)
+             + 1j * _interpolate(freq, bias.freq_hz, bias.cross.imag))
+    root = np.sqrt(rail_psd)
+    shared = np.divide(np.conj(cross), root, out=np.zeros_like(cross), where=root > 0)
+    alone = np.sqrt(np.maximum(vcm_psd - np.abs(shared) ** 2, 0.0))
+    unit_density = np.ones_like(freq)
+    found["bias"] = (unit_density, root * rail_transfer + shared * vcm_transfer)
+    found["vcm"] = (unit_density, alone * vcm_transfer)
     return found
 
 

@@ -44,11 +44,19 @@ class Capacitor:
 class Rail:
     freq_hz: np.ndarray
     impedance_ohm: np.ndarray
-    noise_psd_v2_hz: np.ndarray
 
     @property
     def ideal(self):
         return not np.any(self.impedance_ohm)
+
+
+@dataclass(frozen=True)
+class BiasNoise:
+    """Open-circuit noise of the rail and of vcm, and their cross spectrum <v_rail v_vcm*>."""
+    freq_hz: np.ndarray
+    rail_psd: np.ndarray
+    vcm_psd: np.ndarray
+    cross: np.ndarray
 
 
 @dataclass
@@ -68,7 +76,7 @@ class Params:
     gain_sigma: float
     capacitors: list
     rail: Rail
-    vcm_noise: Spectrum
+    bias_noise: BiasNoise
     cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
@@ -195,13 +203,25 @@ def _rail(reader, data):
     shape = (len(freq),)
     real = reader.array(rail, "rail.impedance_re_ohm", shape)
     imaginary = reader.array(rail, "rail.impedance_im_ohm", shape)
-    noise = reader.array(rail, "rail.noise_psd_v2_hz", shape)
-    if np.any(noise < 0):
-        reader.fail("rail.noise_psd_v2_hz", "density must not be negative")
     impedance = real + 1j * imaginary
     if np.any(impedance) and np.any(impedance == 0):
         reader.fail("rail", "impedance is zero at some points only")
-    return Rail(freq, impedance, noise)
+    return Rail(freq, impedance)
+
+
+def _bias_noise(reader, data):
+    section = reader.section(data, "bias_noise")
+    freq = reader.grid(section, "bias_noise.freq_hz", 1, positive=True)
+    shape = (len(freq),)
+    rail = reader.array(section, "bias_noise.rail_psd_v2_hz", shape)
+    vcm = reader.array(section, "bias_noise.vcm_psd_v2_hz", shape)
+    cross = (reader.array(section, "bias_noise.cross_re_v2_hz", shape)
+             + 1j * reader.array(section, "bias_noise.cross_im_v2_hz", shape))
+    if np.any(rail < 0) or np.any(vcm < 0):
+        reader.fail("bias_noise", "density must not be negative")
+    if np.any(np.abs(cross) ** 2 > 1.05 * rail * vcm):
+        reader.fail("bias_noise", "cross spectrum exceeds a coherence of 1")
+    return BiasNoise(freq, rail, vcm, cross)
 
 
 def _matrix(reader, data, key):
@@ -249,7 +269,7 @@ def from_dict(data, source="<parameters>"):
         gain_sigma=reader.number(mismatch, "mismatch.gain_sigma", least=0.0),
         capacitors=_capacitors(reader, data),
         rail=_rail(reader, data),
-        vcm_noise=_spectrum(reader, data, "vcm_noise", "psd_v2_hz"),
+        bias_noise=_bias_noise(reader, data),
     )
     if len(params.unit_noise.freq_hz) < 3:
         reader.fail("unit_noise.freq_hz", "at least three points are needed for the fit")

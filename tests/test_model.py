@@ -13,7 +13,7 @@ from scipy.integrate import quad
 
 from measure import analysis
 from model import ModelError, mismatch, noise
-from model.biquad import CONNECTIONS, UNIT_NAMES, Biquad
+from model.biquad import CONNECTIONS, INPUTS, RAIL, UNIT_NAMES, Biquad
 from model.params import from_dict, load
 from model.unit import UnitErrors
 
@@ -47,7 +47,7 @@ def flat(value):
     return [value] * len(SPOTS)
 
 
-def ideal(drain_slope=0.0, rail_ohm=0.0, vcm_psd=0.0):
+def ideal(drain_slope=0.0, rail_ohm=0.0, vcm_psd=0.0, rail_psd=0.0, cross=0j):
     return {
         "format": "soubiq-model-params 1",
         "corner": {"name": "ideal", "process": "tt", "vdd": 1.2, "temp_c": 27.0,
@@ -63,8 +63,10 @@ def ideal(drain_slope=0.0, rail_ohm=0.0, vcm_psd=0.0):
         "mismatch": {"trip_sigma_v": 2e-3, "gain_sigma": 0.01},
         "capacitors": [{"a": "u1", "b": "vss", "farad": C1}, {"a": "v2", "b": "vss", "farad": C2}],
         "rail": {"freq_hz": SPOTS, "impedance_re_ohm": flat(rail_ohm),
-                 "impedance_im_ohm": flat(0.0), "noise_psd_v2_hz": flat(0.0)},
-        "vcm_noise": {"freq_hz": SPOTS, "psd_v2_hz": flat(vcm_psd)},
+                 "impedance_im_ohm": flat(0.0)},
+        "bias_noise": {"freq_hz": SPOTS, "rail_psd_v2_hz": flat(rail_psd),
+                       "vcm_psd_v2_hz": flat(vcm_psd), "cross_re_v2_hz": flat(cross.real),
+                       "cross_im_v2_hz": flat(cross.imag)},
     }
 
 
@@ -259,6 +261,24 @@ def test_noise_record_agrees_with_integral(noisy):
     assert len(record) / noise.RECORD_RATE_HZ >= 1.0
     freq, psd = noise.record_spectrum(record)
     assert noise.band_uvrms(freq, psd) == pytest.approx(noise.integrated_uvrms(noisy), rel=0.03)
+
+
+def test_correlated_rail_and_vcm_noise():
+    freq = np.geomspace(100.0, 20e3, 30)
+    quiet = Biquad(from_dict(ideal()))
+    rail = quiet.node_response((RAIL,), freq)[:, quiet.output]
+    vcm = quiet.node_response(INPUTS + ("vcm",), freq)[:, quiet.output]
+    units = noise.output_psd(quiet, freq)
+    density = 1e-14
+    found = {}
+    for k in (0.5, -0.5, 0.5j):
+        # vcm = k * rail, so <rail vcm*> = conj(k) * S_rail
+        model = Biquad(from_dict(ideal(rail_psd=density, vcm_psd=abs(k) ** 2 * density,
+                                       cross=np.conj(k) * density)))
+        found[k] = noise.output_psd(model, freq)
+        assert np.allclose(found[k], units + density * np.abs(rail + k * vcm) ** 2, rtol=1e-6)
+    uncorrelated = units + density * (np.abs(rail) ** 2 + 0.25 * np.abs(vcm) ** 2)
+    assert max(np.max(np.abs(found[k] / uncorrelated - 1)) for k in found) > 0.1
 
 
 def test_noise_fit_known_answer():
