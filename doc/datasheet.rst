@@ -343,11 +343,10 @@ samples of each corner on a mismatch row. Typ is the typ corner's value, or
 the mean of its 30 samples on a mismatch row. A row that the specification
 states at the typical corner alone (power, power_low, responses) has one
 value. The table is written by ``scripts/datasheet_table.py`` from the
-values.csv of ``signoff sim signoff/soubiq.toml ac supply psrr thd noise
-power loop startup modes chip vcm_load --samples 30 -j 2``, named "signoff
-sim, 30 samples" in the Run column. Its figures equal those of the results
-table in the SOUBIQ overview (section 3), which comes from the whole sign-off
-run in CI.
+values.csv of ``signoff run signoff/soubiq.toml``, run by CI in a fresh clone
+(named "signoff run, CI" in the Run column), and equals the results table in
+the SOUBIQ overview (section 3). The model_f0 row compares the model with the
+transistors at the same corner, and section 7 gives its figures.
 
 A Source of "extracted core" means the extracted layout of soubiq_core with
 the schematics of soubiq_reg, soubiq_start and soubiq_buf. signoff labels
@@ -375,7 +374,7 @@ nothing.
      - 5192 to 7788
      - Hz
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - f0_supply_shift
      - -
      - 0.05545
@@ -384,7 +383,7 @@ nothing.
      - <= 3
      - %
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - psrr
      - -
      - 54.67
@@ -393,7 +392,7 @@ nothing.
      - >= 40
      - dB
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - q
      - mismatch
      - 0.9653
@@ -402,7 +401,7 @@ nothing.
      - 0.8 to 1.25
      -
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - thd
      - -
      - 0.3077
@@ -411,7 +410,7 @@ nothing.
      - <= 3
      - %
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - noise
      - -
      - 68.85
@@ -420,7 +419,7 @@ nothing.
      - <= 120
      - uVrms
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - power
      - -
      - 0.4639
@@ -429,7 +428,7 @@ nothing.
      - <= 0.8
      - uW
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - psrr_100k (stretch)
      - -
      - 60.57
@@ -438,7 +437,7 @@ nothing.
      - >= 50
      - dB
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - power_low (stretch)
      - -
      - 0.4639
@@ -447,7 +446,7 @@ nothing.
      - <= 0.5
      - uW
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - loop_pm
      - -
      - 65.22
@@ -456,7 +455,7 @@ nothing.
      - >= 45
      - deg
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - startup
      - vdd=1.08
      - 2437
@@ -465,7 +464,7 @@ nothing.
      - <= 5000
      - us
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - startup
      - vdd=1.32
      - 2428
@@ -474,7 +473,7 @@ nothing.
      - <= 5000
      - us
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - responses
      - -
      - 5
@@ -483,7 +482,7 @@ nothing.
      - >= 5
      -
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - chip_bp_gain
      - -
      - -0.3981
@@ -492,16 +491,16 @@ nothing.
      - -3 to 1
      - dB
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - model_f0
      - -
-     -
-     -
-     -
+     - 0.05402
+     - 0.1357
+     - 0.4347
      - <= 5
      - %
-     - model, see section on the model
-     -
+     - model
+     - signoff run, CI
    * - loop_dc_gain
      - -
      - 104.7
@@ -510,7 +509,7 @@ nothing.
      - >= 20
      -
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - rail_impedance
      - -
      - 25.75
@@ -519,7 +518,7 @@ nothing.
      - <= 50
      - kOhm
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - rail_impedance_2f0
      - -
      - 15.08
@@ -528,7 +527,7 @@ nothing.
      - <= 25
      - kOhm
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - vcm_load_shift
      - -
      - 0.06383
@@ -537,7 +536,7 @@ nothing.
      - <= 0.5
      - %
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - f0_mismatch
      - mismatch
      - 5804
@@ -546,7 +545,7 @@ nothing.
      - 5192 to 7788
      - Hz
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
    * - psrr_mismatch
      - mismatch
      - 54.48
@@ -555,7 +554,7 @@ nothing.
      - >= 40
      - dB
      - extracted core
-     - signoff sim, 30 samples
+     - signoff run, CI
 
 6 Typical curves
 ----------------

@@ -84,7 +84,8 @@ The table below is written by `make results` from the spec/values.csv of
 comes from the extracted layout of soubiq_core with the schematics of
 soubiq_reg, soubiq_start and soubiq_buf. signoff labels such a figure
 "schematic", because it calls a figure extracted only when every block of its
-bench is drawn. Rows below chip_bp_gain are the project's own.
+bench is drawn. model_f0 compares the model with the transistors. Rows below
+it are the project's own.
 
 | Row | Condition | Limit | Unit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -102,6 +103,7 @@ bench is drawn. Rows below chip_bp_gain are the project's own.
 | startup | vdd=1.32 | <= 5000 | us | 3522 (schematic) | 4237 (schematic) | 2428 (schematic) |
 | responses | - | >= 5 |  | 5 (schematic) | not a row here | not a row here |
 | chip_bp_gain | - | -3 to 1 | dB | -0.03501 (schematic) | -0.1603 (schematic) | -0.3981 (schematic) |
+| model_f0 | - | <= 5 | % | 0.1357 (schematic) | 0.05402 (schematic) | 0.4347 (schematic) |
 | loop_dc_gain | - | >= 20 |  | 148.2 (schematic) | 104.7 (schematic) | 286.2 (schematic) |
 | rail_impedance | - | <= 50 | kOhm | 29.15 (schematic) | 25.75 (schematic) | 36.51 (schematic) |
 | rail_impedance_2f0 | - | <= 25 | kOhm | 16.89 (schematic) | 15.08 (schematic) | 17.92 (schematic) |
