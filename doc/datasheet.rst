@@ -756,7 +756,7 @@ The model shows the following about the circuit.
   the part of vcm that moves with it give 26.5 uVrms, and the rest of vcm
   9.8 uVrms. The rail and vcm noise are coherent below about 1 kHz and nearly
   independent near f0, so their cross spectrum changes the total by only
-  0.2% (71.8 uVrms when taken as independent).
+  0.2% (71.8 uVrms with the cross spectrum set to zero, same parameters).
 - The unit's flicker corner lies near 260 Hz, and the fitted flicker slope is
   1.000 at every corner, so the band from 100 Hz up carries some flicker
   noise from every unit.
@@ -768,8 +768,10 @@ The model shows the following about the circuit.
   1000 draws, 6357 Hz to 6668 Hz, is close to the 6353 Hz to 6703 Hz of the
   30 transistor samples of the f0_mismatch row.
 - The planted C_dec fault of the sign-off configuration (a MOS decoupling
-  bank of 100 um copies) raises the rail impedance at 2 f0 to 53 kOhm. The
-  model bench tracks it at typ: f0 falls from 6492 Hz to 6440 Hz in the model
+  bank of 100 um copies) raises the rail impedance at 2 f0 to 53 kOhm at typ
+  (``signoff sim signoff/soubiq.toml model loop --corner typ`` in a copy of
+  the project with the patch applied, extracted core). The model bench tracks
+  it: f0 falls from 6492 Hz to 6440 Hz in the model
   and from 6483 Hz to 6432 Hz on transistors, and the output noise rises from
   71.6 uVrms to 87.5 uVrms because the rail noise grows with the impedance.
 
