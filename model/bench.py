@@ -112,10 +112,16 @@ def mismatch_header(text):
 # Block runs
 # ------------------------------------------------------------------------------
 
+def working_point(path, extra=()):
+    """Operating point of a deck that writes VREP (the ictl net), VREG, vcm and the pass gate."""
+    point = read_point(path, ["vrep", "vreg", "vcm", "gate", *extra])
+    analysis.check_working(point)
+    return point
+
+
 def regulator(work):
     run_deck(work, "rail")
-    point = read_point(work / "op.dat", ["ictl", "vreg", "vcm", "gate", "vctl"])
-    analysis.check_working({"vrep": point["ictl"], "vreg": point["vreg"], "vcm": point["vcm"]})
+    point = working_point(work / "op.dat", ["ictl_a"])
     freq, (z,) = complex_pairs(read(work / "rail_z.dat", 3))
     noise_freq, rail_psd, vcm_psd, cross = bias_noise(work)
     return point, {
@@ -270,8 +276,7 @@ def capacitors(work, devices):
 
 def transistors(work):
     log = run_deck(work, "bandpass")
-    point = read_point(work / "op.dat", ["ictl", "vreg", "vcm", "gate"])
-    analysis.check_working({"vrep": point["ictl"], "vreg": point["vreg"], "vcm": point["vcm"]})
+    working_point(work / "op.dat")
     freq, (vo, vout) = complex_pairs(read(work / "bandpass.dat", 5))
     noise = [line for line in log.splitlines() if line.startswith("transistor_noise_uvrms")]
     if len(noise) != 1:
@@ -311,9 +316,9 @@ def parameters(env, work):
         "corner": {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
                    "vdd": float(env["SIGNOFF_VDD"]), "temp_c": float(env["SIGNOFF_TEMP"]),
                    "netlist": "extracted" if extracted else "schematic"},
-        "operating_point": {"vreg_v": vrail, "vrep_v": point["ictl"], "vcm_v": point["vcm"],
+        "operating_point": {"vreg_v": vrail, "vrep_v": point["vrep"], "vcm_v": point["vcm"],
                             "trip_v": vtrip,
-                            "ictl_a": point["vctl"]},
+                            "ictl_a": point["ictl_a"]},
         **devices_tables,
         **unit_point(work, vtrip, vrail),
         "mismatch": unit_mismatch(work, header, vtrip, vrail),
