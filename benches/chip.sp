@@ -11,7 +11,7 @@ vs1    s1   0 0
 vs2a   s2a  0 sin(0 20m 6490)
 vs2b   s2b  0 0
 vs3    s3   0 0
-xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
+xbench vdd vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 
 .control
 set wr_singlescale

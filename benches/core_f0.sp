@@ -12,7 +12,7 @@ SOUBIQ core band-pass f0 on an ideal rail
 * The control current sets VREP through the replica as in the chip, and a
 * follower copies it onto VREG in place of the regulator.
 vdd    vdd   0 {vdd}
-xptat  vdd   vrep        bench_ptat
+xptat  vdd   vdd   vrep   bench_ptat
 erail  vreg  0 vrep 0 1
 
 * ------------------------------------------------------------------------------
@@ -27,8 +27,11 @@ xd2a   vcm   s2a  in2a   bench_drive
 xd2b   vcm   s2b  in2b   bench_drive
 xd3    vcm   s3   in3    bench_drive
 
-xdut   vreg  vrep 0 in1 in2a in2b in3 vo vcm soubiq_core
-xbuf   vdd   0    vcm vo vout soubiq_buf
+xdut   vreg  vrep 0 in1 in2a in2b in3 vo vcm t4 t3 t2 t1 t0 soubiq_core
+xtrim  vdd   t4 t3 t2 t1 t0 bench_trim
+xbuf   vdd   0    vcm vo vout en enb soubiq_buf
+xen    vdd   en   bench_logic
+venb   enb   0    0
 cw_vo  vo    0    8f
 cadc   vout  0    2p
 

@@ -5,15 +5,17 @@ SOUBIQ regulation loop gain
 .include benches/lib/sources.sp
 
 vdd    vdd  0 {vdd}
-xptat  vdd ictl bench_ptat
+xptat  vdd vdd ictl bench_ptat
 xload  vcm bench_vcm_load
 cadc   vout 0 2p
 
 * blocks wired as in soubiq, with the sense input opened for AC only
-xcore  vreg ictl 0 vcm vcm vcm vcm vo vcm soubiq_core
-xreg   vdd 0 ictl vreg sense vcm gate soubiq_reg
-xstart vdd 0 ictl vreg gate vcm soubiq_start
-xbuf   vdd 0 vcm vo vout soubiq_buf
+xcore  vreg ictl 0 vcm vcm vcm vcm vo vcm t4 t3 t2 t1 t0 soubiq_core
+xreg   vdd 0 ictl vreg sense vcm gate en enb soubiq_reg
+xstart vdd 0 ictl vreg gate vcm en soubiq_start
+xbuf   vdd 0 vcm vo vout en enb soubiq_buf
+xen    vdd en bench_logic
+xtrim  vdd t4 t3 t2 t1 t0 bench_trim
 cw_vreg vreg 0 25f
 cw_vcm  vcm  0 20f
 cw_vo   vo   0 8f

@@ -2,7 +2,7 @@
 * soubiq_buf.sp   output source follower with cascoded bias
 * ------------------------------------------------------------------------------
 
-.subckt soubiq_buf vdd vss vcm vo vout
+.subckt soubiq_buf vdd vss vcm vo vout en enb
 
 * ------------------------------------------------------------------------------
 * Source follower

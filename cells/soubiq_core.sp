@@ -4,7 +4,7 @@
 
 .include soubiq_inv.sp
 
-.subckt soubiq_core vreg vrep vss vin1 vin2a vin2b vin3 vo vcm
+.subckt soubiq_core vreg vrep vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1 trim0
 
 * ------------------------------------------------------------------------------
 * Inverting stage

@@ -2,7 +2,13 @@
 * soubiq_reg.sp   replica-bias regulator for the filter rail
 * ------------------------------------------------------------------------------
 
-.subckt soubiq_reg vdd vss vrep vreg sense vcm gate
+.subckt soubiq_reg vdd vss vrep vreg sense vcm gate en enb
+
+* ------------------------------------------------------------------------------
+* Enable inverter
+* ------------------------------------------------------------------------------
+xenp   enb    en     vdd   vdd  sg13_lv_pmos  w=0.3u  l=1u   ng=1  ad=0.09p  as=0.09p  pd=1.2u   ps=1.2u
+xenn   enb    en     vss   vss  sg13_lv_nmos  w=0.3u  l=1u   ng=1  ad=0.09p  as=0.09p  pd=1.2u   ps=1.2u
 
 * ------------------------------------------------------------------------------
 * Error amplifier

@@ -2,7 +2,7 @@
 * soubiq_start.sp   start-up pull-down on the pass gate
 * ------------------------------------------------------------------------------
 
-.subckt soubiq_start vdd vss vrep vreg gate vcm
+.subckt soubiq_start vdd vss vrep vreg gate vcm en
 * vdd and vrep are not used by this circuit and are kept for the block's ports.
 
 * ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ vptat  vdd_ptat 0 {vdd}
 vreg   vdd_reg  0 {vdd}
 vbuf   vdd_buf  0 {vdd}
 
-xptat  vdd_ptat ictl bench_ptat
+xptat  vdd_ptat vdd_ptat ictl bench_ptat
 xload  vcm bench_vcm_load
 cadc   vout 0 2p
 xcore  rail ictl 0 vcm vcm vcm vcm vo vcm soubiq_core

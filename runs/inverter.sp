@@ -6,7 +6,7 @@ SOUBIQ unit inverter at its trip point
 
 * replica on its control current
 vdd    vdd  0 {vdd}
-xptat  vdd vrep bench_ptat
+xptat  vdd vdd vrep bench_ptat
 xrep   vcm vcm vrep 0 soubiq_inv
 
 * copies on a rail that follows VREP, input at vcm plus the test signal

@@ -8,7 +8,7 @@ SOUBIQ leakage of the released start-up and of C_dec
 * Whole circuit, start-up gate current through a probe
 * ------------------------------------------------------------------------------
 vdd    vdd  0 {vdd}
-xptat  vdd ictl bench_ptat
+xptat  vdd vdd ictl bench_ptat
 xload  vcm bench_vcm_load
 cadc   vout 0 2p
 xcore  vreg ictl 0 vcm vcm vcm vcm vo vcm soubiq_core

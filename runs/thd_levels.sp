@@ -19,7 +19,7 @@ vs1    s1   0 sin(0 {vpk*w1} 6490)
 vs2a   s2a  0 sin(0 {vpk*w2a} 6490)
 vs2b   s2b  0 sin(0 {vpk*w2b} 6490)
 vs3    s3   0 sin(0 {vpk*w3} 6490)
-xbench vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
+xbench vdd vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 
 .control
 set wr_singlescale

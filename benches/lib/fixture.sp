@@ -2,10 +2,20 @@
 * fixture.sp   SOUBIQ with its control current, drivers and ADC load
 * ------------------------------------------------------------------------------
 
-.subckt bench_fixture vdd sig1 sig2a sig2b sig3 vcm vout ictl
-xptat  vdd ictl              bench_ptat
-xdut   vdd 0 ictl in1 in2a in2b in3 vcm vout soubiq
+* ------------------------------------------------------------------------------
+* Part, drivers and loads
+* ------------------------------------------------------------------------------
+* enable is a logic level from the bench. It drives the en pin and starts or
+* stops the control current with it. Benches that keep the part on tie it to
+* vdd, so a supply ramp wakes the part. vddip carries the part's own supply
+* current, without the control current.
+.subckt bench_fixture vdd enable sig1 sig2a sig2b sig3 vcm vout ictl
+xptat  vdd enable ictl       bench_ptat
+vddip  vdd vddip 0
+xdut   vddip 0 ictl en t4 t3 t2 t1 t0 in1 in2a in2b in3 vcm vout soubiq
 xload  vcm                   bench_vcm_load
+xen    enable en             bench_logic
+xtrim  vdd t4 t3 t2 t1 t0    bench_trim
 
 * input drivers
 xd1    vcm sig1  in1         bench_drive

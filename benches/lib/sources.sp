@@ -7,6 +7,7 @@
 .param ptat_collapse = 1
 .param ictl_noise = 1
 .param ictl_rout = 10g
+.param trim_code = 16
 
 * ------------------------------------------------------------------------------
 * PTAT control current
@@ -14,12 +15,15 @@
 * The current collapses with VDD - ICTL, as a cascoded PTAT source does, so a
 * supply ramp starts from a dead control current and empty C_ref and C_cm.
 * ptat_collapse = 0 gives the ideal source, which is live before the ramp.
+* enable scales the current as a fraction of vdd, so the bench can stop it
+* together with the en pin.
 *
 * The B-source is silent, so rnoise and gnoise add the shot noise of a 1:1
 * mirror in weak inversion, 2 x 2qI. rnoise is UT/I at 300.15 K, so its 4kT/R
 * equals 4qI at every temperature. ictl_noise = 0 turns it off.
-.subckt bench_ptat vdd ictl
+.subckt bench_ptat vdd enable ictl
 bptat  vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
++                  * min(1, max(v(enable)/max(v(vdd), 0.1), 0))
 rout   vdd ictl {ictl_rout}
 cout   vdd ictl 50f
 rnoise nz   0    {25.865m/ictl0}
@@ -46,4 +50,30 @@ cload vcm 0 2p
 ecm  mid 0 vcm 0 1
 esig src mid sig 0 1
 rsrc src out 10k
+.ends
+
+* ------------------------------------------------------------------------------
+* Logic pin driver
+* ------------------------------------------------------------------------------
+* A static pin is driven from vdd or vss through the driver's 10 kOhm.
+.subckt bench_logic level out
+elog   src 0 level 0 1
+rlog   src out 10k
+.ends
+
+* ------------------------------------------------------------------------------
+* Trim pins
+* ------------------------------------------------------------------------------
+* trim_code sets the five binary pins, trim4 first, each from vdd or vss.
+.subckt bench_trim vdd t4 t3 t2 t1 t0
+et4    s4 0 vdd 0 {floor(trim_code/16) - 2*floor(trim_code/32)}
+et3    s3 0 vdd 0 {floor(trim_code/8) - 2*floor(trim_code/16)}
+et2    s2 0 vdd 0 {floor(trim_code/4) - 2*floor(trim_code/8)}
+et1    s1 0 vdd 0 {floor(trim_code/2) - 2*floor(trim_code/4)}
+et0    s0 0 vdd 0 {trim_code - 2*floor(trim_code/2)}
+rt4    s4 t4 10k
+rt3    s3 t3 10k
+rt2    s2 t2 10k
+rt1    s1 t1 10k
+rt0    s0 t0 10k
 .ends

@@ -8,12 +8,13 @@ SOUBIQ model: regulator output impedance and noise at the rail
 .include @ROOT@/benches/lib/sources.sp
 
 vdd    vdd  0 {vdd}
-xptat  vdd  source bench_ptat
+xptat  vdd  vdd  source bench_ptat
 vctl   source ictl 0
 xload  vcm  bench_vcm_load
 xrep   vcm  vcm  ictl 0 model_unit
-xreg   vdd  0 ictl vreg vreg vcm gate soubiq_reg
-xstart vdd  0 ictl vreg gate vcm soubiq_start
+xreg   vdd  0 ictl vreg vreg vcm gate en enb soubiq_reg
+xstart vdd  0 ictl vreg gate vcm en soubiq_start
+xen    vdd  en bench_logic
 cw_vreg vreg 0 25f
 cw_vcm  vcm  0 20f
 
