@@ -10,12 +10,21 @@ xload  vcm bench_vcm_load
 cadc   vout 0 2p
 
 * blocks wired as in soubiq, with the sense input opened for AC only
-xcore  vreg ictl 0 vcm vcm vcm vcm vo vcm t4 t3 t2 t1 t0 soubiq_core
+xcore  vreg ictl 0 in1 in2a in2b in3 vo vcm t4 t3 t2 t1 t0 soubiq_core
 xreg   vdd 0 ictl vreg sense vcm gate en enb soubiq_reg
 xstart vdd 0 ictl vreg gate vcm en soubiq_start
 xbuf   vdd 0 vcm vo vout en enb soubiq_buf
 xen    vdd en bench_logic
 xtrim  vdd t4 t3 t2 t1 t0 bench_trim
+
+* Inputs through the fixture's drivers. Tied straight to vcm, the input gates'
+* leakage from VREG lifts vcm and VREP with the rail, and at fast_hot that
+* path through the amplifier's inverting input outweighs the opened loop.
+xd1    vcm 0 in1  bench_drive
+xd2a   vcm 0 in2a bench_drive
+xd2b   vcm 0 in2b bench_drive
+xd3    vcm 0 in3  bench_drive
+
 cw_vreg vreg 0 25f
 cw_vcm  vcm  0 20f
 cw_vo   vo   0 8f
@@ -23,8 +32,12 @@ lbreak vreg sense 1g
 cinj   sense inj 1
 vinj   inj  0 dc 0 ac 1
 iprobe 0    vreg dc 0 ac 0
-.nodeset v(ictl)=0.6 v(vreg)=0.6 v(sense)=0.6 v(vcm)=0.22 v(gate)={vdd-0.45} v(xreg.diode)={vdd-0.45} v(xreg.tail)=0.15
+.nodeset v(ictl)=0.6 v(vreg)=0.6 v(sense)=0.6 v(vcm)=0.22 v(gate)={vdd-0.45} v(xreg.diode)={vdd-0.45} v(xreg.tail)=0.42
 + v(xbuf.boost)=0 v(xbuf.boostn)={vdd}
++ v(xreg.comp)={vdd-0.45}
++ v(xreg.in1b)=0.455 v(xreg.in1c)=0.435 v(xreg.in2b)=0.455 v(xreg.in2c)=0.435
++ v(xreg.ld1b)={vdd-0.02} v(xreg.ld1c)={vdd-0.05} v(xreg.ld2b)={vdd-0.02} v(xreg.ld2c)={vdd-0.05}
++ v(xreg.t2)=0.05 v(xreg.t3)=0.027 v(xreg.t4)=0.012 v(xreg.tsw)=0 v(xstart.kick)=0.6
 
 .control
 set wr_singlescale

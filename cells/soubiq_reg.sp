@@ -7,31 +7,56 @@
 * ------------------------------------------------------------------------------
 * Enable inverter
 * ------------------------------------------------------------------------------
-xenp   enb    en     vdd   vdd  sg13_lv_pmos  w=0.3u  l=1u   ng=1  ad=0.09p  as=0.09p  pd=1.2u   ps=1.2u
-xenn   enb    en     vss   vss  sg13_lv_nmos  w=0.3u  l=1u   ng=1  ad=0.09p  as=0.09p  pd=1.2u   ps=1.2u
+* Minimum devices, because the on PMOS leaks through its gate while en is low
+* (4 pA at typ, 0.3 nA at fast_hot).
+xenp   enb    en     vdd   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  ad=0.045p  as=0.045p  pd=0.9u  ps=0.9u
+xenn   enb    en     vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.045p  as=0.045p  pd=0.9u  ps=0.9u
 
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------
 * The rail drives the diode side of the mirror, because the pass device inverts.
-xin1   diode  sense  tail  vss  sg13_lv_nmos  w=6u    l=30u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ W/L of 0.2 for gm/ID near 29, 180 um2 for 0.5 mV of offset
-xin2   gate   vrep   tail  vss  sg13_lv_nmos  w=6u    l=30u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ matched to xin1
-xld1   diode  diode  vdd   vdd  sg13_lv_pmos  w=1.8u  l=30u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ W/L of xpass, so the gate rests at the diode voltage, 54 um2 for matching
-xld2   gate   diode  vdd   vdd  sg13_lv_pmos  w=1.8u  l=30u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ matched to xld1
+* Each device is three 10u devices in series with one gate.
+xin1a  diode  sense  in1b   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ 6u/30u in all, gm/ID near 29, 180 um2 for 0.5 mV of offset
+xin1b  in1b   sense  in1c   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
+xin1c  in1c   sense  tail   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
+xin2a  gate   vrep   in2b   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ matched to xin1
+xin2b  in2b   vrep   in2c   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
+xin2c  in2c   vrep   tail   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
+xld1a  ld1b   diode  vdd    vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ 1.8u/30u in all, W/L of xpass, 54 um2 for matching
+xld1b  ld1c   diode  ld1b   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
+xld1c  diode  diode  ld1c   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
+xld2a  ld2b   diode  vdd    vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ matched to xld1
+xld2b  ld2c   diode  ld2b   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
+xld2c  gate   diode  ld2c   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
 
-* Tail, five copies of the replica NMOS. The tail is wide, so that Rz can be
+* Tail, five copies of the replica NMOS stack (four 0.5u/10u in series) as five
+* fingers that share their stack nodes. The tail is wide, so that Rz can be
 * small at the same loop gain, which keeps the gate pole Rz Cgs clear of the
-* crossover when rhigh runs 25% high.
-xtail1 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u    $ unit NMOS, 5 x I_CTL in all
-xtail2 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
-xtail3 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
-xtail4 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
-xtail5 tail   vcm    vss   vss  sg13_lv_nmos  w=0.5u  l=40u  ng=1  ad=0.15p  as=0.15p  pd=1.6u   ps=1.6u
+* crossover when rhigh runs 25% high. Fifteen separate stack nodes sent the
+* operating point into the dead state at slow_cold.
+xt1    tail   vcm    t2     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u   $ 0.5u fingers as the unit NMOS, 5 x I_CTL in all
+xt2    t2     vcm    t3     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u
+xt3    t3     vcm    t4     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u
+xt4    t4     vcm    tsw    vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u
+
+* The switch is thick oxide, because a thin gate at vdd leaks, and it sits at
+* the foot of the copies, because its threshold (0.75 V at ss, 0 C) leaves it
+* nearly off with its source on the tail at 0.5 V.
+xtsw   tsw    en     vss    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1  ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ 6.4 kOhm on at ss, 0 C, 0.3 mV drop
 
 * ------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------
 xpass  vreg   gate   vdd   vdd  sg13_lv_pmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ ID/W 25 nA/um at VSG 0.39 V, gm/ID 18, L=10u table
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* Both are thick oxide. The pull-up leaks into the pass gate while the part is
+* on, which the amplifier sees as offset, and a thin-oxide device leaks more.
+xgoff  gate   en     vdd   vdd  sg13_hv_pmos  w=0.3u  l=1u     ng=1  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u   $ 0.7 pA off at fast_hot
+xroff  vreg   enb    vss   vss  sg13_hv_nmos  w=0.3u  l=0.45u  ng=1  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u   $ 2 pA off at fast_hot
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -46,23 +71,28 @@ xcc    comp   vdd    cap_cmim        w=115u  l=115u             $ 20 pF, zero ne
 * ------------------------------------------------------------------------------
 * The bank is PMOS in depletion (gate on vreg, well on vss), because an NMOS in
 * inversion leaks 0.75 nA/pF at fast_hot against 0.043 nA/pF here. Devices wider
-* than about 1000u stall the PSP operating point, so the bank is 16 copies.
-xdec1  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u   $ 40 to 52 pF and 1.7 nA at fast_hot each
-xdec2  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec3  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec4  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec5  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec6  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec7  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec8  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec9  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec10 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec11 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec12 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec13 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec14 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec15 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
-xdec16 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=20  ad=300p  as=300p  pd=2000.6u  ps=2000.6u
+* than about 1000u stall the PSP operating point, so the bank is 20 copies of
+* 100 fingers. The 10u fingers give 15% less capacitance than 50u fingers did.
+xdec1  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u   $ 40 to 52 pF and 1.7 nA at fast_hot each
+xdec2  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec3  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec4  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec5  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec6  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec7  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec8  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec9  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec10 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec11 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec12 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec13 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec14 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec15 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec16 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec17 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec18 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec19 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
+xdec20 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
 
 * MIM over the MOS bank
 xdtop1 vreg   vss    cap_cmim        w=128.4u  l=128.4u         $ 25 pF each
