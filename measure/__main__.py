@@ -25,6 +25,10 @@ RAMP_START = 0.0
 RESPONSES = ["lowpass", "bandpass", "highpass", "notch", "allpass"]
 POINT = ["vrep", "vreg", "vcm", "gate"]
 SETTLE_BAND = 1e-3
+OFF_SETTLED = 1e-3
+WAKE_AT = 100e-6
+MODE_OFF_AT = 1e-3
+MODE_ON_AT = 2e-3
 
 
 def _working(folder, name="op.dat"):
@@ -127,6 +131,28 @@ def bench_chip(folder):
     if source <= 0:
         raise MeasureError("no input signal in the record")
     return {"bp_gain_db": 20 * np.log10(out / source)}
+
+
+def bench_off(folder):
+    time, idd, vreg, gate, vout, vrep, vcm = read(folder / "off.dat", 7)
+    return {"idd_off_na": 1e9 * analysis.mean_after(time, idd, OFF_SETTLED),
+            "vreg_off_mv": 1e3 * vreg[-1], "vout_off_mv": 1e3 * vout[-1],
+            "gate_off_v": gate[-1], "vrep_off_v": vrep[-1], "vcm_off_v": vcm[-1]}
+
+
+def bench_wake(folder):
+    point = read_point(folder / "op.dat", POINT + ["vout"])
+    analysis.check_working(point)
+    time, vrep, vreg, vcm, vout = read(folder / "wake.dat", 5)
+    latest, own = analysis.settle_after(time, {"vreg": vreg, "vout": vout},
+                                        {"vreg": point["vreg"], "vout": point["vout"]},
+                                        WAKE_AT, SETTLE_BAND)
+    time, vreg, vout = read(folder / "mode.dat", 3)
+    back, levels = analysis.mode_change(time, {"vreg": (vreg, False), "vout": (vout, True)},
+                                        F_SIGNAL, MODE_OFF_AT, MODE_ON_AT, band=SETTLE_BAND)
+    return {"wake_us": 1e6 * latest, "vreg_wake_us": 1e6 * own["vreg"],
+            "vout_wake_us": 1e6 * own["vout"], "mode_change_us": 1e6 * back,
+            **{f"{name}_back_us": 1e6 * value for name, value in levels.items()}}
 
 
 BENCHES = {name[len("bench_"):]: function

@@ -217,3 +217,90 @@ def settle_time(time, signals, ramp_start, band=1e-3, hold=0.5e-3):
             raise MeasureError(f"{name} is within the band from the start, so the ramp was not seen")
         own[name] = float(time[outside[-1] + 1] - ramp_start)
     return max(own.values()), own
+
+
+# ------------------------------------------------------------------------------
+# Power-down and wake
+# ------------------------------------------------------------------------------
+
+def mean_after(time, value, start):
+    """Time average of value from start to the end of the record."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2 or time[-1] - start <= 0:
+        raise MeasureError(f"record ends before {start * 1e6:.0f} us")
+    t, v = time[keep], value[keep]
+    area = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2
+    return float(area / (t[-1] - t[0]))
+
+
+def settle_after(time, signals, references, start, band=1e-3):
+    """Time from start until each signal stays within band of its reference.
+
+    A signal must leave the band after start (else the step was not seen) and
+    end inside it (else the run ends before it settles). Returns the latest
+    settle time and each signal's own.
+    """
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"record ends before {start * 1e6:.0f} us")
+    own = {}
+    for name, value in signals.items():
+        outside = np.nonzero(after & (np.abs(value - references[name]) > band))[0]
+        if len(outside) == 0:
+            raise MeasureError(f"{name} stays within the band after {start * 1e6:.0f} us, "
+                               "so the step was not seen")
+        if outside[-1] == len(time) - 1:
+            raise MeasureError(f"{name} ends {(value[-1] - references[name]) * 1e3:+.2f} mV "
+                               "from its reference, so the run ends before it settles")
+        own[name] = float(time[outside[-1] + 1] - start)
+    return max(own.values()), own
+
+
+def period_levels(time, value, frequency, steps=8, points=64):
+    """Mean and fundamental amplitude over sliding windows of one period.
+
+    Windows start every 1/steps of a period. Returns the window end times, the
+    means and the amplitudes at `frequency`.
+    """
+    period = 1 / frequency
+    starts = np.arange(time[0], time[-1] - period + 1e-12, period / steps)
+    if len(starts) < 2:
+        raise MeasureError("record is shorter than two windows of one period")
+    phase = np.arange(points) / points
+    grid = starts[:, None] + period * phase[None, :]
+    samples = np.interp(grid, time, value)
+    means = samples.mean(axis=1)
+    amplitudes = 2 * np.abs((samples * np.exp(-2j * np.pi * phase)).mean(axis=1))
+    return starts + period, means, amplitudes
+
+
+def mode_change(time, signals, frequency, off_at, on_at, reference_periods=4, band=1e-3):
+    """Time after on_at until the per-period levels are back within band.
+
+    signals maps a name to (waveform, with_amplitude). Each waveform gives its
+    per-period mean, and those flagged also their amplitude at `frequency`. The
+    reference is the average of the windows in the reference_periods before
+    off_at. Returns the latest settle time and each level's own.
+    """
+    period = 1 / frequency
+    if off_at - reference_periods * period < time[0] or not off_at < on_at < time[-1]:
+        raise MeasureError("the record does not hold the reference, off and on times")
+    own = {}
+    for name, (value, with_amplitude) in signals.items():
+        ends, means, amplitudes = period_levels(time, value, frequency)
+        levels = {f"{name}_mean": means}
+        if with_amplitude:
+            levels[f"{name}_amplitude"] = amplitudes
+        before = (ends <= off_at) & (ends - period >= off_at - reference_periods * period)
+        after = ends - period >= on_at
+        for level_name, level in levels.items():
+            reference = level[before].mean()
+            outside = np.nonzero(after & (np.abs(level - reference) > band))[0]
+            if len(outside) == 0:
+                raise MeasureError(f"{level_name} stays within the band after the part "
+                                   "comes back, so the power-down was not seen")
+            if outside[-1] == len(ends) - 1:
+                raise MeasureError(f"{level_name} ends {(level[-1] - reference) * 1e3:+.2f} mV "
+                                   "from its reference, so the run ends before it settles")
+            own[level_name] = float(ends[outside[-1] + 1] - on_at)
+    return max(own.values()), own
