@@ -29,6 +29,7 @@ OFF_SETTLED = 1e-3
 WAKE_AT = 100e-6
 MODE_OFF_AT = 1e-3
 MODE_ON_AT = 2e-3
+TRIM_CODES = 32
 
 
 def _working(folder, name="op.dat"):
@@ -153,6 +154,14 @@ def bench_wake(folder):
     return {"wake_us": 1e6 * latest, "vreg_wake_us": 1e6 * own["vreg"],
             "vout_wake_us": 1e6 * own["vout"], "mode_change_us": 1e6 * back,
             **{f"{name}_back_us": 1e6 * value for name, value in levels.items()}}
+
+
+def bench_trim_sweep(folder):
+    figures = _working(folder)
+    frequencies = [analysis.bandpass(*_ac(folder, f"sweep{code}"))[0] for code in range(TRIM_CODES)]
+    largest, falling = analysis.trim_steps(frequencies)
+    return figures | {"step_max_pct": largest, "falling_steps": falling,
+                      "f0_code0_hz": frequencies[0], "f0_code31_hz": frequencies[-1]}
 
 
 BENCHES = {name[len("bench_"):]: function

@@ -304,3 +304,34 @@ def mode_change(time, signals, frequency, off_at, on_at, reference_periods=4, ba
                                    "from its reference, so the run ends before it settles")
             own[level_name] = float(ends[outside[-1] + 1] - on_at)
     return max(own.values()), own
+
+
+# ------------------------------------------------------------------------------
+# f0 trim
+# ------------------------------------------------------------------------------
+
+def error_pct(value, target):
+    """Distance of value from target, in percent of target."""
+    if target <= 0:
+        raise MeasureError(f"target {target:g} is not positive")
+    return 100 * abs(value - target) / target
+
+
+def trim_span(f_lowest_code, f_reset, f_highest_code):
+    """How far the end codes move f0 above and below the reset code, in percent."""
+    if min(f_lowest_code, f_reset, f_highest_code) <= 0:
+        raise MeasureError("a trim frequency is not positive")
+    return 100 * (f_lowest_code / f_reset - 1), 100 * (1 - f_highest_code / f_reset)
+
+
+def trim_steps(frequencies):
+    """Largest f0 step between neighbouring codes in percent, and the number of steps that lower f0.
+
+    frequencies holds f0 at codes 0, 1, 2 and so on. A step that raises f0
+    counts as a step of its own size, so a swapped bank reads large too.
+    """
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.size < 2 or np.any(frequencies <= 0):
+        raise MeasureError("a trim sweep needs two or more positive frequencies")
+    steps = 100 * (frequencies[:-1] - frequencies[1:]) / frequencies[:-1]
+    return float(np.max(np.abs(steps))), int(np.count_nonzero(steps > 0))

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trim.py   f0 trim search, held code and end codes
+# ------------------------------------------------------------------------------
+"""python3 scripts/trim.py
+
+The trim command bench. At the corner that signoff sets it searches the trim
+code at 27 C and 1.20 V, holds that code at the corner's own temperature and
+supply, and measures f0 and Q at the end codes there.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
+import kit  # noqa: E402
+from measure import MeasureError, analysis  # noqa: E402
+from measure.table import complex_pairs, read, read_point  # noqa: E402
+
+DECK = ROOT / "benches" / "trim" / "search.sp"
+TARGET_HZ = 6490.0
+RESET_CODE = 16
+END_CODES = (0, 31)
+POINT = ["vrep", "vreg", "vcm", "gate"]
+
+
+def fail(message):
+    print(f"trim bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def deck(env):
+    tokens = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": str(ROOT),
+              "VDD": f"{float(env['SIGNOFF_VDD']):g}", "TEMP": f"{float(env['SIGNOFF_TEMP']):g}"}
+    text = DECK.read_text()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", value)
+    return text
+
+
+def code_found(log):
+    lines = [line for line in log.splitlines() if line.startswith("trim_code = ")]
+    if len(lines) != 1:
+        raise MeasureError("the search printed no single trim code")
+    code = float(lines[0].split("=")[1])
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasureError(f"the search ended on code {code:g}")
+    return int(code)
+
+
+def bandpass(folder, name):
+    freq, (h,) = complex_pairs(read(folder / name, 3))
+    return analysis.bandpass(freq, h)
+
+
+def figures(folder, log):
+    for name in ("op_trim.dat", "op_hold.dat"):
+        analysis.check_working(read_point(folder / name, POINT))
+    code = code_found(log)
+    f_trim = bandpass(folder, "trim.dat")[0]
+    f_hold = bandpass(folder, "hold.dat")[0]
+    ends = {end: bandpass(folder, f"code{end}") for end in (*END_CODES, RESET_CODE)}
+    up, down = analysis.trim_span(ends[END_CODES[0]][0], ends[RESET_CODE][0], ends[END_CODES[1]][0])
+    q_ends = [ends[end][2] for end in END_CODES]
+    return {
+        "code": code,
+        "f0_trim_hz": f_trim,
+        "f0_error_pct": analysis.error_pct(f_trim, TARGET_HZ),
+        "f0_hold_hz": f_hold,
+        "hold_error_pct": analysis.error_pct(f_hold, TARGET_HZ),
+        "f0_code0_hz": ends[END_CODES[0]][0],
+        "f0_code16_hz": ends[RESET_CODE][0],
+        "f0_code31_hz": ends[END_CODES[1]][0],
+        "span_up_pct": up,
+        "span_down_pct": down,
+        "q_code0": q_ends[0],
+        "q_code31": q_ends[1],
+        "q_min": min(q_ends),
+        "q_max": max(q_ends),
+    }
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        log = kit.run(deck(env), folder, name="trim")
+        result = figures(folder, log)
+    except (MeasureError, RuntimeError, OSError) as error:
+        fail(str(error))
+    for name, value in result.items():
+        if not math.isfinite(value):
+            fail(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
