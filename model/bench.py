@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT))
 import kit  # noqa: E402
 from measure import MeasureError, analysis  # noqa: E402
 from measure.table import complex_pairs, read, read_point  # noqa: E402
+from .params import FIXED_NETS, UNKNOWN_NETS  # noqa: E402
 
 FORMAT = "soubiq-model-params 1"
 CORE_UNITS = 14
@@ -35,6 +36,9 @@ GRID_STEP = 5e-3
 GRID_TOP = 0.9
 NOISE_BAND = (100.0, 20e3)
 ALLPASS_CORNERS = [1, 10, 100, 1000, 10000, 100000, 1000000]
+RESET_CODE = 16
+TRIM_PINS = ("trim0", "trim1", "trim2", "trim3", "trim4")
+DROPPED_SHARE = 0.005
 
 
 def fail(message):
@@ -75,20 +79,25 @@ def table(path, columns):
     return data
 
 
+def chain(name, model, devices, top, gate, bottom, body):
+    """Instance lines of a series stack from net top to net bottom."""
+    nets = [top] + [f"{name}_{k}" for k in range(1, len(devices))] + [bottom]
+    return [f"{name}{k} {nets[k]} {gate} {nets[k + 1]} {body} {model} {netlist.instance_params(device)}"
+            for k, device in enumerate(devices)]
+
+
 def unit_library(nmos, pmos):
-    n = netlist.instance_params(nmos)
-    p = netlist.instance_params(pmos)
     return "\n".join([
         "* unit devices, copied from the replica of soubiq_core",
         ".subckt model_unit in out rail vss",
-        f"xmn out in vss  vss  sg13_lv_nmos {n}",
-        f"xmp out in rail rail sg13_lv_pmos {p}",
+        *chain("xmn", "sg13_lv_nmos", nmos, "out", "in", "vss", "vss"),
+        *chain("xmp", "sg13_lv_pmos", pmos, "out", "in", "rail", "rail"),
         ".ends",
         ".subckt model_nmos d g s",
-        f"xmn d g s s sg13_lv_nmos {n}",
+        *chain("xmn", "sg13_lv_nmos", nmos, "d", "g", "s", "s"),
         ".ends",
         ".subckt model_pmos d g s",
-        f"xmp d g s s sg13_lv_pmos {p}",
+        *chain("xmp", "sg13_lv_pmos", pmos, "d", "g", "s", "s"),
         ".ends",
         "",
     ])
@@ -257,7 +266,18 @@ def unit_mismatch(work, header, vtrip, vrail):
     return {"trip_sigma_v": trip_sigma, "gain_sigma": gain_sigma, "copies": MISMATCH_COPIES}
 
 
-def capacitors(work, devices):
+def bank_state(devices, code):
+    """Bank nets switched to vss at a trim code, and those left floating."""
+    switches = netlist.bank_switches(devices)
+    on, floating = set(), set()
+    for plate, pin in switches.items():
+        if pin not in TRIM_PINS:
+            raise ModelError(f"bank net {plate} is switched by {pin}, not a trim pin")
+        (on if code >> TRIM_PINS.index(pin) & 1 else floating).add(plate)
+    return on, floating
+
+
+def capacitors(work, devices, code=RESET_CODE):
     mim, fixed = netlist.capacitors(devices)
     sizes = sorted({(c["w"], c["l"]) for c in mim})
     if not sizes:
@@ -269,9 +289,15 @@ def capacitors(work, devices):
     run_deck(work, "caps", CAPS="\n".join(lines), CURRENTS=" ".join(currents))
     data = table(work / "caps.dat", len(sizes) + 1)
     values = {size: abs(data[0, k + 1]) / (2 * np.pi * data[0, 0]) for k, size in enumerate(sizes)}
-    result = [{"a": c["a"], "b": c["b"], "farad": values[(c["w"], c["l"])]} for c in mim]
-    result += [{"a": c["a"], "b": c["b"], "farad": c["farad"]} for c in fixed]
-    return result
+    entries = [(c["a"], c["b"], values[(c["w"], c["l"])]) for c in mim]
+    entries += [(c["a"], c["b"], c["farad"]) for c in fixed]
+    on, floating = bank_state(devices, code)
+    result, dropped = netlist.reduce_capacitors(entries, set(UNKNOWN_NETS + FIXED_NETS), on, floating,
+                                                static=set(TRIM_PINS))
+    total = sum(farad for _, _, farad in entries)
+    if dropped > DROPPED_SHARE * total:
+        raise ModelError(f"{dropped * 1e15:.1f} fF of capacitance lies on nets the model does not hold")
+    return result, dropped
 
 
 def transistors(work):
@@ -308,6 +334,7 @@ def parameters(env, work):
     (work / "unit.spice").write_text(unit_library(nmos, pmos))
     extracted = "extracted" in text.splitlines()[1].lower() if len(text.splitlines()) > 1 else False
 
+    capacitor_list, dropped = capacitors(work, devices)
     point, rail = regulator(work)
     vrail = point["vreg"]
     vtrip, devices_tables = device_tables(work, vrail)
@@ -322,7 +349,9 @@ def parameters(env, work):
         **devices_tables,
         **unit_point(work, vtrip, vrail),
         "mismatch": unit_mismatch(work, header, vtrip, vrail),
-        "capacitors": capacitors(work, devices),
+        "capacitors": capacitor_list,
+        "trim_code": RESET_CODE,
+        "stack_capacitance_f": dropped,
         **rail,
     }
     path = work / "params.json"

@@ -4,6 +4,8 @@
 import re
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from . import ModelError
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -126,16 +128,95 @@ def flatten(cells, top):
 # What the model needs
 # ------------------------------------------------------------------------------
 
+def stack(devices, model, gate, top, bottom, longest=16):
+    """Series devices of `model` with their gates on `gate`, in order from net top to net bottom."""
+    candidates = [d for d in devices if d.model == model and d.nets[1] == gate]
+    chain, net = [], top
+    while net != bottom:
+        step = [d for d in candidates if d not in chain and net in (d.nets[0], d.nets[2])]
+        if len(step) != 1:
+            raise ModelError(f"expected one {model} with its gate on {gate} at net {net}, "
+                             f"found {len(step)}")
+        device = step[0]
+        chain.append(device)
+        net = device.nets[2] if device.nets[0] == net else device.nets[0]
+        if len(chain) > longest:
+            raise ModelError(f"the {model} stack from {top} runs past {longest} devices")
+    sizes = {(d.params.get("w"), d.params.get("l"), d.params.get("ng", "1")) for d in chain}
+    if len(sizes) != 1:
+        raise ModelError(f"the {model} stack from {top} to {bottom} mixes sizes")
+    return chain
+
+
 def replica(devices, rail="vrep", node="vcm"):
-    """The replica inverter's NMOS and PMOS: gate and drain on vcm."""
-    nmos = [d for d in devices if d.model == "sg13_lv_nmos" and d.nets[1] == node
-            and node in (d.nets[0], d.nets[2])]
-    pmos = [d for d in devices if d.model == "sg13_lv_pmos" and d.nets[1] == node
-            and rail in (d.nets[0], d.nets[2])]
-    if len(nmos) != 1 or len(pmos) != 1:
-        raise ModelError(f"expected one replica NMOS and one PMOS on {node}, "
-                         f"found {len(nmos)} and {len(pmos)}")
-    return nmos[0], pmos[0]
+    """The replica inverter's NMOS and PMOS stacks, each from vcm to its supply."""
+    return (stack(devices, "sg13_lv_nmos", node, node, "vss"),
+            stack(devices, "sg13_lv_pmos", node, node, rail))
+
+
+def bank_switches(devices, switch="sg13_hv_nmos", ground="vss"):
+    """Trim bank bottom plates: net to the pin on the gate of its switch to ground."""
+    switches = {}
+    for device in devices:
+        if device.model != switch:
+            continue
+        drain, gate, source = device.nets[:3]
+        if ground not in (drain, source) or drain == source:
+            raise ModelError(f"{device.name} is no switch to {ground}")
+        plate = source if drain == ground else drain
+        if plate in switches and switches[plate] != gate:
+            raise ModelError(f"bank net {plate} has switches on two pins")
+        switches[plate] = gate
+    return switches
+
+
+def reduce_capacitors(entries, known, on_nets, floating_nets, ground="vss", static=()):
+    """Two-terminal capacitors between known nets once the trim banks are set.
+
+    entries holds (a, b, farad). Nets in on_nets are switched to ground, nets
+    in static (pins held at a DC level) are taken as ground, and nets in
+    floating_nets are eliminated as charge-conserving nodes (Kron reduction).
+    Capacitors to any other net, the inner nodes of stacks, are dropped and
+    their sum returned.
+    """
+    def name(net):
+        return ground if net in on_nets or net in static else net
+
+    nets, dropped = {}, 0.0
+    kept = []
+    for a, b, farad in entries:
+        a, b = name(a), name(b)
+        if a == b:
+            continue
+        if not all(net in known or net in floating_nets for net in (a, b)):
+            dropped += farad
+            continue
+        kept.append((a, b, farad))
+        for net in (a, b):
+            nets.setdefault(net, len(nets))
+    size = len(nets)
+    matrix = np.zeros((size, size))
+    for a, b, farad in kept:
+        i, j = nets[a], nets[b]
+        matrix[i, i] += farad
+        matrix[j, j] += farad
+        matrix[i, j] -= farad
+        matrix[j, i] -= farad
+    inner = [k for net, k in nets.items() if net in floating_nets]
+    outer = [k for net, k in nets.items() if net not in floating_nets]
+    reduced = matrix[np.ix_(outer, outer)]
+    if inner:
+        block = matrix[np.ix_(inner, inner)]
+        if np.linalg.cond(block) > 1e12:
+            raise ModelError("a floating bank net has no capacitance to eliminate")
+        reduced = reduced - matrix[np.ix_(outer, inner)] @ np.linalg.solve(block, matrix[np.ix_(inner, outer)])
+    names = [net for net, k in nets.items() if net not in floating_nets]
+    result = []
+    for i, j in sorted(((i, j) for i in range(len(names)) for j in range(len(names))
+                        if names[i] < names[j]), key=lambda pair: (names[pair[0]], names[pair[1]])):
+        if -reduced[i, j] > 0:
+            result.append({"a": names[i], "b": names[j], "farad": float(-reduced[i, j])})
+    return result, dropped
 
 
 def capacitors(devices):

@@ -33,22 +33,91 @@ def core(name):
     return netlist.flatten(netlist.subcircuits(text), "soubiq_core")
 
 
-def test_schematic_replica_and_capacitors():
+def test_schematic_replica_stacks_and_capacitors():
     devices = core("model_core_schematic.sp")
     nmos, pmos = netlist.replica(devices)
-    assert (nmos.name, pmos.name) == ("xrep.xmn", "xrep.xmp")
-    assert pmos.nets == ["vcm", "vcm", "vrep", "vrep"]
-    assert pmos.params["ad"] == "0.3p"
+    assert [d.name for d in nmos] == ["xrep.xmn1", "xrep.xmn2", "xrep.xmn3", "xrep.xmn4"]
+    assert [d.name for d in pmos] == ["xrep.xmp1", "xrep.xmp2"]
+    assert pmos[0].nets == ["vcm", "vcm", "xrep.p1", "vrep"]
+    assert pmos[0].params["ad"] == "0.3p"
     mim, fixed = netlist.capacitors(devices)
     assert [(c["a"], c["w"]) for c in mim] == [("u1", pytest.approx(40.55e-6)),
-                                               ("v2", pytest.approx(38.75e-6))]
-    assert fixed == []
+                                               ("v2", pytest.approx(38.75e-6)),
+                                               ("u1", pytest.approx(10e-6)),
+                                               ("v2", pytest.approx(10e-6))]
+    assert [(c["a"], c["b"]) for c in fixed] == [("b2", "vss")]
+
+
+def test_unit_library_keeps_the_stacks():
+    nmos, pmos = netlist.replica(core("model_core_schematic.sp"))
+    text = bench.unit_library(nmos, pmos)
+    unit = text.split(".subckt model_unit")[1].split(".ends")[0]
+    assert "xmn0 out in xmn_1 vss sg13_lv_nmos" in unit
+    assert "xmn3 xmn_3 in vss vss sg13_lv_nmos" in unit
+    assert "xmp1 xmp_1 in rail rail sg13_lv_pmos" in unit
+    nmos_table = text.split(".subckt model_nmos")[1].split(".ends")[0]
+    assert nmos_table.count("sg13_lv_nmos") == 4 and "xmn3 xmn_3 g s s" in nmos_table
+
+
+def test_stack_of_mixed_sizes_fails():
+    text = (CASES / "model_core_schematic.sp").read_text().replace(
+        "xmn4 n3  in vss vss sg13_lv_nmos w=0.5u l=10u", "xmn4 n3  in vss vss sg13_lv_nmos w=0.5u l=9u")
+    with pytest.raises(ModelError):
+        netlist.replica(netlist.flatten(netlist.subcircuits(text), "soubiq_core"))
+
+
+def test_broken_stack_fails():
+    text = (CASES / "model_core_schematic.sp").read_text().replace(
+        "xmn4 n3  in vss vss", "xmn4 n9  in vss vss")
+    with pytest.raises(ModelError):
+        netlist.replica(netlist.flatten(netlist.subcircuits(text), "soubiq_core"))
+
+
+# ------------------------------------------------------------------------------
+# Trim banks
+# ------------------------------------------------------------------------------
+
+def test_bank_state_at_the_reset_code_and_at_code_1():
+    devices = core("model_core_schematic.sp")
+    assert netlist.bank_switches(devices) == {"b1": "trim4", "b2": "trim0"}
+    assert bench.bank_state(devices, 16) == ({"b1"}, {"b2"})
+    assert bench.bank_state(devices, 1) == ({"b2"}, {"b1"})
+
+
+def test_bank_switch_to_another_net_fails():
+    text = (CASES / "model_core_schematic.sp").read_text().replace(
+        "xs1    b1   trim4 vss vss", "xs1    b1   trim4 vo vss")
+    with pytest.raises(ModelError):
+        netlist.bank_switches(netlist.flatten(netlist.subcircuits(text), "soubiq_core"))
+
+
+def test_reduction_known_answer():
+    known = {"u1", "v2", "vss"}
+    entries = [("u1", "vss", 10e-12), ("u1", "b1", 1e-12), ("b1", "vss", 0.1e-12),
+               ("v2", "b2", 1e-12), ("b2", "vss", 0.25e-12), ("u1", "x1.n1", 2e-15)]
+    result, dropped = netlist.reduce_capacitors(entries, known, {"b1"}, {"b2"})
+    pairs = {(c["a"], c["b"]): c["farad"] for c in result}
+    assert pairs[("u1", "vss")] == pytest.approx(11e-12, rel=1e-9)
+    assert pairs[("v2", "vss")] == pytest.approx(1e-12 * 0.25e-12 / 1.25e-12, rel=1e-9)
+    assert dropped == pytest.approx(2e-15)
+
+
+def test_reduction_takes_static_pins_as_ground():
+    entries = [("u1", "vss", 10e-12), ("u1", "trim3", 1e-15)]
+    result, _ = netlist.reduce_capacitors(entries, {"u1", "vss"}, set(), set(), static={"trim3"})
+    assert result == [{"a": "u1", "b": "vss", "farad": pytest.approx(10.001e-12, rel=1e-9)}]
+
+
+def test_reduction_of_a_net_without_capacitance_fails():
+    entries = [("u1", "vss", 10e-12), ("b1", "b1", 1e-15)]
+    with pytest.raises(ModelError):
+        netlist.reduce_capacitors(entries + [("b1", "b3", 1e-15)], {"u1", "vss"}, set(), {"b1", "b3"})
 
 
 def test_extracted_replica_with_swapped_pmos():
     devices = core("model_core_extracted.sp")
     nmos, pmos = netlist.replica(devices)
-    assert (nmos.name, pmos.name) == ("x0", "x4")
+    assert ([d.name for d in nmos], [d.name for d in pmos]) == (["x0"], ["x4"])
     mim, fixed = netlist.capacitors(devices)
     assert len(mim) == 1
     assert {(c["a"], c["b"]): c["farad"] for c in fixed} == {
