@@ -12,10 +12,12 @@ vbuf   vdd_buf  0 {vdd}
 xptat  vdd_ptat vdd_ptat ictl bench_ptat
 xload  vcm bench_vcm_load
 cadc   vout 0 2p
-xcore  rail ictl 0 vcm vcm vcm vcm vo vcm soubiq_core
-xreg   vdd_reg 0 ictl rail rail vcm gate soubiq_reg
-xstart vdd_reg 0 ictl rail gate vcm soubiq_start
-xbuf   vdd_buf 0 vcm vo vout soubiq_buf
+xcore  rail ictl 0 vcm vcm vcm vcm vo vcm t4 t3 t2 t1 t0 soubiq_core
+xreg   vdd_reg 0 ictl rail rail vcm gate en enb soubiq_reg
+xstart vdd_reg 0 ictl rail gate vcm en soubiq_start
+xbuf   vdd_buf 0 vcm vo vout en enb soubiq_buf
+xen    vdd_reg en bench_logic
+xtrim  vdd_reg t4 t3 t2 t1 t0 bench_trim
 
 .control
 tran 5u 3m 0 5u

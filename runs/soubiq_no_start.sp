@@ -2,10 +2,10 @@
 * soubiq_no_start.sp   top level with soubiq_start removed
 * ------------------------------------------------------------------------------
 
-.subckt soubiq vdd vss ictl vin1 vin2a vin2b vin3 vcm vout
-xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm soubiq_core
-xreg   vdd vss ictl vreg vreg vcm gate     soubiq_reg
-xbuf   vdd vss vcm vo vout                 soubiq_buf
+.subckt soubiq vdd vss ictl en trim4 trim3 trim2 trim1 trim0 vin1 vin2a vin2b vin3 vcm vout
+xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1 trim0 soubiq_core
+xreg   vdd vss ictl vreg vreg vcm gate en enb soubiq_reg
+xbuf   vdd vss vcm vo vout en enb             soubiq_buf
 
 * wire loads between blocks, as in soubiq
 cw_vreg vreg vss 25f
