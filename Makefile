@@ -172,3 +172,6 @@ curves: deps
 	$(PLOT) noise build/curves/typ/spec/noise/typ/noise_density.dat doc/noise_typ.png
 	$(PLOT) startup build/curves/startup/spec/startup/slow_cold_vdd_1.08/startup.dat doc/startup_slow_cold.png
 	$(PLOT) f0temp $(CROSSINGS) build/curves/ac/spec/values.csv doc/f0_temperature.png
+	$(SIGNOFF) sim signoff/soubiq.toml trim_sweep --corner typ,slow_cold,fast_hot --samples 0 -j 3 \
+	    --out build/curves/trim
+	$(PLOT) trim build/curves/trim/spec/trim_sweep doc/trim_f0.png | tee build/curves/trim/table.txt

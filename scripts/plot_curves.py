@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, analysis  # noqa: E402
 from measure.table import complex_pairs, read  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "soubiq.limits.toml"
@@ -176,6 +176,45 @@ def plot_f0_temperature(args):
     finish(figure, axis, args.title, args.png)
 
 
+# ------------------------------------------------------------------------------
+# f0 against the trim code
+# ------------------------------------------------------------------------------
+
+TRIM_CODES = 32
+TRIM_TARGET_HZ = 6490.0
+TABLE_CODES = [0, 4, 8, 12, 15, 16, 17, 20, 24, 28, 31]
+
+
+def trim_sweep(folder):
+    frequencies = []
+    for code in range(TRIM_CODES):
+        freq, (h,) = complex_pairs(read(folder / f"sweep{code}", 3))
+        frequencies.append(analysis.bandpass(freq, h)[0])
+    return np.array(frequencies)
+
+
+def plot_trim(args):
+    sweeps = {corner: trim_sweep(args.runs / corner) for corner in args.corners}
+    codes = np.arange(TRIM_CODES)
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, frequencies in sweeps.items():
+        axis.plot(codes, frequencies, "o-", markersize=3, label=corner)
+    axis.axhline(TRIM_TARGET_HZ, color="black", linewidth=0.8, label="6.49 kHz")
+    axis.axhspan(0.99 * TRIM_TARGET_HZ, 1.01 * TRIM_TARGET_HZ, color="green", alpha=0.15,
+                 label="trim window, 1%")
+    axis.axvline(16, color="grey", linestyle=":", label="reset code 16")
+    axis.set_xlabel("trim code (trim4 to trim0)")
+    axis.set_ylabel("band-pass f0 (Hz)")
+    axis.legend(fontsize=7)
+    finish(figure, axis, args.title, args.png)
+
+    lines = ["code  " + "  ".join(f"{corner:>10}" for corner in sweeps)]
+    for code in TABLE_CODES:
+        lines.append(f"{code:4d}  " + "  ".join(f"{sweeps[corner][code]:10.1f}" for corner in sweeps))
+    print("\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="curve", required=True)
@@ -208,6 +247,14 @@ def main():
     f0temp.add_argument("--title", default="scripts/plot_curves.py, make crossings and signoff "
                         "sim ac (make curves), extracted core")
     f0temp.set_defaults(plot=plot_f0_temperature)
+
+    trim = commands.add_parser("trim")
+    trim.add_argument("runs", type=Path, help="spec/trim_sweep folder of a trim_sweep run")
+    trim.add_argument("png", type=Path)
+    trim.add_argument("--corners", nargs="+", default=["typ", "slow_cold", "fast_hot"])
+    trim.add_argument("--title", default="scripts/plot_curves.py, signoff sim trim_sweep "
+                      "(make curves), extracted core")
+    trim.set_defaults(plot=plot_trim)
 
     args = parser.parse_args()
     try:
