@@ -42,19 +42,96 @@ xloadob   vo     vo   vreg  vss  soubiq_inv
 xrep      vcm    vcm  vrep  vss  soubiq_inv
 
 * ------------------------------------------------------------------------------
-* Integrating capacitors
+* Integrating capacitors, fixed part
 * ------------------------------------------------------------------------------
-* C2 is drawn smaller than C1 because v2 also carries four inverter gates (about
-* 0.9 pF against 0.25 pF on u1). The ratio sets Q to 1.0 at 43 dB inverter gain.
-* Each is four equal units, because the kit allows at most 5625 um2 of MIM per
-* device (MIM.g). Four units keep the area of one 81.1 um or 77.5 um square.
-xc1a      u1     vss  cap_cmim  w=40.55u  l=40.55u   $ C1 9.9 pF in all
-xc1b      u1     vss  cap_cmim  w=40.55u  l=40.55u
-xc1c      u1     vss  cap_cmim  w=40.55u  l=40.55u
-xc1d      u1     vss  cap_cmim  w=40.55u  l=40.55u
-xc2a      v2     vss  cap_cmim  w=38.75u  l=38.75u   $ C2 9.0 pF in all
-xc2b      v2     vss  cap_cmim  w=38.75u  l=38.75u
-xc2c      v2     vss  cap_cmim  w=38.75u  l=38.75u
-xc2d      v2     vss  cap_cmim  w=38.75u  l=38.75u
+* Each fixed part is four equal units, because the kit allows at most
+* 5625 um2 of MIM per device (MIM.g).
+xc1a      u1     vss  cap_cmim  w=37.02u  l=37.02u
+xc1b      u1     vss  cap_cmim  w=37.02u  l=37.02u
+xc1c      u1     vss  cap_cmim  w=37.02u  l=37.02u
+xc1d      u1     vss  cap_cmim  w=37.02u  l=37.02u
+xc2a      v2     vss  cap_cmim  w=34.54u  l=34.54u
+xc2b      v2     vss  cap_cmim  w=34.54u  l=34.54u
+xc2c      v2     vss  cap_cmim  w=34.54u  l=34.54u
+xc2d      v2     vss  cap_cmim  w=34.54u  l=34.54u
+* ------------------------------------------------------------------------------
+* Trim bank on u1
+* ------------------------------------------------------------------------------
+xb1_4a    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4b    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4c    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4d    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4e    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4f    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4g    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4h    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4i    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4j    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4k    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4l    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4m    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4n    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4o    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_4p    u1     k1_4  cap_cmim  w=8.655u  l=8.655u
+xb1_3a    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3b    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3c    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3d    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3e    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3f    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3g    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_3h    u1     k1_3  cap_cmim  w=8.655u  l=8.655u
+xb1_2a    u1     k1_2  cap_cmim  w=8.655u  l=8.655u
+xb1_2b    u1     k1_2  cap_cmim  w=8.655u  l=8.655u
+xb1_2c    u1     k1_2  cap_cmim  w=8.655u  l=8.655u
+xb1_2d    u1     k1_2  cap_cmim  w=8.655u  l=8.655u
+xb1_1a    u1     k1_1  cap_cmim  w=8.655u  l=8.655u
+xb1_1b    u1     k1_1  cap_cmim  w=8.655u  l=8.655u
+xb1_0a    u1     k1_0  cap_cmim  w=8.655u  l=8.655u
+xs1_4     k1_4   trim4  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs1_3     k1_3   trim3  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs1_2     k1_2   trim2  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs1_1     k1_1   trim1  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs1_0     k1_0   trim0  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+
+* ------------------------------------------------------------------------------
+* Trim bank on v2
+* ------------------------------------------------------------------------------
+xb2_4a    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4b    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4c    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4d    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4e    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4f    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4g    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4h    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4i    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4j    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4k    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4l    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4m    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4n    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4o    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_4p    v2     k2_4  cap_cmim  w=8.44u  l=8.44u
+xb2_3a    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3b    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3c    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3d    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3e    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3f    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3g    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_3h    v2     k2_3  cap_cmim  w=8.44u  l=8.44u
+xb2_2a    v2     k2_2  cap_cmim  w=8.44u  l=8.44u
+xb2_2b    v2     k2_2  cap_cmim  w=8.44u  l=8.44u
+xb2_2c    v2     k2_2  cap_cmim  w=8.44u  l=8.44u
+xb2_2d    v2     k2_2  cap_cmim  w=8.44u  l=8.44u
+xb2_1a    v2     k2_1  cap_cmim  w=8.44u  l=8.44u
+xb2_1b    v2     k2_1  cap_cmim  w=8.44u  l=8.44u
+xb2_0a    v2     k2_0  cap_cmim  w=8.44u  l=8.44u
+xs2_4     k2_4   trim4  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs2_3     k2_3   trim3  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs2_2     k2_2   trim2  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs2_1     k2_1   trim1  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+xs2_0     k2_0   trim0  vss  vss  sg13_hv_nmos  w=0.3u  l=0.6u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 
 .ends soubiq_core
