@@ -6,9 +6,15 @@ SOUBIQ core layout
 
 The biquad core, soubiq_core, is drawn by ``layout/soubiq_core.py`` with gdstk
 into build/gds/soubiq_core.gds (``make layout``). It holds the fourteen filter
-inverters, the replica inverter, two dummy units and the integrating capacitors
-C1 and C2. Every unit is one sg13_lv_nmos of 0.5 um by 40 um and one
-sg13_lv_pmos of 1 um by 20 um, as in the schematic.
+inverters, the replica inverter, two dummy units, the fixed parts of the
+integrating capacitors C1 and C2, and one binary trim bank on each of them with
+its five switches.
+
+Every unit inverter is a series stack of four sg13_lv_nmos of 0.5 um by 10 um
+and a series stack of two sg13_lv_pmos of 1 um by 10 um, each stack with one
+gate. The stacks keep every device inside the range that the kit's models are
+fitted for (L up to 10 um), and they have the gate area and total length of
+the single devices that they replace.
 
 .. image:: layout_core.png
    :width: 100%
@@ -18,15 +24,27 @@ The plot above is written by ``layout/plot_core.py`` from the GDS.
 2 Floorplan
 -----------
 
-The inverters stand in one row of 17 columns at a pitch of 4.2 um, with C1 on
-the left and C2 on the right. Each column is one unit, with its NMOS in the
-lower half and its PMOS in the upper half, both with the channel running
-vertically. Nine Metal3 tracks run across the row between the two halves and
-carry the signal nets (vin1, vin2a, vin2b, vin3, vcm, vo, v2b, v2 and u1).
-Each unit joins its two gates and its two drains by Metal2 straps, and each
-strap drops a Via2 on its own track only. The u1 track continues to the top
-plate of C1, and the v2 track to the top plate of C2, each through a via stack
-from Metal3 to TopMetal1.
+The inverters stand in one row of 17 columns at a pitch of 4.2 um, with the
+fixed part of C1 on the left and that of C2 on the right, and each trim bank
+outside its fixed part. Each column is one unit, with its NMOS stack in the
+lower half and its PMOS stack in the upper half, both with the channel running
+vertically. The gates of a stack are fingers of one poly comb across one Activ
+strip, 0.4 um apart, and the diffusion between two fingers is the stack node.
+It carries no contact, so each stacked device takes half of its area and
+perimeter as its junction in the schematic.
+
+Nine Metal3 tracks run across the row between the two halves and carry the
+signal nets (vin1, vin2a, vin2b, vin3, vcm, vo, v2b, v2 and u1). Each unit
+joins its two gates and its two drains by Metal2 straps, and each strap drops
+a Via2 on its own track only. The u1 track continues to the top plate of C1,
+and the v2 track to the top plate of C2, each through a via stack from Metal3
+to TopMetal1. Each bank's TopMetal1 sheet is joined to its fixed plate by a
+TopMetal1 bridge.
+
+A trim bus of five Metal3 lines, trim4 on top, runs the width of the block
+under everything else and carries the trim pins to both banks. A vss rail on
+Metal1 with its substrate tie runs above the bus under the switches and joins
+the row's vss rail through Metal1 straps beside the row.
 
 The outline of the block and its parts are given below.
 
@@ -36,28 +54,119 @@ The outline of the block and its parts are given below.
    * - Part
      - Size
    * - Core, bounding box
-     - 243.1 um x 83.5 um, 20,299 um2
+     - 313.8 um x 95.9 um, 30,090 um2
    * - Inverter row, 17 columns
-     - 71.9 um x 72.4 um
-   * - C1, 2 x 2 units of 40.55 um, Metal5 plate
-     - 83.5 um x 83.5 um, 6,577 um2 of MIM
-   * - C2, 2 x 2 units of 38.75 um, Metal5 plate
-     - 79.9 um x 79.9 um, 6,006 um2 of MIM
+     - 71.9 um x 74.0 um
+   * - C1 fixed part, 2 x 2 units of 37.02 um on one Metal5 plate
+     - 76.4 um x 76.4 um, 5,482 um2 of MIM
+   * - C2 fixed part, 2 x 2 units of 34.54 um on one Metal5 plate
+     - 71.5 um x 71.5 um, 4,772 um2 of MIM
+   * - C1 bank, 31 units of 8.655 um in 4 x 8 places
+     - 41.5 um x 83.7 um, 2,322 um2 of MIM
+   * - C2 bank, 31 units of 8.44 um in 4 x 8 places
+     - 40.7 um x 82.0 um, 2,208 um2 of MIM
 
-The kit allows at most 5,625 um2 of MIM in one device (MIM.g), so C1 and C2
-are each split into four equal cap_cmim units in the schematic and in the
-layout. Four units of half the side keep exactly the area of the single square
-that was sized. The four units of a capacitor share one Metal5 bottom plate on
-vss and one TopMetal1 plate.
+The kit allows at most 5,625 um2 of MIM in one device (MIM.g), so each fixed
+part is four equal cap_cmim units in the schematic and in the layout. The four
+units share one Metal5 bottom plate on vss and one TopMetal1 plate.
 
-3 Matching
+3 Trim banks
+------------
+
+Each bank holds 31 equal MIM units in binary groups of 16, 8, 4, 2 and 1
+(instances xb1_* on u1 and xb2_* on v2). Every unit has its top plate on the
+signal node, like the fixed part, and the bottom plates of a group meet at one
+net (k1_4 to k1_0 and k2_4 to k2_0) that one sg13_hv_nmos switch takes to vss
+(xs1_* and xs2_*). The switch gates are the trim pins, so a set bit adds its
+group to the node and a higher code lowers f0. The reset code is 16 (10000b).
+
+The unit is sized on the whole node capacitance, because the gates and the
+wiring on each node are not scaled by the bank. With the extracted core at
+typ and code 16, u1 carries 10.40 pF and v2 9.89 pF, of which 0.215 pF and
+0.814 pF are the inverter gates and junctions and 0.115 pF and 0.160 pF the
+wiring. One unit step adds 113.1 fF on u1 and 107.6 fF on v2, 1.088% of
+either node, so the two nodes scale together and Q holds at every code. These
+node figures come from an AC current into u1 or v2 of the core_f0 bench at
+200 kHz, read as the imaginary part of the admittance.
+
+The first bank, with a unit of 1.16% of the node, made the largest step
+1.50% (into code 2), at the limit of 1.5%, so the unit was set to 1.09%. That still leaves code 0 about 21% above and code 31 about 14% below
+the reset code's f0, against 15.4% and 12.8% needed.
+
+The units of each bank stand in 4 columns and 8 rows with 1.9 um between MIM
+edges. The groups are placed about a common centroid at the middle of the
+bank, as shown below with rows bottom up and columns counted from the fixed
+part outward. Only bit 0 and one empty place sit off the centroid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bits in columns 0 to 3
+   * - 0, 1, 6, 7
+     - 4 4 4 4
+   * - 2, 5
+     - 3 3 3 3
+   * - 3
+     - 2 2 1 0
+   * - 4
+     - empty, 1, 2, 2
+
+Neighbouring units of one bit share a Metal5 plate, and plates of different
+bits stand 0.7 um apart. Each plate reaches its switch through a via stack in
+its lower margin and a Metal2 lane down under the bank. Where a bit has two
+plates, their lanes meet on a Metal3 join below the bank. The lanes were
+first drawn on Metal4, where a lane passing under another bit's plate coupled
+the two bottom plates by up to 6 fF and made the step into code 2 1.41%.
+On Metal2 the same step is 1.35%.
+
+4 Switches
 ----------
 
-The replica sits in the centre column, and every pair of equal filter units
-sits at mirror positions about it, so the centroid of the units on VREG falls
-on the replica. The integrators xint1 and xint2 are its nearest neighbours,
-because the replica's current sets their gm directly. The column order is
-given below, from left to right.
+Every switch is an sg13_hv_nmos of 0.3 um by 0.6 um, drawn as the kit's nmosHV
+cell draws it, with 0.34 um of diffusion on each side of the gate and
+ThickGateOx 0.27 um round the Activ and 0.34 um round the GatPoly. Its drain
+rises to its lane through a via stack and its source drops to the vss rail.
+
+An off switch is a conductance in series with its group, and at fast_hot that
+conductance loads the node like a resistor. The off conductance of one switch
+at zero drain voltage is listed below, from a one-switch AC run at 6.49 kHz
+with gate and source at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - typ
+     - slow_cold
+     - fast_hot
+   * - sg13_hv_nmos 0.3 um x 0.6 um (drawn)
+     - 0.00006 nS
+     - 0.000002 nS
+     - 0.0078 nS
+   * - sg13_hv_nmos 0.3 um x 0.45 um
+     - 0.0003 nS
+     - 0.000003 nS
+     - 0.052 nS
+   * - sg13_lv_nmos 0.3 um x 0.45 um
+     - 0.98 nS
+     - 0.016 nS
+     - 44 nS
+
+With five switches on a node the drawn devices load each node by 0.039 nS at
+fast_hot, against a budget of 0.3 nS. At 0.45 um the sum would be 0.26 nS,
+which is why the gate is 0.6 um long. An on switch is 32 kOhm at slow_cold
+and 1.08 V, which puts the pole of the 16-unit group near 2.7 MHz.
+
+5 Matching
+----------
+
+The replica sits in the centre column. Every pair of equal filter units and
+every ratio pair sits at mirror positions about it, so a linear gradient along
+the row cancels in each pair's sum and in the product of the two integrators.
+The inverting-stage pair xinv2b and xload2b is next to the replica, because
+its ratio is the one term that a gradient still moves, by the pair's distance
+from the centre. The column order is given below, from left to right.
 
 .. list-table::
    :header-rows: 1
@@ -75,11 +184,11 @@ given below, from left to right.
    * - 4 and 12
      - xin2a, xin2b
    * - 5 and 11
-     - xin1, xload2b
-   * - 6 and 10
-     - xinv2b, xdamp
-   * - 7 and 9
      - xint1, xint2
+   * - 6 and 10
+     - xdamp, xin1
+   * - 7 and 9
+     - xinv2b, xload2b
    * - 8
      - xrep
 
@@ -88,13 +197,35 @@ and the PMOS source at the top, so no unit is a mirror image of another. Every
 PMOS has a well of its own, 1.93 um from the next, with the same tie along its
 top and left side. The replica's well is therefore no different from the
 others, although it alone is tied to vrep. The two dummy columns at the row
-ends have every terminal tied to vss (NMOS) or VREG (PMOS), and LVS drops them.
+ends have every terminal tied to vss (NMOS) or VREG (PMOS), and their stack
+nodes are contacted and tied as well, so that every dummy device is shorted
+and LVS drops it.
 
 A substrate tie runs under the row and up between every two columns, so every
 part of an NMOS lies within 3 um of a tie (LU.b). The side strip of each well
-tie keeps the drain end of the 20 um PMOS within 20 um of its tie (LU.a).
+tie keeps the drain end of the PMOS stack within 20 um of its tie (LU.a).
 
-4 Ports
+``python3 scripts/core_gradient.py build/gradient`` runs the core_f0 bench at
+typ on copies of the schematic core in which both thresholds of every unit are
+raised by 0.2 mV for each column of distance from the replica (negative on the
+left). It runs the drawn order and the order drawn before, in which xinv2b
+and xload2b stood in columns 6 and 11. The results are given below against
+the run without a gradient (6543.2 Hz, Q 1.0065).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column order
+     - f0
+     - Q
+   * - Drawn
+     - +0.29%
+     - -0.26%
+   * - Before the redraw
+     - +0.71%
+     - +1.43%
+
+6 Ports
 -------
 
 Every port is labelled on metal in the top cell, as listed below.
@@ -120,81 +251,105 @@ Every port is labelled on metal in the top cell, as listed below.
    * - vin2b, vo
      - Metal3
      - track ends at the right of the row
+   * - trim4 to trim0
+     - Metal3
+     - bus ends at the left edge, trim4 on top
 
 The level above reaches the Metal3 ports from Metal4.
 
-5 Verification
+7 Verification
 --------------
 
 ``signoff run signoff/soubiq_core.toml`` ends with SIGNOFF PASS: zero errors
 in the kit's KLayout deck (density and antenna rules are not run on the
-block), an LVS match after the dummies are dropped, 300 fF of extracted wiring
+block), an LVS match after the dummies are dropped, 790 fF of extracted wiring
 capacitance, and the planted fault caught. That fault (tests/faults) draws
 every PMOS well one pitch wider, so the wells merge and LVS finds vrep shorted
-to vreg.
+to vreg. ``make rules`` reports no LU.b and no wide-space violation.
 
-The configuration's own row, core_f0, drives vin2a of the core alone. The
-replica takes the bench's PTAT control current on VREP, and an ideal follower
-copies VREP onto VREG in place of the regulator. f0 is the peak of the
-band-pass gain at vo, found by an ngspice measure. The limit is the
-specification's f0 range, 5192 Hz to 7788 Hz.
+The configuration's own row, core_f0, drives vin2a of the core alone at code
+16. The replica takes the bench's PTAT control current on VREP, and an ideal
+follower copies VREP onto VREG in place of the regulator. f0 is the peak of
+the band-pass gain at vo, found by an ngspice measure. The limit is the
+specification's f0 range, 5192 Hz to 7788 Hz. The row reads 6453 Hz,
+5914 Hz and 6972 Hz at typ, slow_cold and fast_hot on the extracted core.
 
-6 Results
+8 Results
 ---------
 
-The table below gives the three rows that the specification judges on the
-extracted core, with the schematic core beside them. The extracted figures
-are from ``signoff run signoff/soubiq.toml`` in CI, and the schematic ones from
-``signoff sim signoff/soubiq.toml ac supply psrr --samples 0 --schematic``. In
-both the regulator, start-up and buffer are schematics.
+The table below gives the band-pass figures of the whole circuit with the
+extracted core and the regulator, start-up and buffer as schematics, at code
+16, from ``signoff sim signoff/soubiq.toml ac supply psrr --corner
+typ,slow_cold,fast_hot --samples 0``. At slow_cold the benches stop on their
+working-state check, because VREG stands 2.1 mV above VREP (VREP 732.6 mV)
+against a bound of 2 mV. The slow_cold f0 and Q were read from that run's
+ac.dat and are not a sign-off figure, and the supply and psrr rows were not
+measured there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Netlist of the core
+   * - Figure
      - typ
      - slow_cold
      - fast_hot
    * - f0
-     - schematic
-     - 6530 Hz
-     - 5979 Hz
-     - 7079 Hz
-   * - f0
-     - extracted layout
-     - 6482 Hz
-     - 5938 Hz
-     - 7022 Hz
+     - 6495.4 Hz
+     - 6009.4 Hz
+     - 7001.2 Hz
+   * - Q
+     - 0.999
+     - 0.993
+     - 0.983
    * - f0_supply_shift
-     - schematic
-     - 0.057%
-     - 0.086%
-     - 0.111%
-   * - f0_supply_shift
-     - extracted layout
-     - 0.055%
-     - 0.087%
-     - 0.110%
+     - 0.042%
+     - not measured
+     - 0.062%
    * - psrr
-     - schematic
-     - 56.9 dB
-     - 54.7 dB
-     - 56.8 dB
-   * - psrr
-     - extracted layout
-     - 56.9 dB
-     - 54.7 dB
-     - 56.7 dB
+     - 58.6 dB
+     - not measured
+     - 56.4 dB
 
-Wiring lowers f0 by 0.7% to 0.8% at every corner, and the extracted core
-reads 6482 Hz at typ, 0.1% under 6.49 kHz. Most of the shift is the
-capacitance of the u1 and v2 tracks and straps to vss and VREG (about 40 fF and
-75 fF), against 9.9 pF and 9.0 pF, and the extraction holds 300 fF of wiring in
-all. C1 and C2 were sized 3% below the first cut before the core was drawn, so
-that the extracted f0 would land on 6.49 kHz. Supply rejection and the supply
-shift of f0 do not move with the layout, because they are set by the
-regulator and the buffer.
+The trim codes were swept with the trim_sweep deck, which runs the ac bench at
+all 32 codes, on the same netlists at typ and fast_hot. The codes that bound
+the span and the reset code are listed below.
 
-The core_f0 row reads 6448 Hz, 5904 Hz and 6992 Hz at typ, slow_cold and
-fast_hot on the extracted core (``signoff run signoff/soubiq_core.toml`` in CI).
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f0 at typ
+     - Q at typ
+     - f0 at fast_hot
+     - Q at fast_hot
+   * - 0
+     - 7884.3 Hz (+21.4%)
+     - 1.0157
+     - 8476.5 Hz (+21.1%)
+     - 1.0024
+   * - 15
+     - 6573.4 Hz
+     - 1.0004
+     - 7084.6 Hz
+     - 0.9841
+   * - 16
+     - 6495.4 Hz
+     - 0.9993
+     - 7001.2 Hz
+     - 0.9827
+   * - 17
+     - 6425.4 Hz
+     - 0.9985
+     - 6926.6 Hz
+     - 0.9818
+   * - 31
+     - 5587.4 Hz (-14.0%)
+     - 0.9902
+     - 6031.9 Hz (-13.8%)
+     - 0.9705
+
+Every step lowers f0. The largest step is 1.35% at typ (into codes 2 and 8)
+and 1.34% at fast_hot (into code 8), and the smallest is 0.90% at typ and
+0.88% at fast_hot (into code 30). The step into a code that sets a higher bit
+and clears the lower ones is up to 0.16% larger than its neighbours, because a
+larger group carries more plate and lane wiring than the groups it replaces.
