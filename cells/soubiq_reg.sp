@@ -16,29 +16,30 @@ xenn   enb    en     vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.045p 
 * Error amplifier
 * ------------------------------------------------------------------------------
 * The rail drives the diode side of the mirror, because the pass device inverts.
-* Each device is three 10u devices in series with one gate.
-xin1a  diode  sense  in1b   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ 6u/30u in all, gm/ID near 29, 180 um2 for 0.5 mV of offset
-xin1b  in1b   sense  in1c   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
-xin1c  in1c   sense  tail   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
-xin2a  gate   vrep   in2b   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u   $ matched to xin1
-xin2b  in2b   vrep   in2c   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
-xin2c  in2c   vrep   tail   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.8p   pd=12.6u  ps=12.6u
-xld1a  ld1b   diode  vdd    vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ 1.8u/30u in all, W/L of xpass, 54 um2 for matching
-xld1b  ld1c   diode  ld1b   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
-xld1c  diode  diode  ld1c   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
-xld2a  ld2b   diode  vdd    vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u    $ matched to xld1
-xld2b  ld2c   diode  ld2b   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
-xld2c  gate   diode  ld2c   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.54p  pd=5.4u   ps=5.4u
+* Each device is three 10u devices in series with one gate. A stack node is a
+* 0.4u gap of shared diffusion without contacts, half of it on each device.
+xin1a  diode  sense  in1b   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.2p   pd=12.6u  ps=6.4u   $ 6u/30u in all, gm/ID near 29, 180 um2 for 0.5 mV of offset
+xin1b  in1b   sense  in1c   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.2p   as=1.2p   pd=6.4u   ps=6.4u
+xin1c  in1c   sense  tail   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.2p   as=1.8p   pd=6.4u   ps=12.6u
+xin2a  gate   vrep   in2b   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.8p   as=1.2p   pd=12.6u  ps=6.4u   $ matched to xin1
+xin2b  in2b   vrep   in2c   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.2p   as=1.2p   pd=6.4u   ps=6.4u
+xin2c  in2c   vrep   tail   vss  sg13_lv_nmos  w=6u    l=10u  ng=1  ad=1.2p   as=1.8p   pd=6.4u   ps=12.6u
+xld1a  ld1b   diode  vdd    vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.36p  as=0.54p  pd=2.2u   ps=5.4u    $ 1.8u/30u in all, W/L of xpass, 54 um2 for matching
+xld1b  ld1c   diode  ld1b   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.36p  as=0.36p  pd=2.2u   ps=2.2u
+xld1c  diode  diode  ld1c   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.36p  pd=5.4u   ps=2.2u
+xld2a  ld2b   diode  vdd    vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.36p  as=0.54p  pd=2.2u   ps=5.4u    $ matched to xld1
+xld2b  ld2c   diode  ld2b   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.36p  as=0.36p  pd=2.2u   ps=2.2u
+xld2c  gate   diode  ld2c   vdd  sg13_lv_pmos  w=1.8u  l=10u  ng=1  ad=0.54p  as=0.36p  pd=5.4u   ps=2.2u
 
 * Tail, five copies of the replica NMOS stack (four 0.5u/10u in series) as five
 * fingers that share their stack nodes. The tail is wide, so that Rz can be
 * small at the same loop gain, which keeps the gate pole Rz Cgs clear of the
 * crossover when rhigh runs 25% high. Fifteen separate stack nodes sent the
 * operating point into the dead state at slow_cold.
-xt1    tail   vcm    t2     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u   $ 0.5u fingers as the unit NMOS, 5 x I_CTL in all
-xt2    t2     vcm    t3     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u
-xt3    t3     vcm    t4     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u
-xt4    t4     vcm    tsw    vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.55p  as=0.55p  pd=5.2u  ps=5.2u
+xt1    tail   vcm    t2     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.75p  as=0.5p   pd=8u    ps=4.5u   $ 0.5u fingers as the unit NMOS, 5 x I_CTL in all
+xt2    t2     vcm    t3     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.5p   as=0.5p   pd=4.5u  ps=4.5u
+xt3    t3     vcm    t4     vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.5p   as=0.5p   pd=4.5u  ps=4.5u
+xt4    t4     vcm    tsw    vss  sg13_lv_nmos  w=2.5u  l=10u  ng=5  ad=0.5p   as=0.75p  pd=4.5u  ps=8u
 
 * The switch is thick oxide, because a thin gate at vdd leaks, and it sits at
 * the foot of the copies, because its threshold (0.75 V at ss, 0 C) leaves it
