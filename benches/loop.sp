@@ -46,7 +46,9 @@ iprobe 0    vreg dc 0 ac 0
 + v(xreg.t2)=0.05 v(xreg.t3)=0.027 v(xreg.t4)=0.012 v(xreg.tsw)=0 v(xstart.kick)=0.6
 
 * Core and buffer nodes. Every node the guess leaves out starts Newton at 0 V,
-* which sent the operating point into the dead state at ss, 0 C, 1.08 V.
+* which sent the operating point into the dead state at ss, 0 C, 1.08 V. Inner
+* nodes take plain numbers, because ngspice stops with a syntax error on an
+* expression for a node that a drawn block no longer has.
 .nodeset v(xcore.u1)=0.25 v(xcore.v2)=0.25 v(xcore.v2b)=0.25 v(vo)=0.25 v(vout)=0.6
 + v(xcore.xinv2b.n1)=0.012 v(xcore.xinv2b.n2)=0.027 v(xcore.xinv2b.n3)=0.05 v(xcore.xinv2b.p1)=0.6
 + v(xcore.xin1.n1)=0.012 v(xcore.xin1.n2)=0.027 v(xcore.xin1.n3)=0.05 v(xcore.xin1.p1)=0.6
@@ -63,7 +65,7 @@ iprobe 0    vreg dc 0 ac 0
 + v(xcore.xloadoa.n1)=0.012 v(xcore.xloadoa.n2)=0.027 v(xcore.xloadoa.n3)=0.05 v(xcore.xloadoa.p1)=0.6
 + v(xcore.xloadob.n1)=0.012 v(xcore.xloadob.n2)=0.027 v(xcore.xloadob.n3)=0.05 v(xcore.xloadob.p1)=0.6
 + v(xcore.xrep.n1)=0.012 v(xcore.xrep.n2)=0.027 v(xcore.xrep.n3)=0.05 v(xcore.xrep.p1)=0.6
-+ v(xbuf.nd)=0.35 v(xbuf.rel)=0 v(xbuf.vbp)=0.5 v(xbuf.vbpd)=0.5 v(xbuf.vgr)=0.14 v(xbuf.vx)={vdd-0.4}
++ v(xbuf.nd)=0.35 v(xbuf.rel)=0 v(xbuf.vbp)=0.5 v(xbuf.vbpd)=0.5 v(xbuf.vgr)=0.14 v(xbuf.vx)=0.75
 
 .control
 set wr_singlescale

@@ -10,7 +10,9 @@
 + v(xbench.xdut.xbuf.boost)=0 v(xbench.xdut.xbuf.boostn)={vdd}
 
 * Regulator and start-up stack nodes. A node left out starts Newton at 0 V,
-* and the first iterations then leave the working state.
+* and the first iterations then leave the working state. Note that ngspice
+* stops with a syntax error on an expression for a node that does not exist,
+* so these names must follow the regulator into its extracted netlist.
 .nodeset v(xbench.xdut.xreg.comp)={vdd-0.45}
 + v(xbench.xdut.xreg.in1b)=0.455 v(xbench.xdut.xreg.in1c)=0.435
 + v(xbench.xdut.xreg.in2b)=0.455 v(xbench.xdut.xreg.in2c)=0.435
