@@ -65,7 +65,7 @@ xroff  vreg   enb    vss   vss  sg13_hv_nmos  w=0.3u  l=0.45u  ng=1  ad=0.09p  a
 * Place Rz over an n-well on vdd, so that its own capacitance holds the pass
 * gate to vdd. Over substrate it costs 20 dB of supply rejection.
 xrz    gate   comp   vdd   rhigh     w=0.5u  l=527u  b=10       $ 18.8 MOhm, eleven segments of 527u
-xcc    comp   vdd    cap_cmim        w=115u  l=115u             $ 20 pF, zero near 390 Hz
+xcc    comp   vdd    cap_cmim        w=115u  l=115u             $ 20 pF, zero near 420 Hz
 
 * ------------------------------------------------------------------------------
 * Rail decoupling

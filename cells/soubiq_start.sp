@@ -16,6 +16,6 @@ xkick  gate   vcm    kick  vss  sg13_lv_nmos  w=2u    l=10u    ng=1  ad=0.6p  as
 * The switch opens the kick path while en is low, so that the kick cannot
 * fight the pull-up on the pass gate. It sits on the source side, away from the
 * pass gate, and has a thick gate, which leaks nothing into the gate node.
-xkoff  kick   en     vreg  vss  sg13_hv_nmos  w=0.6u  l=0.45u  ng=1  ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u   $ 8 kOhm on at 1.08 V, against the kick's 1 MOhm and more
+xkoff  kick   en     vreg  vss  sg13_hv_nmos  w=0.6u  l=0.45u  ng=1  ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u   $ 11 kOhm on at ss, 0 C, 1.08 V, against the kick's 1 MOhm and more
 
 .ends soubiq_start
