@@ -20,3 +20,7 @@
 + v(xbench.xdut.xreg.ld2b)={vdd-0.02} v(xbench.xdut.xreg.ld2c)={vdd-0.05}
 + v(xbench.xdut.xreg.t2)=0.05 v(xbench.xdut.xreg.t3)=0.027 v(xbench.xdut.xreg.t4)=0.012
 + v(xbench.xdut.xreg.tsw)=0 v(xbench.xdut.xstart.kick)=0.6
+
+* Core and buffer signal nodes
+.nodeset v(xbench.xdut.xcore.u1)=0.25 v(xbench.xdut.xcore.v2)=0.25 v(xbench.xdut.xcore.v2b)=0.25
++ v(xbench.xdut.vo)=0.25 v(vout)=0.6
