@@ -29,6 +29,40 @@ benches at the corner named.
    lost Q is restored by drawing C2 (now 9.0 pF) smaller than C1 (9.9 pF), and every
    response keeps its window at all three corners.
 
+1.4 Unit devices outside the model's range
+   The unit NMOS (0.5 um by 40 um) and PMOS (1 um by 20 um) were single
+   devices, while the kit's MOS models are fitted for L up to 10 um. The
+   extrapolated model gave the unit 43.8 dB of gain at a 220.95 mV trip point,
+   where four 10 um devices in series give 49.3 dB at 232.2 mV. Every long
+   channel in the cells is now a series stack of equal 10 um devices with one
+   gate, the C_dec bank is drawn in 10 um fingers, and a unit test reads
+   every cell and fails on a device outside the fitted range.
+
+1.5 Trim step at the limit
+   The first trim bank, with a unit of 1.16% of the node capacitance, made the
+   largest step between codes 1.495% (trim_sweep bench, typ), at the 1.5%
+   limit. The unit is now 1.09% of the node (113.8 fF on u1, 108.2 fF on v2),
+   the largest step is 1.35%, and the span stays at +21.4% and -14.0%.
+
+1.6 Bank lanes under other bits
+   Bottom-plate lanes on Metal4 ran under the plates of other bits and coupled
+   them by up to 6 fF, so the step into code 2 read 1.415%. The lanes are now
+   on Metal2, and that step reads 1.348% (extracted core).
+
+1.7 Trimmed f0 held hot
+   A part trimmed at 27 C and 1.20 V keeps its code over temperature, and f0
+   then falls by 2.55% to 2.59% at ff from 27 C and 1.20 V to 70 C and
+   1.32 V, with the real or an ideal rail alike. With the trim residue of up
+   to half a step the held error at fast_hot reads 2.79% against 2.5%
+   (trim bench, extracted core). Three changes of the unit inverter were run
+   at ff, each from 27 C and 1.20 V to 70 C and 1.32 V with the schematic
+   core. An NMOS of 0.25 um, 0.35 um, 0.5 um, 0.75 um and 1 um width (four
+   10 um devices) gave -2.55%, -2.51%, -2.59%, -2.80% and -3.03%. A PMOS of
+   0.6 um, 1 um and 2 um width gave -2.73%, -2.59% and -2.48%. An NMOS of six
+   10 um devices gave -2.52%. The fall is the PTAT-biased inverter's own
+   temperature coefficient at the fast corner, which no size of the unit
+   removes, so the row stays open with its best figure in the pending list.
+
 2 Regulator
 -----------
 
@@ -64,6 +98,39 @@ benches at the corner named.
    mirror 1.8 um by 30 um, at the same W/L, and the largest offset of 90
    samples is 1.32 mV. The loop margin fell from 58.3 deg to 53.4 deg at the
    worst crossing, and the DC loop gain rose from 68 to 92.
+
+2.7 Loop gain of the wrong sign at fast_hot
+   The loop deck tied the core inputs straight to vcm. Gate leakage from VREG
+   then lifted vcm and VREP, and that path through the amplifier's inverting
+   input outweighed the opened loop, so the DC loop gain read positive at
+   fast_hot. The inputs are now driven through the bench's drivers, as in
+   every other deck.
+
+2.8 Tail switch in series at the drain
+   An hv NMOS switch between the amplifier's pair and its tail was nearly off,
+   because the hv threshold is 0.75 V at ss and 0 C and the tail sits near
+   0.5 V. The switch is now at the foot of the tail stack.
+
+2.9 Decoupling over its leakage budget
+   Drawn in 10 um fingers, the PMOS decoupling gives 15% less capacitance for
+   the same gate leakage, and 20 copies leaked 34.6 nA at fast_hot against
+   30 nA. The bank stays at 16 copies (614 pF at typ, 27.8 nA at fast_hot)
+   and four more MIM units of 25 pF make up the rest, about 0.91 nF in all.
+
+2.10 Loop broken through 1 GH and 1 F
+   At ff_bcs_0c_1v32 the loop deck's break, an inductor of 1 GH and a
+   capacitor of 1 F, spanned too many decades for the solver, and the loop
+   gain above 1 kHz came out random. The loop is now broken through a copy of
+   VREG filtered far below the sweep.
+
+2.11 Operating point with unguessed stack nodes
+   The stacked amplifier and tail added nodes with no operating-point guess.
+   Newton started them at 0 V, its first iterations left the working state,
+   and ngspice's fallback stopped in the dead state at slow_cold. Every node
+   of the regulator and start-up is now guessed, and the five tail stacks
+   share their stack nodes. The core's signal nodes and the output are
+   guessed too, after the vcm_load deck fell into the dead state at typ with
+   the stacked core.
 
 3 Buffer
 --------
@@ -138,6 +205,14 @@ benches at the corner named.
    that starts from a DC solution now sets nodesets on VREP, VREG, vcm, the
    pass gate and the amplifier's internal nodes, writes its operating point,
    and fails unless VREG is within 2 mV of VREP and vcm is above 0.1 V.
+
+4.4 Tail slip not seen by the off current
+   The planned power-down fault left the amplifier's tail unswitched. With the
+   control current stopped, VREP falls to 0.14 V to 0.40 V and vcm to 0.02 V
+   to 0.13 V, so the unswitched tail adds only 0.43 nA at typ, 0.24 nA at
+   slow_cold and 1.5 nA at fast_hot to the off current, under both idd_off
+   limits. The planted power-down fault leaves out the pull-up on the pass
+   gate instead, which adds 3.7 nA at typ and 25 nA at fast_hot.
 
 5 Layout
 --------
