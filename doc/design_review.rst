@@ -213,3 +213,124 @@ the extracted core unless another run is named.
        weak inversion, 4qI. It adds 13.1 uVrms in quadrature to 73.3 uVrms at
        typ (make runs, schematic core).
      - noise
+
+4 Review of the drawn core and the model
+----------------------------------------
+
+The circuit with its drawn core, its model and its datasheet was reviewed on
+its netlists, layout script, extraction and published figures. Each case below
+was shown by a simulation or by a line of the kit or the netlist. Figures
+after each fix come from ``signoff sim signoff/soubiq.toml`` with the
+extracted core unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The kit's MOS models are fitted for L from 0.13 um to 10 um and W from
+       0.15 um to 10 um a finger. Every core unit (NMOS 40 um, PMOS 20 um
+       long), the amplifier, its tail, the buffer's bias and the C_dec bank
+       (50 um fingers) lay outside. One unit at typ gave 43.8 dB of gain as
+       drawn and 49.3 dB as a stack of 10 um devices, and f0 moved by 1.1%.
+     - serious
+     - Every long channel is a series stack of equal 10 um devices with one
+       gate, with junction areas on the stack nodes, and every wide device
+       is drawn in fingers of at most 10 um. C1 and C2, the trim bank and the
+       loop were centred again. f0 reads 6474 Hz and Q 0.999 at typ at the
+       reset code.
+     - test_device_range (every cell, and a case with one long device), and
+       every row rerun
+   * - 21
+     - Every bench loaded vout with a fixed 2 pF, while the ADC samples it.
+       A 2 pF sample reset to vss each cycle pulls vout down and kicks vo, and
+       the rectified kicks shift the buffer's bias. The datasheet gave no
+       sample rate or track time.
+     - minor
+     - The adc bench samples vout through a kit switch with real edges at the
+       datasheet's rate, and the rate and track time are in the datasheet.
+     - adc (adc_sample_error)
+   * - 22
+     - The inverting-stage pair xinv2b and xload2b did not sit symmetrically
+       about the replica, so a linear gm gradient along the row moved f0 at
+       about 2.5 times the gradient per pitch.
+     - minor
+     - Every ratio pair sits at mirror positions about the replica. With
+       0.2 mV of threshold gradient a column, f0 moves by +0.29% and Q by
+       -0.26%, against +0.71% and +1.43% in the old order (schematic core,
+       typ).
+     - layout script, gradient run of the layout document
+
+5 Review of the plan for power-down and f0 trim
+-----------------------------------------------
+
+The plan for power-down, the f0 trim, the ADC load and the whole macro was
+reviewed by reading it against the netlists, with short runs where a number
+settled a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A wake after power-down with the control current stopped left the
+       buffer's start-up latch released, because only a supply ramp sets it.
+       The start-up bench at slow_cold with the latch released settled vout
+       at 6227 us, against 5000 us.
+     - serious
+     - While en is low a PMOS from vdd with its gate on en holds boost at
+       vdd, so the bypass is armed again and lets go about 1.5 ms after wake.
+       The wake benches stop the control current with en and start from the
+       released latch.
+     - wake, mode_change
+   * - 24
+     - An off trim unit is C_unit in series with its switch's off
+       conductance. A minimum sg13_lv_nmos conducts 3.7 nS at fast_hot,
+       about the admittance of the smallest unit at f0, so the off bits load
+       u1 and v2 like resistors. With thin-oxide switches f0 falls 12% hot and
+       Q reaches 0.675 at code 0.
+     - serious
+     - The switches are sg13_hv_nmos of 0.3 um by 0.6 um, 0.0078 nS off at
+       fast_hot, 0.039 nS on each node against 0.3 nS allowed, and 32 kOhm on
+       at slow_cold. f0 and Q are checked at codes 0, 16 and 31 at every
+       corner.
+     - trim_q_low, trim_q_high, trim_span_up, trim_span_down, and the planted
+       thin-oxide switch fault
+   * - 25
+     - The trim span left out the node capacitance that the bank does not
+       scale (0.81 pF of gates on v2, 0.22 pF on u1, and wiring), so code 31
+       fell short of the span that a die at the fastest crossing with 3 sigma
+       of mismatch needs.
+     - serious
+     - The unit is sized on the whole node capacitance, 1.09% of it, and the
+       span reads +21.4% and -14.0% at typ, against 15.4% and 12.8%.
+     - trim_span_up, trim_span_down, trim_f0_error over 30 samples and at
+       ss_wcs_70c_1v08 and ff_bcs_0c_1v32
+   * - 26
+     - At slow_cold, 40 kS/s, 12.5 us track and reset to vss with a
+       4 um by 0.13 um switch, the held sample sank by 2.14 mV after 8 ms,
+       because each sample takes 40% of the follower's current on average.
+     - serious
+     - The follower current, the switch and the sample rate are chosen
+       together, and the adc bench runs for 8 ms.
+     - adc_sample_error
+   * - 27
+     - A trim row that searched a new code at every corner read under 0.6%
+       everywhere, while a die trimmed once at 27 C reads about +1.2% at 0 C
+       and -1.8% at 70 C.
+     - minor
+     - The trim bench searches at 27 C and 1.20 V with the corner's process
+       and passives, then holds the code at the corner's temperature and
+       supply. The held error at fast_hot is 2.79% against 2.5%, because f0
+       falls 2.55% at ff from 27 C to 70 C, and stays open.
+     - trim_hold_error (open, pending list)
