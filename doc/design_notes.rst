@@ -287,7 +287,70 @@ load on vcm lowers every unit current. With 1 nA drawn from vcm, f0 falls from
 with at most 20 pA of DC current and 2 pF. Every bench applies that load, and
 the vcm_load row holds the shift it causes under 0.5% (0.07% by sign-off).
 
-6 Departures from the plan
+6 Power-down
+------------
+
+The pin en (vdd domain, active high) turns SOUBIQ off. A minimum inverter in
+soubiq_reg makes enb. With en low the pass gate is pulled to vdd by an hv
+PMOS, the amplifier's tail is opened at its foot, VREG is pulled to vss, and
+the start-up kick is opened in series, so that it can't fight the pulled-up
+gate. The buffer opens its bias reference and follower current in series and
+pulls vout to vss. The core is then unpowered, and only the replica stays on
+VREP. The control current comes from outside and is not switched, so the
+chip's bias generator must stop it to reach the off current.
+
+The switches whose gates sit at vdd are sg13_hv devices, because sg13_lv
+gates leak about 0.5 nA per um2 at 1.2 V in inversion, and the off current
+must stay under 1 nA at typ. A rising en restarts the part as a supply ramp
+does. The buffer's start-up bypass must be armed again for that, so a PMOS
+from vdd with its gate on en holds boost at vdd while the part is off, and
+the bypass lets go about 1.5 ms after wake as at power-up.
+
+An unswitched amplifier tail would cost little once the control current has
+stopped, because vcm falls to 0.02 V to 0.13 V and the tail then carries a few
+times the replica's leakage. The pull-up on the pass gate matters more. Left
+out, the gate settles 0.23 V to 0.29 V below vdd and the pass device conducts
+into the VREG pull-down.
+
+7 f0 trim
+---------
+
+Five static pins, trim4 to trim0, set a binary code. C1 and C2 each carry a
+bank of 31 equal MIM units (1, 2, 4, 8 and 16 for the five bits) beside their
+fixed part, with the top plate on u1 or v2 and the bottom plate switched to
+vss. A higher code adds capacitance and lowers f0. The unit ratio equals
+C1/C2, so Q holds at every code. Code 16 is the reset code, at which every
+row of the specification is judged.
+
+The trim acts on the capacitors and not on the unit current, because the
+current is the control current that the chip's PTAT source sets, and a
+current trim inside SOUBIQ would have to divide it. A mirror ratio of that
+kind would add mismatch and noise to every unit, and the replica would no
+longer carry exactly the current that the filter units copy. A capacitor
+bank leaves the bias untouched, and its steps are set by MIM area, which
+matches well.
+
+An off bank unit is its capacitance in series with the off conductance of its
+switch. At ff and 70 C a minimum sg13_lv_nmos conducts about 3.7 nS, which is
+the admittance of the smallest unit at f0. The off units would then load u1
+and v2 like resistors, and f0 and Q would drift hot with no code able to
+remove it. The switches are therefore sg13_hv_nmos of 0.3 um by 0.6 um, which
+conduct 0.0078 nS off at fast_hot (0.039 nS on each node, against 0.3 nS
+allowed) and 32 kOhm on at slow_cold, far below the unit's impedance at f0.
+The planted fault with thin-oxide switches lowers Q at code 0 to 0.675 at
+fast_hot.
+
+The unit is sized on the whole node capacitance and not on C1 and C2 alone,
+because u1 also carries about 0.2 pF and v2 about 0.8 pF of gates and
+junctions, plus wiring, which the bank does not scale. A unit of 1.09% of the
+node gives steps of at most 1.35% and a span of +21.4% and -14.0% about the
+reset code at typ (trim_sweep, extracted core).
+
+A part is trimmed once, at 27 C and 1.20 V, and keeps its code. f0 then
+falls by about 2.6% from 27 C to 70 C at ff, the PTAT-biased inverter's own
+residue, so the held error at fast_hot exceeds its 2.5% row (failures 1.7).
+
+8 Departures from the plan
 --------------------------
 
 The circuit disagreed with the architecture's estimates in the places below.
