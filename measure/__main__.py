@@ -25,6 +25,7 @@ RAMP_START = 0.0
 RESPONSES = ["lowpass", "bandpass", "highpass", "notch", "allpass"]
 POINT = ["vrep", "vreg", "vcm", "gate"]
 SETTLE_BAND = 1e-3
+ADC_START = 8e-3
 
 
 def _working(folder, name="op.dat"):
@@ -127,6 +128,17 @@ def bench_chip(folder):
     if source <= 0:
         raise MeasureError("no input signal in the record")
     return {"bp_gain_db": 20 * np.log10(out / source)}
+
+
+def bench_adc(folder):
+    figures = _working(folder)
+    _working(folder, "op_fixed.dat")
+    time, clock, held, fixed = read(folder / "adc.dat", 4)
+    _, errors, rate, track = analysis.held_samples(time, clock, held, fixed, ADC_START)
+    worst = analysis.worst(errors)
+    return figures | {"sample_error_mv": 1e3 * abs(worst), "sample_offset_mv": 1e3 * worst,
+            "sample_rate_ksps": rate / 1e3, "track_us": 1e6 * track, "samples": len(errors),
+            "vout_fixed_v": fixed[-1]}
 
 
 BENCHES = {name[len("bench_"):]: function

@@ -217,3 +217,61 @@ def settle_time(time, signals, ramp_start, band=1e-3, hold=0.5e-3):
             raise MeasureError(f"{name} is within the band from the start, so the ramp was not seen")
         own[name] = float(time[outside[-1] + 1] - ramp_start)
     return max(own.values()), own
+
+
+# ------------------------------------------------------------------------------
+# Sampled output
+# ------------------------------------------------------------------------------
+
+def _turns(clock, level, rising):
+    """Indices of the last point before each crossing of `level` in one direction."""
+    above = clock > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    return turns[above[turns + 1] == rising]
+
+
+def _edges(time, clock, level, rising):
+    turns = _turns(clock, level, rising)
+    fraction = (level - clock[turns]) / (clock[turns + 1] - clock[turns])
+    return time[turns] + fraction * (time[turns + 1] - time[turns])
+
+
+def held_samples(time, clock, held, reference, start, end_level=0.9):
+    """Held samples against the reference from `start` on.
+
+    Track is the time the clock is above half its high level. A sample is the
+    held value at the last point of each track phase with the clock still
+    above `end_level` of its high level, so the charge that the switch injects
+    as it opens is left out. Returns the sample times, the errors held minus
+    reference in volts, the sample rate in Hz and the track time in seconds.
+    """
+    high = float(np.max(clock))
+    if high <= 0 or float(np.min(clock)) > 0.1 * high:
+        raise MeasureError("sample clock does not switch")
+    rises = _edges(time, clock, 0.5 * high, True)
+    falls = _edges(time, clock, 0.5 * high, False)
+    if len(rises) < 2:
+        raise MeasureError("fewer than two track phases in the record")
+
+    periods = np.diff(rises)
+    period = float(np.mean(periods))
+    if np.max(np.abs(periods - period)) > 1e-3 * period:
+        raise MeasureError("sample clock period is not constant")
+    tracks = np.array([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)])
+    if len(tracks) == 0:
+        raise MeasureError("no track phase ends in the record")
+
+    ends = _turns(clock, end_level * high, False)
+    ends = ends[time[ends] >= start]
+    if len(ends) == 0:
+        raise MeasureError(f"no sample after {start * 1e3:g} ms")
+    errors = held[ends] - np.interp(time[ends], time, reference)
+    return time[ends], errors, 1 / period, float(np.mean(tracks))
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(values[np.argmax(np.abs(values))])
