@@ -58,9 +58,10 @@ wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
 wrdata op_fixed.dat v(ictl_fixed) v(xfixed.xdut.vreg) v(vcm_fixed) v(xfixed.xdut.gate)
 
 * The kicks move the buffer bias with a time constant near 2 ms, so only the
-* samples after 8 ms are kept.
-save track hold vout_fixed
+* samples after 8 ms are kept. The transient finds its own operating point, so
+* both parts' rails go into the table to show that it is the working one.
+save track hold vout_fixed ictl xbench.xdut.vreg vcm ictl_fixed xfixed.xdut.vreg vcm_fixed
 tran 0.5u 9m 7.9m 0.5u
-wrdata adc.dat v(track) v(hold) v(vout_fixed)
+wrdata adc.dat v(track) v(hold) v(vout_fixed) v(ictl) v(xbench.xdut.vreg) v(vcm) v(ictl_fixed) v(xfixed.xdut.vreg) v(vcm_fixed)
 .endc
 .end

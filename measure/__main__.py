@@ -133,7 +133,9 @@ def bench_chip(folder):
 def bench_adc(folder):
     figures = _working(folder)
     _working(folder, "op_fixed.dat")
-    time, clock, held, fixed = read(folder / "adc.dat", 4)
+    time, clock, held, fixed, *rails = read(folder / "adc.dat", 10)
+    for part in (rails[:3], rails[3:]):
+        analysis.check_working({"vrep": part[0][-1], "vreg": part[1][-1], "vcm": part[2][-1]})
     _, errors, rate, track = analysis.held_samples(time, clock, held, fixed, ADC_START)
     worst = analysis.worst(errors)
     return figures | {"sample_error_mv": 1e3 * abs(worst), "sample_offset_mv": 1e3 * worst,

@@ -54,10 +54,13 @@ def write_point(path, values):
     path.write_text(" ".join(names) + "\n" + " ".join(f"{v:.8e}" for v in row) + "\n")
 
 
-def write_run(folder, columns):
+def write_run(folder, columns, rails=WORKING[:3], rails_fixed=WORKING[:3]):
     write_point(folder / "op.dat", WORKING)
     write_point(folder / "op_fixed.dat", WORKING)
-    lines = [" time  v(track)  v(hold)  v(vout_fixed)"]
+    count = len(columns[0])
+    columns = list(columns) + [np.full(count, v) for v in list(rails) + list(rails_fixed)]
+    lines = [" time  v(track)  v(hold)  v(vout_fixed)  v(ictl)  v(xbench.xdut.vreg)  v(vcm)"
+             "  v(ictl_fixed)  v(xfixed.xdut.vreg)  v(vcm_fixed)"]
     lines += [" " + " ".join(f"{v:.12e}" for v in row) for row in zip(*columns)]
     (folder / "adc.dat").write_text("\n".join(lines) + "\n")
 
@@ -201,6 +204,14 @@ def test_command_with_cut_table_fails(tmp_path):
 def test_command_on_dead_fixed_part_fails(tmp_path):
     write_run(tmp_path, record(20e3, [0.0] * 22))
     write_point(tmp_path / "op_fixed.dat", [0.035, 0.0, 0.0, 1.08])
+    result = run_measure(tmp_path)
+    assert result.returncode != 0
+    assert "VREG" in result.stderr
+
+
+@pytest.mark.parametrize("which", ["rails", "rails_fixed"])
+def test_command_on_a_transient_in_the_dead_state_fails(tmp_path, which):
+    write_run(tmp_path, record(20e3, [0.0] * 22), **{which: [0.035, 0.0, 0.0]})
     result = run_measure(tmp_path)
     assert result.returncode != 0
     assert "VREG" in result.stderr
