@@ -30,6 +30,7 @@ WAKE_AT = 100e-6
 MODE_OFF_AT = 1e-3
 MODE_ON_AT = 2e-3
 TRIM_CODES = 32
+ADC_START = 8e-3
 
 
 def _working(folder, name="op.dat"):
@@ -162,6 +163,17 @@ def bench_trim_sweep(folder):
     largest, falling = analysis.trim_steps(frequencies)
     return figures | {"step_max_pct": largest, "falling_steps": falling,
                       "f0_code0_hz": frequencies[0], "f0_code31_hz": frequencies[-1]}
+def bench_adc(folder):
+    figures = _working(folder)
+    _working(folder, "op_fixed.dat")
+    time, clock, held, fixed, *rails = read(folder / "adc.dat", 10)
+    for part in (rails[:3], rails[3:]):
+        analysis.check_working({"vrep": part[0][-1], "vreg": part[1][-1], "vcm": part[2][-1]})
+    _, errors, rate, track = analysis.held_samples(time, clock, held, fixed, ADC_START)
+    worst = analysis.worst(errors)
+    return figures | {"sample_error_mv": 1e3 * abs(worst), "sample_offset_mv": 1e3 * worst,
+            "sample_rate_ksps": rate / 1e3, "track_us": 1e6 * track, "samples": len(errors),
+            "vout_fixed_v": fixed[-1]}
 
 
 BENCHES = {name[len("bench_"):]: function
