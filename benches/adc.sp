@@ -19,23 +19,18 @@ SOUBIQ output into a sampling ADC
 .param reset_for = {0.2*period}
 
 * ------------------------------------------------------------------------------
-* Two parts
+* Part
 * ------------------------------------------------------------------------------
-* xbench drives the sampler and xfixed sees the fixture's 2 pF alone, as every
-* other bench does, so its vout is the reference for the held samples. The
-* fixture's 2 pF stays on the sampled part too, so that the two parts differ by
-* the sampler only. Inputs sit at vcm, so both outputs are DC levels.
+* The sample clock starts low, so at the operating point the track switch is
+* open and vout sees the fixture's 2 pF alone, as in every other bench. That
+* vout is the reference for the held samples. Inputs sit at vcm, so vout is a
+* DC level.
 vdd    vdd  0 {vdd}
 vs1    s1   0 0
 vs2a   s2a  0 0
 vs2b   s2b  0 0
 vs3    s3   0 0
-xbench vdd vdd s1 s2a s2b s3 vcm       vout       ictl       bench_fixture
-xfixed vdd vdd s1 s2a s2b s3 vcm_fixed vout_fixed ictl_fixed bench_fixture
-
-.nodeset v(ictl_fixed)=0.6 v(xfixed.xdut.vreg)=0.6 v(vcm_fixed)=0.22 v(xfixed.xdut.gate)={vdd-0.45}
-+ v(xfixed.xdut.xreg.diode)={vdd-0.45} v(xfixed.xdut.xreg.tail)=0.15
-+ v(xfixed.xdut.xbuf.boost)=0 v(xfixed.xdut.xbuf.boostn)={vdd}
+xbench vdd vdd s1 s2a s2b s3 vcm vout ictl bench_fixture
 
 * ------------------------------------------------------------------------------
 * Sampler
@@ -54,14 +49,13 @@ chold  hold  0     2p
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
-wrdata op_fixed.dat v(ictl_fixed) v(xfixed.xdut.vreg) v(vcm_fixed) v(xfixed.xdut.gate)
+wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate) v(vout)
 
 * The kicks move the buffer bias with a time constant near 2 ms, so only the
 * samples after 8 ms are kept. The transient finds its own operating point, so
-* both parts' rails go into the table to show that it is the working one.
-save track hold vout_fixed ictl xbench.xdut.vreg vcm ictl_fixed xfixed.xdut.vreg vcm_fixed
+* the rails go into the table to show that it is the working one.
+save track hold ictl xbench.xdut.vreg vcm
 tran 0.5u 9m 7.9m 0.5u
-wrdata adc.dat v(track) v(hold) v(vout_fixed) v(ictl) v(xbench.xdut.vreg) v(vcm) v(ictl_fixed) v(xfixed.xdut.vreg) v(vcm_fixed)
+wrdata adc.dat v(track) v(hold) v(ictl) v(xbench.xdut.vreg) v(vcm)
 .endc
 .end

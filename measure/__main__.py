@@ -164,16 +164,17 @@ def bench_trim_sweep(folder):
     return figures | {"step_max_pct": largest, "falling_steps": falling,
                       "f0_code0_hz": frequencies[0], "f0_code31_hz": frequencies[-1]}
 def bench_adc(folder):
-    figures = _working(folder)
-    _working(folder, "op_fixed.dat")
-    time, clock, held, fixed, *rails = read(folder / "adc.dat", 10)
-    for part in (rails[:3], rails[3:]):
-        analysis.check_working({"vrep": part[0][-1], "vreg": part[1][-1], "vcm": part[2][-1]})
-    _, errors, rate, track = analysis.held_samples(time, clock, held, fixed, ADC_START)
+    point = read_point(folder / "op.dat", POINT + ["vout"])
+    analysis.check_working(point)
+    time, clock, held, vrep, vreg, vcm = read(folder / "adc.dat", 6)
+    analysis.check_working({"vrep": vrep[-1], "vreg": vreg[-1], "vcm": vcm[-1]})
+    reference = np.full_like(time, point["vout"])
+    _, errors, rate, track = analysis.held_samples(time, clock, held, reference, ADC_START)
     worst = analysis.worst(errors)
-    return figures | {"sample_error_mv": 1e3 * abs(worst), "sample_offset_mv": 1e3 * worst,
-            "sample_rate_ksps": rate / 1e3, "track_us": 1e6 * track, "samples": len(errors),
-            "vout_fixed_v": fixed[-1]}
+    return {f"{node}_v": value for node, value in point.items()} | {
+        "sample_error_mv": 1e3 * abs(worst), "sample_offset_mv": 1e3 * worst,
+        "sample_rate_ksps": rate / 1e3, "track_us": 1e6 * track, "samples": len(errors),
+        "vout_fixed_v": point["vout"]}
 
 
 BENCHES = {name[len("bench_"):]: function

@@ -48,19 +48,17 @@ def record(rate, offsets, first=7.9e-3, vdd=VDD, level=LEVEL):
     return time, np.array(clock), np.array(held), np.full(len(time), level)
 
 
-def write_point(path, values):
-    names = ["ictl", "v(ictl)", "v(xbench.xdut.vreg)", "v(vcm)", "v(xbench.xdut.gate)"]
-    row = [values[0]] + list(values)
+def write_point(path, values, vout=LEVEL):
+    names = ["ictl", "v(ictl)", "v(xbench.xdut.vreg)", "v(vcm)", "v(xbench.xdut.gate)", "v(vout)"]
+    row = [values[0]] + list(values) + [vout]
     path.write_text(" ".join(names) + "\n" + " ".join(f"{v:.8e}" for v in row) + "\n")
 
 
-def write_run(folder, columns, rails=WORKING[:3], rails_fixed=WORKING[:3]):
+def write_run(folder, columns, rails=WORKING[:3]):
     write_point(folder / "op.dat", WORKING)
-    write_point(folder / "op_fixed.dat", WORKING)
     count = len(columns[0])
-    columns = list(columns) + [np.full(count, v) for v in list(rails) + list(rails_fixed)]
-    lines = [" time  v(track)  v(hold)  v(vout_fixed)  v(ictl)  v(xbench.xdut.vreg)  v(vcm)"
-             "  v(ictl_fixed)  v(xfixed.xdut.vreg)  v(vcm_fixed)"]
+    columns = list(columns[:3]) + [np.full(count, v) for v in rails]
+    lines = [" time  v(track)  v(hold)  v(ictl)  v(xbench.xdut.vreg)  v(vcm)"]
     lines += [" " + " ".join(f"{v:.12e}" for v in row) for row in zip(*columns)]
     (folder / "adc.dat").write_text("\n".join(lines) + "\n")
 
@@ -171,16 +169,23 @@ def test_command_prints_error_rate_and_track(tmp_path):
 
 def test_command_without_table_fails(tmp_path):
     write_point(tmp_path / "op.dat", WORKING)
-    write_point(tmp_path / "op_fixed.dat", WORKING)
     result = run_measure(tmp_path)
     assert result.returncode != 0
     assert "adc.dat" in result.stderr
 
 
-def test_command_without_fixed_operating_point_fails(tmp_path):
+def test_command_without_operating_point_fails(tmp_path):
     write_run(tmp_path, record(20e3, [0.0] * 22))
-    (tmp_path / "op_fixed.dat").unlink()
+    (tmp_path / "op.dat").unlink()
     assert run_measure(tmp_path).returncode != 0
+
+
+def test_command_reads_the_reference_from_the_operating_point(tmp_path):
+    write_run(tmp_path, record(20e3, [0.0] * 22))
+    write_point(tmp_path / "op.dat", WORKING, vout=LEVEL + 0.5e-3)
+    result = run_measure(tmp_path)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["sample_offset_mv"]) == pytest.approx(-0.5, abs=1e-4)
 
 
 def test_command_with_garbled_table_fails(tmp_path):
@@ -201,17 +206,16 @@ def test_command_with_cut_table_fails(tmp_path):
     assert run_measure(tmp_path).returncode != 0
 
 
-def test_command_on_dead_fixed_part_fails(tmp_path):
+def test_command_on_dead_operating_point_fails(tmp_path):
     write_run(tmp_path, record(20e3, [0.0] * 22))
-    write_point(tmp_path / "op_fixed.dat", [0.035, 0.0, 0.0, 1.08])
+    write_point(tmp_path / "op.dat", [0.035, 0.0, 0.0, 1.08])
     result = run_measure(tmp_path)
     assert result.returncode != 0
     assert "VREG" in result.stderr
 
 
-@pytest.mark.parametrize("which", ["rails", "rails_fixed"])
-def test_command_on_a_transient_in_the_dead_state_fails(tmp_path, which):
-    write_run(tmp_path, record(20e3, [0.0] * 22), **{which: [0.035, 0.0, 0.0]})
+def test_command_on_a_transient_in_the_dead_state_fails(tmp_path):
+    write_run(tmp_path, record(20e3, [0.0] * 22), rails=[0.035, 0.0, 0.0])
     result = run_measure(tmp_path)
     assert result.returncode != 0
     assert "VREG" in result.stderr

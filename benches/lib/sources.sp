@@ -16,14 +16,15 @@
 * supply ramp starts from a dead control current and empty C_ref and C_cm.
 * ptat_collapse = 0 gives the ideal source, which is live before the ramp.
 * enable scales the current as a fraction of vdd, so the bench can stop it
-* together with the en pin.
+* together with the en pin. enable lies between 0 and vdd, and a clamp of the
+* fraction stopped the wake transient at its corner (timestep too small).
 *
 * The B-source is silent, so rnoise and gnoise add the shot noise of a 1:1
 * mirror in weak inversion, 2 x 2qI. rnoise is UT/I at 300.15 K, so its 4kT/R
 * equals 4qI at every temperature. ictl_noise = 0 turns it off.
 .subckt bench_ptat vdd enable ictl
 bptat  vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
-+                  * min(1, max(v(enable)/max(v(vdd), 0.1), 0))
++                  * v(enable)/max(v(vdd), 0.1)
 rout   vdd ictl {ictl_rout}
 cout   vdd ictl 50f
 rnoise nz   0    {25.865m/ictl0}
