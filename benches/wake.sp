@@ -8,12 +8,12 @@ SOUBIQ wake from power-down and a mode change under signal
 .include benches/lib/nodeset.sp
 
 * enable starts at en_start * vdd, falls at off_at and rises at on_at, with
-* the edges of a slow logic driver
+* logic edges of 100 ns
 .param en_start = 1
 .param off_at   = 1m
 .param on_at    = 2m
 .param amp      = 20m
-.param edge     = 1u
+.param edge     = 100n
 
 vdd     vdd    0 {vdd}
 venable enable 0 pwl(0 {en_start*vdd} {off_at} {en_start*vdd} {off_at+edge} 0 {on_at} 0 {on_at+edge} {vdd})
@@ -33,7 +33,7 @@ op
 wrdata op.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate) v(vout)
 
 * 40 mVpp band-pass input, en low from 1 ms to 2 ms
-tran 0.5u 8m 0 0.5u
+tran 2u 8m 0 2u
 wrdata mode.dat v(xbench.xdut.vreg) v(vout)
 
 * Wake from the off state. The nodesets hold the buffer's start-up latch
@@ -43,7 +43,7 @@ alterparam en_start = 0
 alterparam off_at = 50u
 alterparam on_at = 100u
 reset
-tran 0.5u 6.2m 0 0.5u
+tran 2u 6.2m 0 2u
 wrdata wake.dat v(ictl) v(xbench.xdut.vreg) v(vcm) v(vout)
 .endc
 .end

@@ -214,6 +214,21 @@ benches at the corner named.
    limits. The planted power-down fault leaves out the pull-up on the pass
    gate instead, which adds 3.7 nA at typ and 25 nA at fast_hot.
 
+4.5 Wake transient stopped at the enable edge
+   With an enable edge of 1 us or 10 us the wake deck stopped with
+   "timestep too small" at the control-current node as en passed about 0.3 V,
+   at one or more corners, and a smaller time step did not clear it at every
+   corner. The deck now drives en and the control current with an edge of
+   100 ns, as a logic driver gives, and runs at every corner.
+
+4.6 ADC bench with a second part
+   The first ADC deck held a second part on the fixed 2 pF load as the
+   reference, and its operating point fell into the dead state at slow_cold,
+   because only the first part had operating-point guesses. The sampler's
+   clock starts low, so at the operating point the track switch is open and
+   the part sees the fixed load alone. That operating point is now the
+   reference, and the deck holds one part.
+
 5 Layout
 --------
 

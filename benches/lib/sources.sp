@@ -16,8 +16,7 @@
 * supply ramp starts from a dead control current and empty C_ref and C_cm.
 * ptat_collapse = 0 gives the ideal source, which is live before the ramp.
 * enable scales the current as a fraction of vdd, so the bench can stop it
-* together with the en pin. enable lies between 0 and vdd, and a clamp of the
-* fraction stopped the wake transient at its corner (timestep too small).
+* together with the en pin. enable lies between 0 and vdd.
 *
 * The B-source is silent, so rnoise and gnoise add the shot noise of a 1:1
 * mirror in weak inversion, 2 x 2qI. rnoise is UT/I at 300.15 K, so its 4kT/R
