@@ -8,7 +8,10 @@ an internal rail, VREG, that a replica-bias loop regulates against a PTAT
 control current, so the chip supply no longer tunes the filter. A PMOS source
 follower drives the band-pass output into the ADC's 2 pF. The response
 (low-pass, band-pass, high-pass, notch or all-pass) is chosen by how the inputs
-are connected.
+are connected. A pin en powers the part down, and five static pins trim f0 by
+binary banks of MIM units on both integrating capacitors. Every MOS lies within
+the length and finger width that the kit's models are fitted for, and long
+channels are series stacks of 10 um devices.
 
 The datasheet, doc/datasheet.rst, gives the pins, the control current, the
 operating conditions, every figure with its source and the typical curves.
@@ -35,11 +38,11 @@ The blocks and their main nets are shown below.
 | Block | Contents | Ports |
 |---|---|---|
 | soubiq_inv | unit inverter transconductor | in out vreg vss |
-| soubiq_core | eleven filter inverters as fourteen unit cells (the summer's three at double width), replica, C1, C2 | vreg vrep vss vin1 vin2a vin2b vin3 vo vcm |
-| soubiq_reg | error amplifier, pass device, Rz-Cc, C_dec, C_ref, C_cm | vdd vss vrep vreg sense vcm gate |
-| soubiq_start | start-up pull-down on the pass gate | vdd vss vrep vreg gate vcm |
-| soubiq_buf | PMOS follower with cascoded, filtered bias and a start-up bypass of its filter | vdd vss vcm vo vout |
-| soubiq | top level, wiring only | vdd vss ictl vin1 vin2a vin2b vin3 vcm vout |
+| soubiq_core | eleven filter inverters as fourteen unit cells (the summer's three at double width), replica, C1, C2 and their trim banks | vreg vrep vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1 trim0 |
+| soubiq_reg | enable inverter, error amplifier, pass device, Rz-Cc, C_dec, C_ref, C_cm, power-down switches | vdd vss vrep vreg sense vcm gate en enb |
+| soubiq_start | start-up pull-down on the pass gate, opened in power-down | vdd vss vrep vreg gate vcm en |
+| soubiq_buf | PMOS follower with cascoded, filtered bias, a start-up bypass of its filter and power-down switches | vdd vss vcm vo vout en enb |
+| soubiq | top level, wiring only | vdd vss ictl en trim4 trim3 trim2 trim1 trim0 vin1 vin2a vin2b vin3 vcm vout |
 
 The sense port of soubiq_reg is the amplifier's rail input. The top level ties
 it to VREG, and the loop bench opens it there for AC.
@@ -58,7 +61,9 @@ from the ac bench with the extracted core.
 |---|---|---|---|
 | vdd | supply | 1.20 V | 1.08 V to 1.32 V |
 | vss | ground | 0 V | |
-| ictl | current in | 10.4 nA at 27 °C, PTAT | from a cascoded PTAT source on vdd, into VREP |
+| ictl | current in | 10.4 nA at 27 °C, PTAT | from a cascoded PTAT source on vdd, into VREP, stopped outside SOUBIQ in power-down |
+| en | input | vdd | high to run, low for power-down (vdd domain) |
+| trim4 to trim0 | input | 10000 | static binary f0 trim code, trim4 first (vdd domain), reset code 16 |
 | vin1 | input | vcm | low-pass weight |
 | vin2a, vin2b | input | vcm | band-pass weight each, together the all-pass weight |
 | vin3 | input | vcm | direct weight |
