@@ -27,6 +27,13 @@ RESET_CODE = 16
 END_CODES = (0, 31)
 POINT = ["vrep", "vreg", "vcm", "gate"]
 
+# The search resets the circuit at every step, and one of its operating points
+# now and then settles in the dead state (ff at 27 C without a shunt, ss at
+# 70 C and 1.08 V with one). A run whose operating points fail the working-state
+# check is run once more with the other setting. The header's seed gives the
+# second run the same mismatch.
+SHUNT = ".option rshunt=1e13"
+
 
 def fail(message):
     print(f"trim bench: {message}", file=sys.stderr)
@@ -41,9 +48,10 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def deck(env):
+def deck(env, shunt=False):
     tokens = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": str(ROOT),
-              "VDD": f"{float(env['SIGNOFF_VDD']):g}", "TEMP": f"{float(env['SIGNOFF_TEMP']):g}"}
+              "VDD": f"{float(env['SIGNOFF_VDD']):g}", "TEMP": f"{float(env['SIGNOFF_TEMP']):g}",
+              "SHUNT": SHUNT if shunt else ""}
     text = DECK.read_text()
     for key, value in tokens.items():
         text = text.replace(f"@{key}@", value)
@@ -96,8 +104,16 @@ def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        log = kit.run(deck(env), folder, name="trim")
-        result = figures(folder, log)
+        result = None
+        for shunt in (False, True):
+            log = kit.run(deck(env, shunt), folder, name="trim")
+            try:
+                result = figures(folder, log) | {"shunt": int(shunt)}
+                break
+            except MeasureError as error:
+                if shunt:
+                    raise
+                print(f"trim bench: {error}, run again with a shunt to ground", file=sys.stderr)
     except (MeasureError, RuntimeError, OSError) as error:
         fail(str(error))
     for name, value in result.items():

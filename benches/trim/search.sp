@@ -9,11 +9,7 @@ SOUBIQ f0 trim search and hold
 .include @ROOT@/benches/lib/fixture.sp
 .include @ROOT@/benches/lib/nodeset.sp
 
-.option rshunt=1e13
-* The search resets the circuit at every step. At ff and 27 C one such
-* operating point settled in a false state, VREG 133 mV below VREP, and 10 TOhm
-* from every node to ground lets Newton find the working one. The post still
-* checks both operating points that it measures.
+@SHUNT@
 .param supply = 1.20
 vdd    vdd  0 {supply}
 vs1    s1   0 0
