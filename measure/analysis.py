@@ -243,17 +243,20 @@ def settle_after(time, signals, references, start, band=1e-3):
     after = time >= start
     if np.count_nonzero(after) < 2:
         raise MeasureError(f"record ends before {start * 1e6:.0f} us")
-    own = {}
-    for name, value in signals.items():
-        outside = np.nonzero(after & (np.abs(value - references[name]) > band))[0]
-        if len(outside) == 0:
-            raise MeasureError(f"{name} stays within the band after {start * 1e6:.0f} us, "
-                               "so the step was not seen")
-        if outside[-1] == len(time) - 1:
-            raise MeasureError(f"{name} ends {(value[-1] - references[name]) * 1e3:+.2f} mV "
-                               "from its reference, so the run ends before it settles")
-        own[name] = float(time[outside[-1] + 1] - start)
+    own = {name: _back_within(name, time, value, references[name], after, band) - start
+           for name, value in signals.items()}
     return max(own.values()), own
+
+
+def _back_within(name, time, value, reference, after, band):
+    """First time after which value stays within band of reference, where `after` holds."""
+    outside = np.nonzero(after & (np.abs(value - reference) > band))[0]
+    if len(outside) == 0:
+        raise MeasureError(f"{name} stays within the band, so the step was not seen")
+    if outside[-1] == len(time) - 1:
+        raise MeasureError(f"{name} ends {(value[-1] - reference) * 1e3:+.2f} mV "
+                           "from its reference, so the run ends before it settles")
+    return float(time[outside[-1] + 1])
 
 
 def period_levels(time, value, frequency, steps=8, points=64):
@@ -294,15 +297,8 @@ def mode_change(time, signals, frequency, off_at, on_at, reference_periods=4, ba
         before = (ends <= off_at) & (ends - period >= off_at - reference_periods * period)
         after = ends - period >= on_at
         for level_name, level in levels.items():
-            reference = level[before].mean()
-            outside = np.nonzero(after & (np.abs(level - reference) > band))[0]
-            if len(outside) == 0:
-                raise MeasureError(f"{level_name} stays within the band after the part "
-                                   "comes back, so the power-down was not seen")
-            if outside[-1] == len(ends) - 1:
-                raise MeasureError(f"{level_name} ends {(level[-1] - reference) * 1e3:+.2f} mV "
-                                   "from its reference, so the run ends before it settles")
-            own[level_name] = float(ends[outside[-1] + 1] - on_at)
+            own[level_name] = _back_within(level_name, ends, level, level[before].mean(),
+                                           after, band) - on_at
     return max(own.values()), own
 
 
