@@ -5,15 +5,22 @@ SOUBIQ datasheet
 -------------
 
 SOUBIQ is a second-order universal Gm-C biquad for IHP SG13G2, centred at
-6.49 kHz with Q = 1, for the band-pass stage ahead of an ADC. It draws 0.46 uW
-at the typical corner, control current included. Every transconductor is a
-subthreshold CMOS inverter of sg13_lv devices and every integrating capacitor
-is a grounded cap_cmim. The inverters run from an internal rail, VREG, which a
-replica-bias loop sets so that a replica inverter at its trip point carries
-the PTAT control current. The control current holds f0 over temperature, and
-the chip supply reaches the filter only through the regulator, the output
-buffer and the control-current source. A PMOS source follower drives the output into the ADC's 2 pF. The
-response is chosen by how the four inputs are connected. f0 is not trimmed.
+6.49 kHz with Q = 1, for the band-pass stage ahead of an ADC. It draws
+0.455 uW at the typical corner, control current included. Every
+transconductor is a subthreshold CMOS inverter of sg13_lv devices and every
+integrating capacitor is a grounded cap_cmim. The inverters run from an
+internal rail, VREG, which a replica-bias loop sets so that a replica inverter
+at its trip point carries the PTAT control current. The control current holds
+f0 over temperature, and the chip supply reaches the filter only through the
+regulator, the output buffer and the control-current source. A PMOS source
+follower drives the output into the ADC's 2 pF. The response is chosen by how
+the four inputs are connected.
+
+The pin en powers the part down, with every path from vdd opened. Five static
+pins, trim4 to trim0, trim f0 by binary banks of MIM units on both integrating
+capacitors. Every MOS lies within the length and finger width that the kit's
+models are fitted for, and long channels are series stacks of 10 um devices
+with one gate.
 
 The blocks and their signal paths are shown below.
 
@@ -22,7 +29,7 @@ The blocks and their signal paths are shown below.
                        vdd
                         │
                 ┌───────┴───────┐
-                │  PTAT source  │   outside SOUBIQ
+                │  PTAT source  │   outside SOUBIQ, stopped with en
                 └───────┬───────┘
                         │ ictl
                         ▼
@@ -34,15 +41,18 @@ The blocks and their signal paths are shown below.
       C_cm ──── vcm                    └─────────────────────────────────── VREG ──── C_dec
                                                                              │
       vin1, vin2a, vin2b, vin3 ──► filter inverters on VREG ◄────────────────┘
-                                           │ vo
-                                           ▼
-                                    PMOS follower ──► vout ──► ADC, 2 pF
+      trim4 to trim0 ──► C1 and C2 banks  │ vo
+                                          ▼
+                                   PMOS follower ──► vout ──► ADC, 2 pF
 
-The replica inverter, the filter inverters, C1 and C2 form soubiq_core. The
-error amplifier, pass device, compensation, C_dec, C_ref and C_cm form
-soubiq_reg, and the follower with its cascoded bias forms soubiq_buf. vcm
-also biases the amplifier's tail and the buffer's reference. The blocks are
-listed below.
+      en ──► soubiq_reg (enb), soubiq_start, soubiq_buf
+
+The replica inverter, the filter inverters, C1 and C2 with their trim banks
+form soubiq_core. The enable inverter, error amplifier, pass device,
+compensation, C_dec, C_ref, C_cm and the power-down switches form soubiq_reg,
+and the follower with its cascoded bias, its start-up bypass and its
+power-down switches forms soubiq_buf. vcm also biases the amplifier's tail and
+the buffer's reference. The blocks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -54,21 +64,25 @@ listed below.
      - unit inverter transconductor
      - in out vreg vss
    * - soubiq_core
-     - fourteen unit inverters (the output summer's three at double width),
-       replica inverter, C1 and C2
-     - vreg vrep vss vin1 vin2a vin2b vin3 vo vcm
+     - eleven filter inverters as fourteen unit cells (the summer's three at
+       double width), replica, C1, C2 and their trim banks
+     - vreg vrep vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1
+       trim0
    * - soubiq_reg
-     - error amplifier, PMOS pass device, Rz-Cc, C_dec, C_ref and C_cm
-     - vdd vss vrep vreg sense vcm gate
+     - enable inverter, error amplifier, pass device, Rz-Cc, C_dec, C_ref,
+       C_cm, power-down switches
+     - vdd vss vrep vreg sense vcm gate en enb
    * - soubiq_start
-     - start-up pull-down on the pass gate
-     - vdd vss vrep vreg gate vcm
+     - start-up pull-down on the pass gate, opened in power-down
+     - vdd vss vrep vreg gate vcm en
    * - soubiq_buf
-     - PMOS source follower with cascoded, filtered bias
-     - vdd vss vcm vo vout
+     - PMOS follower with cascoded, filtered bias, a start-up bypass of its
+       filter and power-down switches
+     - vdd vss vcm vo vout en enb
    * - soubiq
      - top level, wiring only
-     - vdd vss ictl vin1 vin2a vin2b vin3 vcm vout
+     - vdd vss ictl en trim4 trim3 trim2 trim1 trim0 vin1 vin2a vin2b vin3
+       vcm vout
 
 2 Pins
 ------
@@ -94,7 +108,15 @@ typical corner.
    * - ictl
      - current in
      - 10.4 nA at 27 °C
-     - PTAT control current from vdd, which sits at VREP (0.59 V)
+     - PTAT control current from vdd, which sits at VREP (0.62 V)
+   * - en
+     - input
+     - vdd
+     - high runs the part, low powers it down (vdd domain)
+   * - trim4 to trim0
+     - input
+     - 10000b
+     - static binary f0 trim code, trim4 first (vdd domain)
    * - vin1
      - input
      - vcm
@@ -109,12 +131,22 @@ typical corner.
      - direct weight
    * - vcm
      - output
-     - 0.22 V
+     - 0.24 V
      - replica trip point, for gates only
    * - vout
      - output
-     - 0.46 V
+     - 0.48 V
      - buffered output into 2 pF
+
+en is a logic level at vdd or vss. While it is low every path from vdd inside
+SOUBIQ is open, but the control current comes from outside and is not
+switched, so the chip's bias generator must stop it together with en to reach
+the off current of section 10.
+
+trim4 to trim0 are static levels at vdd or vss that form a binary code, trim4
+first. A higher code adds capacitance and lowers f0. The reset code is 16
+(10000b), and every row of section 5 is judged at it. Every bench drives en
+and the trim pins from vdd or vss through 10 kOhm.
 
 Each response drives the inputs below with the signal. Every input that is
 not driven goes to vcm.
@@ -140,14 +172,26 @@ The signal and its common mode come from a driver whose output resistance is
 
 vcm may load the replica with gates only, with at most 20 pA of DC current and
 2 pF. Current drawn from vcm is taken from the replica's NMOS, so it lowers
-every unit current. With 1 nA drawn, f0 falls by 3.5% at typ (``make runs``,
-schematic core). Every bench applies the largest allowed load, and its own
-effect is the vcm_load_shift row of section 5.
+every unit current. With 1 nA drawn, f0 falls by 3.5% at typ, from 6566 Hz to
+6339 Hz (``python3 scripts/run_deck.py benches/ac.sp typ`` with and without
+``--param vcm_leak=1n``, schematic core). Every bench applies the largest
+allowed load, and its own effect is the vcm_load_shift row of section 5.
+
+The ADC may sample vout onto its 2 pF at up to 20 kS/s with a track time of
+half the period (25 us), as the adc bench does. The bench tracks through an
+sg13_lv_nmos of 4 um by 0.13 um whose gate is driven with 20 ns edges, holds,
+and resets the sample to vss for 10 us before the next track, which is the
+largest charge that a sample can take. After 8 ms of sampling the held sample
+lies 0.289 mV, 0.249 mV and 0.304 mV below vout on the fixed 2 pF load at typ,
+slow_cold and fast_hot, against the 2 mV of the adc_sample_error row (whole
+sign-off run, extracted core).
 
 The DC levels of the internal rails and of the outputs are given below from
-``signoff sim signoff/soubiq.toml ac startup --samples 0`` at the three
-corners (extracted core). vout is the start-up bench's final value at the
-corner's supply.
+the whole sign-off run, ``signoff run signoff/soubiq.toml`` (extracted core).
+VREP, VREG and vcm are the ac bench's operating point, and vout is the adc
+bench's operating point with the fixed 2 pF alone, at the corner's supply.
+The start-up bench's final vout at 1.08 V and 1.32 V lies within 0.5 mV of it
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -157,21 +201,21 @@ corner's supply.
      - slow_cold
      - fast_hot
    * - VREP
-     - 0.595 V
-     - 0.702 V
-     - 0.466 V
+     - 0.617 V
+     - 0.733 V
+     - 0.480 V
    * - VREG
-     - 0.595 V
-     - 0.703 V
-     - 0.466 V
+     - 0.617 V
+     - 0.733 V
+     - 0.481 V
    * - vcm
-     - 0.221 V
-     - 0.268 V
-     - 0.164 V
+     - 0.243 V
+     - 0.299 V
+     - 0.180 V
    * - vout
-     - 0.459 V
-     - 0.578 V
-     - 0.312 V
+     - 0.481 V
+     - 0.607 V
+     - 0.326 V
 
 3 Control current
 -----------------
@@ -192,18 +236,23 @@ is how every bench models it.
    * - Temperature law
      - 10.4 nA · T / 300.15 K, 34.6 pA/K (9.46 nA at 0 °C, 11.89 nA at 70 °C)
    * - Voltage across the source, vdd to ictl
-     - 0.38 V to 0.86 V
+     - 0.35 V to 0.84 V at the sign-off corners
    * - Output resistance, vdd to ictl
      - at least 10 GOhm
    * - Output capacitance, vdd to ictl
      - at most 50 fF
    * - Current noise
      - 4qI, the shot noise of a 1:1 mirror in weak inversion
+   * - Power-down
+     - stopped while en is low, started with en
 
-The voltage range follows from VREP, which spans 0.466 V to 0.703 V over the
-crossings of process, passives, temperature and supply. The source's noise
-adds 13.2 uVrms in quadrature to the output noise at typ (``make runs``,
-schematic core).
+The voltage range follows from VREP, 0.480 V at fast_hot and 0.733 V at
+slow_cold in the whole sign-off run. The crossings of process, passives,
+temperature and supply have not been rerun since the units were stacked, so
+the range of VREP over the crossings is not known for this circuit. The
+source's noise adds 13.0 uVrms in quadrature to the output noise at typ
+(74.2 uVrms against 73.0 uVrms with ``--param ictl_noise=0``, noise bench
+through ``scripts/run_deck.py``, schematic core).
 
 The output resistance sits between vdd and VREP, so it carries a current of
 (VDD − VREP)/R beside the PTAT current. That current is not PTAT, and it
@@ -211,10 +260,10 @@ follows the supply. At 1 GOhm and typ it adds 0.6 nA, about 6% of the
 control current, and a supply step from 1.08 V to 1.32 V changes it by
 0.24 nA. The table below gives f0 and its shift over the supply range with
 the bench source at 10 GOhm and at 1 GOhm. These runs simulate the schematic
-core (``make ctl``, which runs benches/ac.sp and benches/supply.sp through
-scripts/run_deck.py with and without ``--param ictl_rout=1g``). The sign-off
+core (benches/ac.sp and benches/supply.sp through ``scripts/run_deck.py`` with
+and without ``--param ictl_rout=1g``, as ``make ctl`` runs them). The sign-off
 figures at 10 GOhm with the extracted core are given beside them, from the
-whole sign-off run in CI.
+whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -227,32 +276,39 @@ whole sign-off run in CI.
      - f0, sign-off (Hz)
      - f0 shift, sign-off (%)
    * - typ
-     - 6530
-     - 6766
-     - 0.057
-     - 1.420
-     - 6482
-     - 0.055
+     - 6566
+     - 6795
+     - not obtained
+     - not obtained
+     - 6474
+     - 0.109
    * - slow_cold
-     - 5979
-     - 6127
-     - 0.086
-     - 1.600
-     - 5938
-     - 0.087
+     - 6012
+     - 6151
+     - 0.145
+     - 1.653
+     - 5934
+     - 0.144
    * - fast_hot
-     - 7079
-     - 7396
-     - 0.111
-     - 1.307
-     - 7022
-     - 0.110
+     - 7098
+     - 7413
+     - 0.142
+     - 1.351
+     - 6989
+     - 0.142
 
-A source of 1 GOhm raises f0 by 2.5% to 4.5% and multiplies its supply shift
-by 12 to 25. Both rows would still hold at the three corners. The highest
-crossing, 7275 Hz, would move by about the fast_hot increase to near 7600 Hz,
-which leaves about 2% to the limit. In these runs f0 moves by about 0.6% for
-each 1% of extra control current, at every corner.
+At typ the supply deck's operating point fell into the dead state with the
+schematic core (VREP 15.5 mV at 1.08 V with 10 GOhm, and 21 mV at 1.32 V with
+1 GOhm), so the typ shift was not obtained on the schematic. The same deck
+reaches the working state with the extracted core, which gives the sign-off
+figure.
+
+A source of 1 GOhm raises f0 by 2.3% to 4.4% and multiplies its supply shift
+by about 9 to 11. The f0 row would still hold at every sign-off corner and the
+supply-shift row at slow_cold and fast_hot, and f0 at fast_hot would stay
+4.8% under its upper limit of 7788 Hz. In these runs f0 moves by about 0.6%
+for each 1% of extra control current, at every corner. The margin at the
+fastest crossing was not rerun with the stacked units.
 
 4 Operating conditions
 ----------------------
@@ -287,6 +343,16 @@ The conditions under which the figures of section 5 hold are given below.
      - 2
      -
      - pF
+   * - ADC sample rate, track for half the period, reset to vss
+     -
+     -
+     - 20
+     - kS/s
+   * - ADC track time
+     - 25
+     -
+     -
+     - us
    * - Output resistance of the input drivers
      -
      - 10
@@ -307,6 +373,31 @@ The conditions under which the figures of section 5 hold are given below.
      -
      - 2
      - pF
+   * - en and trim pins, high level
+     -
+     - vdd
+     -
+     - V
+   * - en and trim pins, low level
+     -
+     - 0
+     -
+     - V
+   * - Source resistance of the en and trim drivers
+     -
+     - 10
+     -
+     - kOhm
+   * - Edge time of en
+     -
+     - 100
+     -
+     - ns
+   * - Trim code
+     - 0
+     - 16
+     - 31
+     -
 
 Every figure is judged at the three sign-off corners below.
 
@@ -337,16 +428,19 @@ Every figure is judged at the three sign-off corners below.
 5 Electrical characteristics
 ----------------------------
 
-The table below holds every row of the sign-off configuration with its limit.
-Min and Max are the extremes over the three corners, and over the 30 mismatch
-samples of each corner on a mismatch row. Typ is the typ corner's value, or
-the mean of its 30 samples on a mismatch row. A row that the specification
-states at the typical corner alone (power, power_low, responses) has one
-value. The table is written by ``scripts/datasheet_table.py`` from the
-values.csv of ``signoff run signoff/soubiq.toml``, run by CI in a fresh clone
-(named "signoff run, CI" in the Run column), and equals the results table in
-the SOUBIQ overview (section 3). The model_f0 row compares the model with the
-transistors at the same corner, and section 7 gives its figures.
+The table below holds every row of the sign-off configuration with its limit,
+at the reset code. Min and Max are the extremes over the row's corners, and
+over the 30 mismatch samples of each corner on a mismatch row. Typ is the typ
+corner's value, or the mean of its 30 samples on a mismatch row. A row that
+is stated at the typical corner alone (power, power_low, responses, idd_off,
+trim_step and trim_monotonic) has one value, and idd_off_extremes is judged at
+slow_cold and fast_hot only, because the typical corner has its own bound. The
+table is written by ``scripts/datasheet_table.py`` from the values.csv of the
+whole sign-off run, ``signoff run signoff/soubiq.toml`` on the circuit with
+stacked units, power-down and trim (named "signoff run" in the Run column).
+That run ended SIGNOFF OPEN with every planted fault caught. The model_f0 row
+compares the model with the transistors at the same corner, and section 7
+gives its figures.
 
 A Source of "extracted core" means the extracted layout of soubiq_core with
 the schematics of soubiq_reg, soubiq_start and soubiq_buf. signoff labels
@@ -368,112 +462,112 @@ nothing.
      - Run
    * - f0
      - -
-     - 5938
-     - 6482
-     - 7022
+     - 5934
+     - 6474
+     - 6989
      - 5192 to 7788
      - Hz
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - f0_supply_shift
      - -
-     - 0.05545
-     - 0.05545
-     - 0.1103
+     - 0.1092
+     - 0.1092
+     - 0.1441
      - <= 3
      - %
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - psrr
      - -
-     - 54.67
-     - 56.9
-     - 56.9
+     - 52.93
+     - 52.93
+     - 54.73
      - >= 40
      - dB
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - q
      - mismatch
-     - 0.9653
-     - 0.9947
-     - 1.014
+     - 0.9464
+     - 0.9964
+     - 1.017
      - 0.8 to 1.25
      -
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - thd
      - -
-     - 0.3077
-     - 0.434
-     - 1.23
+     - 0.2896
+     - 0.4169
+     - 1.221
      - <= 3
      - %
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - noise
      - -
-     - 68.85
-     - 74.06
-     - 80.44
+     - 68.94
+     - 74.12
+     - 79.82
      - <= 120
      - uVrms
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - power
      - -
-     - 0.4639
-     - 0.4639
-     - 0.4639
+     - 0.455
+     - 0.455
+     - 0.455
      - <= 0.8
      - uW
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - psrr_100k (stretch)
      - -
-     - 60.57
-     - 64.7
-     - 65.35
+     - 56.37
+     - 56.37
+     - 56.92
      - >= 50
      - dB
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - power_low (stretch)
      - -
-     - 0.4639
-     - 0.4639
-     - 0.4639
+     - 0.455
+     - 0.455
+     - 0.455
      - <= 0.5
      - uW
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - loop_pm
      - -
-     - 65.22
-     - 67.3
-     - 71.02
+     - 63.14
+     - 66.48
+     - 70.86
      - >= 45
      - deg
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - startup
      - vdd=1.08
-     - 2437
-     - 3477
-     - 4260
+     - 2491
+     - 3290
+     - 4173
      - <= 5000
      - us
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - startup
      - vdd=1.32
-     - 2428
-     - 3522
-     - 4237
+     - 2470
+     - 3158
+     - 4191
      - <= 5000
      - us
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - responses
      - -
      - 5
@@ -482,109 +576,245 @@ nothing.
      - >= 5
      -
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - chip_bp_gain
      - -
-     - -0.3981
-     - -0.03501
-     - -0.03501
+     - -0.2303
+     - 0.1991
+     - 0.1991
      - -3 to 1
      - dB
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - model_f0
      - -
-     - 0.05402
-     - 0.1357
-     - 0.4347
+     - 0.1147
+     - 0.2285
+     - 0.5428
      - <= 5
      - %
      - model
-     - signoff run, CI
+     - signoff run
    * - loop_dc_gain
      - -
-     - 104.7
-     - 148.2
-     - 286.2
+     - 199.2
+     - 260.3
+     - 315.4
      - >= 20
      -
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - rail_impedance
      - -
-     - 25.75
-     - 29.15
-     - 36.51
+     - 25.12
+     - 28.91
+     - 37.45
      - <= 50
      - kOhm
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - rail_impedance_2f0
      - -
-     - 15.08
-     - 16.89
-     - 17.92
+     - 14.57
+     - 16.64
+     - 17.75
      - <= 25
      - kOhm
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - vcm_load_shift
      - -
-     - 0.06383
-     - 0.06901
-     - 0.07658
+     - 0.06381
+     - 0.06881
+     - 0.0755
      - <= 0.5
      - %
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - f0_mismatch
      - mismatch
-     - 5804
-     - 6494
-     - 7230
+     - 5740
+     - 6454
+     - 7133
      - 5192 to 7788
      - Hz
      - extracted core
-     - signoff run, CI
+     - signoff run
    * - psrr_mismatch
      - mismatch
-     - 54.48
-     - 56.86
-     - 57.09
+     - 50.67
+     - 52.99
+     - 56.59
      - >= 40
      - dB
      - extracted core
-     - signoff run, CI
+     - signoff run
+   * - idd_off
+     - -
+     - 0.1233
+     - 0.1233
+     - 0.1233
+     - <= 1
+     - nA
+     - extracted core
+     - signoff run
+   * - idd_off_extremes
+     - -
+     - 0.01912
+     - -
+     - 1.154
+     - <= 20
+     - nA
+     - extracted core
+     - signoff run
+   * - wake
+     - -
+     - 2171
+     - 2372
+     - 2688
+     - <= 5000
+     - us
+     - extracted core
+     - signoff run
+   * - mode_change
+     - -
+     - 1775
+     - 1775
+     - 1948
+     - <= 5000
+     - us
+     - extracted core
+     - signoff run
+   * - adc_sample_error
+     - -
+     - 0.2487
+     - 0.2889
+     - 0.304
+     - <= 2
+     - mV
+     - extracted core
+     - signoff run
+   * - trim_f0_error
+     - mismatch
+     - 0.02585
+     - 0.3048
+     - 0.6112
+     - <= 1
+     - %
+     - extracted core
+     - signoff run
+   * - trim_hold_error
+     - -
+     - 0.2512
+     - 0.2512
+     - 2.817
+     - <= 2.5
+     - %
+     - extracted core
+     - signoff run
+   * - trim_span_up
+     - -
+     - 21
+     - 21.35
+     - 21.59
+     - >= 15.4
+     - %
+     - extracted core
+     - signoff run
+   * - trim_span_down
+     - -
+     - 13.81
+     - 13.99
+     - 14.1
+     - >= 12.8
+     - %
+     - extracted core
+     - signoff run
+   * - trim_q_low
+     - -
+     - 0.9713
+     - 0.9886
+     - 0.9886
+     - >= 0.8
+     -
+     - extracted core
+     - signoff run
+   * - trim_q_high
+     - -
+     - 1.004
+     - 1.018
+     - 1.018
+     - <= 1.25
+     -
+     - extracted core
+     - signoff run
+   * - trim_step
+     - -
+     - 1.346
+     - 1.346
+     - 1.346
+     - <= 1.5
+     - %
+     - extracted core
+     - signoff run
+   * - trim_monotonic
+     - -
+     - 31
+     - 31
+     - 31
+     - >= 31
+     -
+     - extracted core
+     - signoff run
+
+The trim_hold_error row is open. It is unmet at fast_hot, 2.82% against 2.5%
+in this run, and is listed as unmet with its best figure in the pending list. A part trimmed at 27 °C
+and 1.20 V keeps its code, and at ff f0 falls by 2.55% from 27 °C and 1.20 V
+to 70 °C and 1.32 V, which is the PTAT-biased inverter's own temperature
+residue. Added to the trim residue of up to half a step, it takes the held
+error past the limit. Three recorded changes of the unit inverter left that
+fall between 2.48% and 3.03% (SOUBIQ design failures, section 1.7).
 
 6 Typical curves
 ----------------
 
+The plots of this section, except that of the layout, were made before the
+units were stacked and the trim banks were added, and they have not been
+renewed since. The figures
+quoted beside them come from the whole sign-off run of section 5, unless they
+are marked as older.
+
 The five responses at vout at the typical corner are plotted below, with f0
-and Q taken from the band-pass connection (``make typ``, extracted core).
+and Q taken from the band-pass connection (``make typ``, extracted core,
+circuit before the stacking).
 
 .. image:: responses_typ.png
    :width: 80%
 
 The rejection from vdd to vout in the band-pass connection at the typical
-corner is plotted below (``make curves``, psrr bench, extracted core). It is
-lowest near 8.4 kHz, where C1 and C2 hold the integrating nodes while the trip
+corner is plotted below (``make curves``, psrr bench, extracted core, circuit
+before the stacking). In the whole sign-off run it is still lowest near
+8.4 kHz, 52.9 dB, where C1 and C2 hold the integrating nodes while the trip
 points follow the rail.
 
 .. image:: psrr_typ.png
    :width: 80%
 
 The output noise density at the typical corner is plotted below from the
-noise bench's .noise run (``make curves``, extracted core). Its integral from
-100 Hz to 20 kHz is the noise row, 74.1 uVrms. The density peaks near f0,
-where the band-pass shapes the noise of the core and of the rail.
+noise bench's .noise run (``make curves``, extracted core, circuit before the
+stacking). Its integral from 100 Hz to 20 kHz is the noise row, 74.1 uVrms in
+the whole sign-off run. The density peaks near f0, where the band-pass shapes
+the noise of the core and of the rail.
 
 .. image:: noise_typ.png
    :width: 80%
 
-Start-up from a 10 us supply ramp at slow_cold and 1.08 V, the slowest
-sign-off case, is plotted below (``make curves``, startup bench, extracted
-core). The control current charges C_ref first, vcm follows, and the loop
-then charges C_dec. vout settles within 1 mV at 4.26 ms.
+Start-up from a 10 us supply ramp at slow_cold and 1.08 V is plotted below
+(``make curves``, startup bench, extracted core, circuit before the
+stacking). The control current charges C_ref first, vcm follows, and the loop
+then charges C_dec. In the whole sign-off run vout settles within 1 mV at
+3.95 ms and VREG at 4.17 ms in this case, and the slowest case is slow_cold
+at 1.32 V, 4.19 ms.
 
 .. image:: startup_slow_cold.png
    :width: 80%
@@ -593,14 +823,15 @@ f0 at the 60 crossings of MOS process, passives, temperature and supply is
 plotted below against temperature, one colour a MOS process and one marker a
 passive corner, with the three sign-off corners as stars. The crossings come
 from ``make crossings`` and the corners from ``make curves`` (ac bench), both
-with the extracted core and without mismatch. f0 falls by about 3% from
-0 °C to 70 °C, and the MIM corner sets most of the spread.
+with the extracted core, without mismatch and before the stacking. f0 fell by
+about 3% from 0 °C to 70 °C there, and the MIM corner set most of the spread.
 
 .. image:: f0_temperature.png
    :width: 80%
 
-The drawn core is plotted below from its GDS by ``layout/plot_core.py``
-(``make layout``). Its floorplan is described in SOUBIQ core layout, section 2.
+The drawn core with its trim banks is plotted below from its GDS by
+``layout/plot_core.py`` (``make layout``). Its floorplan is described in
+SOUBIQ core layout, section 2.
 
 .. image:: layout_core.png
    :width: 100%
@@ -609,17 +840,17 @@ The drawn core is plotted below from its GDS by ``layout/plot_core.py``
 -------------------
 
 The model (model/) is a Python description of the core's node equations. Each
-of the fourteen unit inverters is its NMOS and PMOS drain currents, read from
-device tables by cubic splines, with its gate and output capacitance as a
-3 x 3 matrix of the in, out and rail terminals. The KCL of v2b, u1, v2, vo and
-VREG is solved for the operating point, linearised for the five responses and
-the noise, and solved by harmonic balance for distortion. The regulator is a
-Norton source at VREG with its measured output impedance, so the units' signal
-current moves the rail as it does on the chip. Each unit carries a seeded trip
-offset and current factor for mismatch, and the thermal and flicker noise
-fitted to its own spectrum. The noise of the rail and of vcm enters with its
-measured cross spectrum, because both come from the control current and the
-replica.
+of the fourteen unit inverters is the drain current of its NMOS and PMOS
+stacks, read from device tables by cubic splines, with its gate and output
+capacitance as a 3 x 3 matrix of the in, out and rail terminals. The KCL of
+v2b, u1, v2, vo and VREG is solved for the operating point, linearised for the
+five responses and the noise, and solved by harmonic balance for distortion.
+The regulator is a Norton source at VREG with its measured output impedance,
+so the units' signal current moves the rail as it does on the chip. Each unit
+carries a seeded trip offset and current factor for mismatch, and the thermal
+and flicker noise fitted to its own spectrum. The noise of the rail and of vcm
+enters with its measured cross spectrum, because both come from the control
+current and the replica.
 
 The parameters come from block simulations that the model bench makes at each
 corner through signoff's header and netlist, so nothing is typed in from an
@@ -632,22 +863,24 @@ earlier run. They are listed below.
      - Block simulation
    * - NMOS and PMOS drain current over gate and drain voltage, 0 to 0.9 V in
        5 mV steps
-     - DC sweeps of the replica's own devices, copied from the core netlist
+     - DC sweeps of the replica's own device stacks, copied from the core
+       netlist
    * - Unit trip point, admittance matrix and output current noise
      - operating point, AC at 1 kHz to 10 kHz and .noise of one unit on VREG
    * - Trip-offset and current-factor sigma of one unit
      - 128 copies of the unit with the corner's mismatch models, seed 1
    * - C1, C2 and the wiring capacitance
-     - the MIM units of the core netlist measured at the corner, and the
-       extracted capacitors (extracted core)
+     - the MIM units of the core netlist with the trim banks at the reset
+       code, measured at the corner, and the extracted capacitors (extracted
+       core)
    * - Rail impedance, rail and vcm noise and their cross spectrum
      - soubiq_reg and soubiq_start with the replica, the core's current drawn
        by a noiseless sink
 
 The model bench (``model`` in signoff/soubiq.toml) then runs the transistor
-band-pass on its own and compares it with the model at the core output vo. The
-figures of the last run, ``make model`` (extracted core), are given below.
-The model_f0 row of section 5 allows 5% at every corner.
+band-pass on its own and compares it with the model at the core output vo.
+Its figures in the whole sign-off run (extracted core) are given below. The
+model_f0 row of section 5 allows 5% at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -657,36 +890,38 @@ The model_f0 row of section 5 allows 5% at every corner.
      - slow_cold
      - fast_hot
    * - f0, model (Hz)
-     - 6492.0
-     - 5942.1
-     - 7053.4
+     - 6489.3
+     - 5941.3
+     - 7027.8
    * - f0, transistors (Hz)
-     - 6483.2
-     - 5938.9
-     - 7022.8
+     - 6474.5
+     - 5934.5
+     - 6989.8
    * - model_f0 error (%)
-     - 0.14
-     - 0.05
-     - 0.43
+     - 0.23
+     - 0.11
+     - 0.54
    * - Q, model / transistors
-     - 0.9946 / 0.9936
-     - 0.9872 / 0.9868
-     - 0.9924 / 0.9870
+     - 1.0012 / 0.9994
+     - 0.9920 / 0.9910
+     - 0.9883 / 0.9839
    * - Noise at vo, 100 Hz to 20 kHz, model / .noise (uVrms)
-     - 71.6 / 71.5
-     - 67.0 / 66.9
-     - 77.4 / 77.0
+     - 71.8 / 71.6
+     - 67.2 / 67.1
+     - 76.7 / 76.4
 
 The long records that CI can't run on transistors come from the model
 (``make model``, ``python3 -m model records`` on the bench's parameters of the
-extracted core) and are given below. The noise record is 1.0 s long at
-131 kHz. Its Welch spectrum, integrated over 100 Hz to 20 kHz, agrees with the
-analytic integral within 0.9%. The mismatch rows use 1000 seeded draws (seed 1).
+extracted core) and are given below. They were made before the units were
+stacked and have not been rerun since. The noise record is 1.0 s long at
+131 kHz. Its Welch spectrum, integrated over 100 Hz to 20 kHz, agreed with the
+analytic integral within 0.9%. The mismatch rows use 1000 seeded draws
+(seed 1).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, before the stacking
      - typ
      - slow_cold
      - fast_hot
@@ -713,8 +948,9 @@ analytic integral within 0.9%. The mismatch rows use 1000 seeded draws (seed 1).
 
 THD at vo for a tone at 6.49 kHz is given below at the typical corner for each
 connection with an output at f0, from the model and, at 10, 40 and 100 mVpp,
-from transistor transients (``scripts/thd_points.py``, schematic core). The
-model's curves at every level are plotted further below.
+from transistor transients (``scripts/thd_points.py``, schematic core). These
+figures were also made before the stacking and not rerun. The model's curves
+at every level are plotted further below.
 
 .. list-table::
    :header-rows: 1
@@ -745,44 +981,47 @@ model's curves at every level are plotted further below.
 
 The model's output noise density at the typical corner is plotted below with
 the spectrum of its 1 s record and the transistor .noise density of the model
-bench's own run (``make model``, ``scripts/plot_model.py``).
+bench's own run (``make model``, ``scripts/plot_model.py``, before the
+stacking).
 
 .. image:: model_noise_typ.png
    :width: 80%
 
-The model shows the following about the circuit.
+The model showed the following about the circuit before the units were
+stacked. These runs have not been repeated on the present circuit.
 
-- The fourteen units give 65.8 uVrms of the 71.6 uVrms at typ. The rail and
-  the part of vcm that moves with it give 26.5 uVrms, and the rest of vcm
+- The fourteen units gave 65.8 uVrms of the 71.6 uVrms at typ. The rail and
+  the part of vcm that moves with it gave 26.5 uVrms, and the rest of vcm
   9.8 uVrms. The rail and vcm noise are coherent below about 1 kHz and nearly
-  independent near f0, so their cross spectrum changes the total by only
+  independent near f0, so their cross spectrum changed the total by only
   0.2% (71.8 uVrms with the cross spectrum set to zero, same parameters).
-- The unit's flicker corner lies near 260 Hz, and the fitted flicker slope is
+- The unit's flicker corner lay near 260 Hz, and the fitted flicker slope was
   1.000 at every corner, so the band from 100 Hz up carries some flicker
   noise from every unit.
-- Distortion grows fastest in the high-pass, and the all-pass is the worst
-  connection up to about 75 mVpp. The band-pass compresses by 1 dB at 137 mVpp
-  at fast_hot, where the trip point is lowest (0.165 V), against 264 mVpp at
+- Distortion grows fastest in the high-pass, and the all-pass was the worst
+  connection up to about 75 mVpp. The band-pass compressed by 1 dB at
+  137 mVpp at fast_hot, where the trip point is lowest, against 264 mVpp at
   typ.
-- Mismatch moves f0 by 0.75% (one sigma) at typ. The model's range over
-  1000 draws, 6357 Hz to 6668 Hz, is close to the 6353 Hz to 6703 Hz of the
-  30 transistor samples of the f0_mismatch row.
-- The planted C_dec fault of the sign-off configuration (a MOS decoupling
-  bank of 100 um copies) raises the rail impedance at 2 f0 to 53 kOhm at typ
-  (``signoff sim signoff/soubiq.toml model loop --corner typ`` in a copy of
-  the project with the patch applied, extracted core). The model bench tracks
-  it: f0 falls from 6492 Hz to 6440 Hz in the model
-  and from 6483 Hz to 6432 Hz on transistors, and the output noise rises from
-  71.6 uVrms to 87.5 uVrms because the rail noise grows with the impedance.
+- Mismatch moved f0 by 0.75% (one sigma) at typ. The model's range over
+  1000 draws, 6357 Hz to 6668 Hz, was close to the 6353 Hz to 6703 Hz of the
+  30 transistor samples of the f0_mismatch row at that time.
+- The planted C_dec fault then drawn (a MOS decoupling bank of 100 um copies)
+  raised the rail impedance at 2 f0 to 53 kOhm at typ (``signoff sim
+  signoff/soubiq.toml model loop --corner typ`` in a copy of the project with
+  the patch applied, extracted core). The model bench tracked it: f0 fell
+  from 6492 Hz to 6440 Hz in the model and from 6483 Hz to 6432 Hz on
+  transistors, and the output noise rose from 71.6 uVrms to 87.5 uVrms
+  because the rail noise grows with the impedance. The fault has been renewed
+  for the present regulator and is caught in the whole sign-off run, but
+  these figures were not remeasured.
 
 8 Power
 -------
 
 The supply current of each block is given below from a transient of
-runs/currents.sp, which feeds each block from its own copy of vdd
-(``python3 scripts/run_deck.py runs/currents.sp CORNER build/ctl/currents_CORNER``,
-schematic core). The control current is drawn from vdd by the source and
-counts in the power.
+runs/currents.sp, which feeds each block from its own copy of vdd (schematic
+core, at the reset code with en high). The control current is drawn from vdd
+by the source and counts in the power.
 
 .. list-table::
    :header-rows: 1
@@ -796,29 +1035,35 @@ counts in the power.
      - 9.5
      - 12.0
    * - soubiq_reg with soubiq_core and soubiq_start
-     - 208.5
-     - 185.3
-     - 256.1
+     - 206.2
+     - 182.8
+     - 255.3
    * - soubiq_buf
-     - 168.0
-     - 148.1
-     - 198.7
+     - 162.6
+     - 142.6
+     - 189.5
    * - Total
-     - 386.9
-     - 342.9
-     - 466.8
+     - 379.3
+     - 334.9
+     - 456.7
    * - Power
-     - 0.464 uW
-     - 0.370 uW
-     - 0.616 uW
+     - 0.455 uW
+     - 0.362 uW
+     - 0.603 uW
 
-Of the regulator's share at typ, the fourteen core units take about 147 nA,
-the amplifier's tail of five replica copies about 52 nA, and C_dec leaks
-7.4 nA (``make runs``, leakage run). The power row, at typ, reads 0.4639 uW on the
-extracted core. ``signoff sim signoff/soubiq.toml power --corner
-typ,slow_cold,fast_hot --samples 0`` gives 0.370 uW and 0.616 uW at the
-other corners, so the 0.5 uW stretch limit, stated at typ, is not held at
-fast_hot.
+The deck as committed averages from 1 ms to 3 ms of a transient that starts
+at its own operating point. At typ that operating point fell into the dead
+state (ictl at 18 mV), so the window caught the start-up. The figures above
+come from a copy of the deck that runs 10 ms and averages from 8 ms to 10 ms
+(``python3 scripts/run_deck.py`` on that copy at each corner). At slow_cold
+and fast_hot both windows give the same currents.
+
+Of the regulator's share at typ, C_dec leaks 7.9 nA (runs/leakage.sp at typ,
+schematic core). The rest is the fourteen core units and the amplifier's tail
+of five replica copies, each unit carrying about the control current, and was
+not measured apart. The power row, at typ, reads 0.455 uW on the extracted
+core, as does the total above. At the other corners the total gives 0.362 uW and 0.603 uW, so the 0.5 uW stretch limit, stated at typ, is
+not held at fast_hot.
 
 9 Area
 ------
@@ -826,8 +1071,8 @@ fast_hot.
 Only soubiq_core is drawn. The other blocks are estimated from their
 schematics as the sum of their device areas (gate area, MIM area and
 resistor body), without spacing, wells, guard rings or wiring, so their
-drawn area will be larger. The MIM above C_dec is counted once with the MOS
-bank below it.
+drawn area will be larger. C_dec's MIM lies over its MOS bank and beyond it,
+so C_dec is counted as the larger of the two, its twelve MIM units.
 
 .. list-table::
    :header-rows: 1
@@ -836,22 +1081,255 @@ bank below it.
      - Area (um2)
      - Basis
    * - soubiq_core
-     - 20,299
-     - drawn, 243.1 um x 83.5 um
+     - 30,090
+     - drawn, 313.8 um x 95.9 um, trim banks included
    * - soubiq_reg
-     - 206,700
-     - estimate, of which C_dec 160,000, C_ref, C_cm and Cc 42,900
+     - 244,300
+     - estimate, of which C_dec 197,800 (MIM over a MOS bank of 160,000),
+       C_ref, C_cm and Cc 42,900, Rz 2,900 and the other devices 600
    * - soubiq_buf
-     - 9,000
-     - estimate, mostly the 9.7 pF filter capacitor
+     - 9,300
+     - estimate, mostly the 9.7 pF filter capacitor and the start-up
+       latch's 3 pF
    * - soubiq_start
      - 20
      - estimate
    * - Total
-     - 236,000
-     - about 0.24 mm2 before placement and wiring
+     - 283,700
+     - about 0.28 mm2 before placement and wiring
 
-10 Limits of verification
+10 Power-down and trim
+----------------------
+
+10.1 Power-down
+   With en low, soubiq_reg makes enb through its enable inverter, and every
+   block takes the state below. The switches whose gates sit at vdd are
+   thick-oxide sg13_hv devices, because thin sg13_lv gates leak about
+   0.5 nA per um2 at 1.2 V in inversion.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Off state
+      * - soubiq_reg
+        - pass gate pulled to vdd, error-amplifier tail opened at its foot,
+          VREG pulled to vss
+      * - soubiq_start
+        - kick device opened in series, so that it can't fight the pulled-up
+          gate
+      * - soubiq_buf
+        - bias copies and reference opened from vdd, reference also opened at
+          its foot, mirror gate held at vdd, vout pulled to vss, start-up
+          bypass armed again
+      * - soubiq_core
+        - unpowered with VREG at vss, the replica alone on VREP
+
+   The off current is the supply current from vdd with en low and the control
+   current stopped, without the control current itself. The off bench holds
+   en low for 3 ms, and its figures from the whole sign-off run (extracted
+   core) are given below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_cold
+        - fast_hot
+        - Limit
+      * - Off current (nA)
+        - 0.123
+        - 0.019
+        - 1.154
+        - 1 at typ, 20 elsewhere
+      * - VREG (uV)
+        - 0.2
+        - 0.04
+        - 2.1
+        -
+      * - vout (uV)
+        - 1.9
+        - 0.4
+        - 16.1
+        -
+      * - Pass gate (V)
+        - 1.20
+        - 1.08
+        - 1.32
+        -
+
+   A rising en restarts the part as a supply ramp does, and the buffer's
+   start-up bypass lets go about 1.5 ms after wake as at power-up. The wake
+   bench stops and starts the control current together with en, drives en
+   with 100 ns edges, and starts from the buffer's released latch, as a part
+   that ran before power-down leaves it. Wake is the time after en rises until
+   VREG and vout stay within 1 mV. Mode change is the time after 1 ms of
+   power-down under a 40 mVpp band-pass input until VREG and vout are back
+   within 1 mV. Both are given below from the whole sign-off run (extracted
+   core).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_cold
+        - fast_hot
+        - Limit
+      * - Wake (us)
+        - 2372
+        - 2688
+        - 2171
+        - 5000
+      * - Mode change (us)
+        - 1775
+        - 1948
+        - 1794
+        - 5000
+
+10.2 Trim
+   C1 and C2 each carry a bank of 31 equal MIM units in binary groups of 16,
+   8, 4, 2 and 1 beside their fixed part. Each unit has its top plate on u1 or
+   v2 and its bottom plate switched to vss by an sg13_hv_nmos of 0.3 um by
+   0.6 um whose gate is the trim pin. The unit is 1.09% of the whole node
+   capacitance, and the unit ratio equals the node ratio, so Q holds at every
+   code. The thick-oxide switches keep the off units from loading the nodes
+   hot, where a thin-oxide switch would conduct about as much as the smallest
+   unit's admittance at f0.
+
+   f0 against the code at the three corners is given below at every fourth
+   code and around the reset code, from ``signoff sim signoff/soubiq.toml
+   trim_sweep --corner typ,slow_cold,fast_hot`` (``make curves``, extracted
+   core, each corner at its own temperature and supply).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - typ (Hz)
+        - slow_cold (Hz)
+        - fast_hot (Hz)
+      * - 0
+        - 7855.7
+        - 7215.2
+        - 8456.5
+      * - 4
+        - 7454.3
+        - 6842.9
+        - 8030.3
+      * - 8
+        - 7091.2
+        - 6506.4
+        - 7644.5
+      * - 12
+        - 6767.5
+        - 6206.3
+        - 7300.7
+      * - 15
+        - 6551.5
+        - 6005.7
+        - 7071.8
+      * - 16
+        - 6473.7
+        - 5933.9
+        - 6988.7
+      * - 17
+        - 6403.9
+        - 5869.4
+        - 6914.4
+      * - 20
+        - 6199.3
+        - 5680.5
+        - 6696.1
+      * - 24
+        - 5951.1
+        - 5451.1
+        - 6431.7
+      * - 28
+        - 5722.2
+        - 5239.8
+        - 6187.5
+      * - 31
+        - 5567.9
+        - 5097.0
+        - 6023.3
+
+   Every one of the 31 steps lowers f0 at every corner. The largest step is
+   1.346% at typ, 1.355% at slow_cold and 1.338% at fast_hot, against the
+   1.5% of the trim_step row, which sign-off judges at typ. All 32 codes are
+   plotted below from the same run.
+
+   .. image:: trim_f0.png
+      :width: 80%
+
+   A part is trimmed once, at 27 °C and 1.20 V, and keeps its code over
+   temperature and supply. The trim bench does this with the corner's process
+   and passives. It searches the code bit by bit from trim4 down, keeping a
+   bit while f0 stays at or above 6.49 kHz, and then takes whichever of the
+   code found and the next one up lies nearer to 6.49 kHz. The code is then
+   held at the corner's own temperature and supply, where f0 and Q are also
+   measured at codes 0, 16 and 31. The bench's figures in the whole sign-off
+   run (extracted core) are given below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_cold
+        - fast_hot
+        - Limit
+      * - Code found
+        - 16
+        - 8
+        - 26
+        -
+      * - f0 trimmed, 27 °C and 1.20 V (Hz)
+        - 6473.7
+        - 6447.4
+        - 6472.0
+        -
+      * - Trimmed error (%)
+        - 0.25
+        - 0.66
+        - 0.28
+        - 1
+      * - f0 with the code held at the corner (Hz)
+        - 6473.7
+        - 6506.4
+        - 6307.2
+        -
+      * - Held error (%)
+        - 0.25
+        - 0.25
+        - 2.82
+        - 2.5
+      * - Rise of f0 from code 16 to code 0 (%)
+        - 21.35
+        - 21.59
+        - 21.00
+        - at least 15.4
+      * - Fall of f0 from code 16 to code 31 (%)
+        - 13.99
+        - 14.10
+        - 13.81
+        - at least 12.8
+      * - Q at code 0 / code 31
+        - 1.018 / 0.989
+        - 1.007 / 0.983
+        - 1.004 / 0.971
+        - 0.8 to 1.25
+
+   Over the 30 mismatch samples of each corner the search found codes 13 to
+   18 at typ, 5 to 9 at slow_cold and 23 to 28 at fast_hot, and the trimmed
+   error stayed between 0.026% and 0.611%, against 1% (trim_f0_error row). At
+   fast_hot one operating point of the search settled in a false state, with
+   VREG 132.7 mV below VREP, so the bench ran the search again with 10 TOhm
+   from every node to ground, as it does whenever an operating point fails
+   its check. The held error at fast_hot is the open row of section 5.
+
+11 Limits of verification
 -------------------------
 
 The figures above come from the runs named beside them, and the points below
@@ -859,19 +1337,38 @@ were not simulated or drawn.
 
 - ngspice has no periodic noise analysis and its devices are silent in
   transient, so noise is a small-signal .noise result at the operating point,
-  and the THD and start-up runs carry no noise.
-- soubiq_reg, soubiq_start and soubiq_buf are simulated as schematics with
-  estimated wire loads (25 fF on VREG, 20 fF on vcm and 8 fF on vo). They
-  have no layout, and no DRC or LVS. Their area is an estimate.
-- The core is extracted with capacitance only. Density and antenna rules are
-  not run on the block.
-- The crossings run without mismatch. Mismatch is simulated at the three
-  sign-off corners only, with 30 samples for the q, f0_mismatch and
-  psrr_mismatch rows.
+  and the THD, start-up, wake and ADC runs carry no noise.
+- soubiq_reg, soubiq_start and soubiq_buf are still not drawn. They are
+  simulated as schematics with estimated wire loads (25 fF on VREG, 20 fF on
+  vcm and 8 fF on vo), have no DRC or LVS, and their area is an estimate.
+- The core, with its trim banks and their switches, is drawn and extracted
+  with capacitance only. Density and antenna rules are not run on the block.
+- The crossings recorded in SOUBIQ corner crossings were run before the units
+  were stacked and the trim banks and power-down switches were added. They
+  were not rerun for this datasheet, so the f0 range, margins and operating
+  points over the 60 crossings are not known for the present circuit. The
+  kept crossings of signoff/crossings.toml, which also run the trim bench at
+  the two crossings that bound f0, were not part of the run behind section 5.
+- The model's long records, its THD points and the transistor THD points of
+  section 7, and the plots of section 6, were not rerun since the units were
+  stacked.
+- Mismatch is simulated at the three sign-off corners only, with 30 samples
+  for the q, f0_mismatch, psrr_mismatch and trim_f0_error rows. The held trim
+  error, the spans and the Q at the end codes are judged without mismatch.
+- The trim_sweep of all 32 codes is judged at typ in sign-off. The other two
+  corners come from the curve run of section 10.
 - Temperatures outside 0 °C to 70 °C and supplies outside 1.08 V to 1.32 V
   were not simulated.
 - The control current is a bench model of a cascoded PTAT source, not a
   circuit. Its tolerance, its own temperature error and its mismatch are in
-  no figure.
-- The control-current resistance runs of section 3, the DC currents of
-  section 7 and the vcm load figure of section 2 use the schematic core.
+  no figure. The off and wake benches stop and start that bench source
+  together with en, so how a real bias generator stops and restarts is not
+  simulated.
+- en was simulated with 100 ns edges only. Edges of 1 us and 10 us stopped
+  the wake transient in the solver at one or more corners (SOUBIQ design
+  failures, section 4.5).
+- The ADC is modelled as a track switch, a reset switch and 2 pF at 20 kS/s
+  with a 25 us track. No other rate or track time was simulated.
+- The control-current resistance runs and the source noise of section 3, the
+  vcm load figure of section 2 and the currents of section 8 use the
+  schematic core.

@@ -348,7 +348,8 @@ reset code at typ (trim_sweep, extracted core).
 
 A part is trimmed once, at 27 C and 1.20 V, and keeps its code. f0 then
 falls by about 2.6% from 27 C to 70 C at ff, the PTAT-biased inverter's own
-residue, so the held error at fast_hot exceeds its 2.5% row (failures 1.7).
+residue, so the held error at fast_hot exceeds its 2.5% row (SOUBIQ design
+failures, section 1.7).
 
 8 Departures from the plan
 --------------------------

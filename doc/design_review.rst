@@ -331,6 +331,6 @@ settled a case.
      - minor
      - The trim bench searches at 27 C and 1.20 V with the corner's process
        and passives, then holds the code at the corner's temperature and
-       supply. The held error at fast_hot is 2.79% against 2.5%, because f0
+       supply. The held error at fast_hot is 2.82% against 2.5%, because f0
        falls 2.55% at ff from 27 C to 70 C, and stays open.
      - trim_hold_error (open, pending list)

@@ -53,7 +53,7 @@ benches at the corner named.
    A part trimmed at 27 C and 1.20 V keeps its code over temperature, and f0
    then falls by 2.55% to 2.59% at ff from 27 C and 1.20 V to 70 C and
    1.32 V, with the real or an ideal rail alike. With the trim residue of up
-   to half a step the held error at fast_hot reads 2.79% against 2.5%
+   to half a step the held error at fast_hot reads 2.82% against 2.5%
    (trim bench, extracted core). Three changes of the unit inverter were run
    at ff, each from 27 C and 1.20 V to 70 C and 1.32 V with the schematic
    core. An NMOS of 0.25 um, 0.35 um, 0.5 um, 0.75 um and 1 um width (four

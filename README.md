@@ -85,7 +85,8 @@ go to vcm.
 ## 3 Results
 
 The table below is written by `make results` from the spec/values.csv of
-`signoff run signoff/soubiq.toml`, run by CI in a fresh clone. Every figure
+`signoff run signoff/soubiq.toml`, run here before the last commit; CI runs
+the same in a fresh clone. Every figure
 comes from the extracted layout of soubiq_core with the schematics of
 soubiq_reg, soubiq_start and soubiq_buf. signoff labels such a figure
 "schematic", because it calls a figure extracted only when every block of its
@@ -94,27 +95,45 @@ it are the project's own.
 
 | Row | Condition | Limit | Unit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| f0 | - | 5192 to 7788 | Hz | 6482 (schematic) | 5938 (schematic) | 7022 (schematic) |
-| f0_supply_shift | - | <= 3 | % | 0.05545 (schematic) | 0.0872 (schematic) | 0.1103 (schematic) |
-| psrr | - | >= 40 | dB | 56.9 (schematic) | 54.67 (schematic) | 56.72 (schematic) |
-| q | mismatch | 0.8 to 1.25 |  | 0.9736 to 1.014 (30 samples, schematic) | 0.9653 to 1.009 (30 samples, schematic) | 0.9697 to 1.006 (30 samples, schematic) |
-| thd | - | <= 3 | % | 0.434 (schematic) | 0.3077 (schematic) | 1.23 (schematic) |
-| noise | - | <= 120 | uVrms | 74.06 (schematic) | 68.85 (schematic) | 80.44 (schematic) |
-| power | - | <= 0.8 | uW | 0.4639 (schematic) | not a row here | not a row here |
-| psrr_100k (stretch) | - | >= 50 | dB | 64.7 (schematic) | 60.57 (schematic) | 65.35 (schematic) |
-| power_low (stretch) | - | <= 0.5 | uW | 0.4639 (schematic) | not a row here | not a row here |
-| loop_pm | - | >= 45 | deg | 67.3 (schematic) | 65.22 (schematic) | 71.02 (schematic) |
-| startup | vdd=1.08 | <= 5000 | us | 3477 (schematic) | 4260 (schematic) | 2437 (schematic) |
-| startup | vdd=1.32 | <= 5000 | us | 3522 (schematic) | 4237 (schematic) | 2428 (schematic) |
+| f0 | - | 5192 to 7788 | Hz | 6474 (schematic) | 5934 (schematic) | 6989 (schematic) |
+| f0_supply_shift | - | <= 3 | % | 0.1092 (schematic) | 0.1441 (schematic) | 0.1415 (schematic) |
+| psrr | - | >= 40 | dB | 52.93 (schematic) | 54.73 (schematic) | 54.16 (schematic) |
+| q | mismatch | 0.8 to 1.25 |  | 0.9588 to 1.017 (30 samples, schematic) | 0.9464 to 1.01 (30 samples, schematic) | 0.9509 to 0.9996 (30 samples, schematic) |
+| thd | - | <= 3 | % | 0.4169 (schematic) | 0.2896 (schematic) | 1.221 (schematic) |
+| noise | - | <= 120 | uVrms | 74.12 (schematic) | 68.94 (schematic) | 79.82 (schematic) |
+| power | - | <= 0.8 | uW | 0.455 (schematic) | not a row here | not a row here |
+| psrr_100k (stretch) | - | >= 50 | dB | 56.37 (schematic) | 56.55 (schematic) | 56.92 (schematic) |
+| power_low (stretch) | - | <= 0.5 | uW | 0.455 (schematic) | not a row here | not a row here |
+| loop_pm | - | >= 45 | deg | 66.48 (schematic) | 63.14 (schematic) | 70.86 (schematic) |
+| startup | vdd=1.08 | <= 5000 | us | 3290 (schematic) | 4173 (schematic) | 2491 (schematic) |
+| startup | vdd=1.32 | <= 5000 | us | 3158 (schematic) | 4191 (schematic) | 2470 (schematic) |
 | responses | - | >= 5 |  | 5 (schematic) | not a row here | not a row here |
-| chip_bp_gain | - | -3 to 1 | dB | -0.03501 (schematic) | -0.1603 (schematic) | -0.3981 (schematic) |
-| model_f0 | - | <= 5 | % | 0.1357 (schematic) | 0.05402 (schematic) | 0.4347 (schematic) |
-| loop_dc_gain | - | >= 20 |  | 148.2 (schematic) | 104.7 (schematic) | 286.2 (schematic) |
-| rail_impedance | - | <= 50 | kOhm | 29.15 (schematic) | 25.75 (schematic) | 36.51 (schematic) |
-| rail_impedance_2f0 | - | <= 25 | kOhm | 16.89 (schematic) | 15.08 (schematic) | 17.92 (schematic) |
-| vcm_load_shift | - | <= 0.5 | % | 0.06901 (schematic) | 0.07658 (schematic) | 0.06383 (schematic) |
-| f0_mismatch | mismatch | 5192 to 7788 | Hz | 6353 to 6703 (30 samples, schematic) | 5804 to 6162 (30 samples, schematic) | 6900 to 7230 (30 samples, schematic) |
-| psrr_mismatch | mismatch | >= 40 | dB | 56.59 to 57.09 (30 samples, schematic) | 54.48 to 55.05 (30 samples, schematic) | 56.4 to 56.9 (30 samples, schematic) |
+| chip_bp_gain | - | -3 to 1 | dB | 0.1991 (schematic) | 0.05701 (schematic) | -0.2303 (schematic) |
+| model_f0 | - | <= 5 | % | 0.2285 (schematic) | 0.1147 (schematic) | 0.5428 (schematic) |
+| loop_dc_gain | - | >= 20 |  | 260.3 (schematic) | 199.2 (schematic) | 315.4 (schematic) |
+| rail_impedance | - | <= 50 | kOhm | 28.91 (schematic) | 25.12 (schematic) | 37.45 (schematic) |
+| rail_impedance_2f0 | - | <= 25 | kOhm | 16.64 (schematic) | 14.57 (schematic) | 17.75 (schematic) |
+| vcm_load_shift | - | <= 0.5 | % | 0.06881 (schematic) | 0.0755 (schematic) | 0.06381 (schematic) |
+| f0_mismatch | mismatch | 5192 to 7788 | Hz | 6285 to 6628 (30 samples, schematic) | 5740 to 6087 (30 samples, schematic) | 6814 to 7133 (30 samples, schematic) |
+| psrr_mismatch | mismatch | >= 40 | dB | 52.11 to 54.35 (30 samples, schematic) | 50.67 to 56.59 (30 samples, schematic) | 53.59 to 54.99 (30 samples, schematic) |
+| idd_off | - | <= 1 | nA | 0.1233 (schematic) | not a row here | not a row here |
+| idd_off_extremes | - | <= 20 | nA | not a row here | 0.01912 (schematic) | 1.154 (schematic) |
+| wake | - | <= 5000 | us | 2372 (schematic) | 2688 (schematic) | 2171 (schematic) |
+| mode_change | - | <= 5000 | us | 1775 (schematic) | 1948 (schematic) | 1794 (schematic) |
+| adc_sample_error | - | <= 2 | mV | 0.2889 (schematic) | 0.2487 (schematic) | 0.304 (schematic) |
+| trim_f0_error | mismatch | <= 1 | % | 0.03246 to 0.5678 (30 samples, schematic) | 0.04507 to 0.6112 (30 samples, schematic) | 0.02585 to 0.4787 (30 samples, schematic) |
+| trim_hold_error | - | <= 2.5 | % | 0.2512 (schematic) | 0.2527 (schematic) | 2.817 (schematic) |
+| trim_span_up | - | >= 15.4 | % | 21.35 (schematic) | 21.59 (schematic) | 21 (schematic) |
+| trim_span_down | - | >= 12.8 | % | 13.99 (schematic) | 14.1 (schematic) | 13.81 (schematic) |
+| trim_q_low | - | >= 0.8 |  | 0.9886 (schematic) | 0.9825 (schematic) | 0.9713 (schematic) |
+| trim_q_high | - | <= 1.25 |  | 1.018 (schematic) | 1.007 (schematic) | 1.004 (schematic) |
+| trim_step | - | <= 1.5 | % | 1.346 (schematic) | not a row here | not a row here |
+| trim_monotonic | - | >= 31 |  | 31 (schematic) | not a row here | not a row here |
+
+trim_hold_error is not met at fast_hot and stands in signoff/pending with its
+best figure. A part trimmed at 27 °C and 1.20 V loses about 2.55% of f0 at ff
+from 27 °C to 70 °C, and three recorded changes of the unit inverter did not
+remove that fall (SOUBIQ design failures, section 1.7).
 
 The model row (model_f0) compares the Python model of the core (model/) with
 the transistor band-pass at each corner. The model takes its parameters from
