@@ -1062,8 +1062,9 @@ Of the regulator's share at typ, C_dec leaks 7.9 nA (runs/leakage.sp at typ,
 schematic core). The rest is the fourteen core units and the amplifier's tail
 of five replica copies, each unit carrying about the control current, and was
 not measured apart. The power row, at typ, reads 0.455 uW on the extracted
-core, as does the total above. At the other corners the total gives 0.362 uW and 0.603 uW, so the 0.5 uW stretch limit, stated at typ, is
-not held at fast_hot.
+core, as does the total above. At the other corners the total gives 0.362 uW
+and 0.603 uW, so the 0.5 uW stretch limit, stated at typ, is not held at
+fast_hot.
 
 9 Area
 ------
@@ -1102,7 +1103,7 @@ so C_dec is counted as the larger of the two, its twelve MIM units.
 ----------------------
 
 10.1 Power-down
-   With en low, soubiq_reg makes enb through its enable inverter, and every
+   soubiq_reg makes enb from en with its enable inverter. With en low, every
    block takes the state below. The switches whose gates sit at vdd are
    thick-oxide sg13_hv devices, because thin sg13_lv gates leak about
    0.5 nA per um2 at 1.2 V in inversion.

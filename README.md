@@ -183,7 +183,7 @@ at the 60 crossings of process, passives, temperature and supply, recorded in
 doc/crossings.rst), `make model` (the model's records at the three corners,
 the transistor THD points and the datasheet's model plots), `make ctl` (f0 and
 its supply shift with the control-current source at 10 GOhm and 1 GOhm),
-`make curves` (the datasheet's typical curves) and `make results`.
+`make curves` (the datasheet's typical curves and f0 against the trim code) and `make results`.
 
 ## 5 Contents
 
