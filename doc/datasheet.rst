@@ -768,12 +768,13 @@ nothing.
      - signoff run
 
 The trim_hold_error row is open. It is unmet at fast_hot, 2.82% against 2.5%
-in this run, and is listed as unmet with its best figure in the pending list. A part trimmed at 27 °C
-and 1.20 V keeps its code, and at ff f0 falls by 2.55% from 27 °C and 1.20 V
-to 70 °C and 1.32 V, which is the PTAT-biased inverter's own temperature
-residue. Added to the trim residue of up to half a step, it takes the held
-error past the limit. Three recorded changes of the unit inverter left that
-fall between 2.48% and 3.03% (SOUBIQ design failures, section 1.7).
+in this run, and is listed as unmet with its best figure in the pending list.
+A part trimmed at 27 °C and 1.20 V keeps its code, and at ff f0 falls by 2.55%
+from 27 °C and 1.20 V to 70 °C and 1.32 V, which is the PTAT-biased inverter's
+own temperature residue. Added to the trim residue of up to half a step, it
+takes the held error past the limit. Three recorded changes of the unit
+inverter left that fall between 2.48% and 3.03% (SOUBIQ design failures,
+section 1.7).
 
 6 Typical curves
 ----------------

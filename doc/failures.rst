@@ -229,6 +229,14 @@ benches at the corner named.
    the part sees the fixed load alone. That operating point is now the
    reference, and the deck holds one part.
 
+4.7 Block currents read during start-up
+   With the stacked units the current run's operating point at typ fell into
+   the dead state (VREP 18 mV), so its 1 ms to 3 ms window read start-up
+   currents (regulator 348 nA, buffer 82 nA). The run now lasts 10 ms and
+   averages from 8 ms, by which time the part has started from any state.
+   The supply deck on the schematic core fell into the dead state at typ in
+   the same way, outside CI, and that figure is not given.
+
 5 Layout
 --------
 

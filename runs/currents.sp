@@ -20,10 +20,10 @@ xen    vdd_reg en bench_logic
 xtrim  vdd_reg t4 t3 t2 t1 t0 bench_trim
 
 .control
-tran 5u 3m 0 5u
-meas tran i_ptat avg i(vptat) from=1m to=3m
-meas tran i_reg avg i(vreg) from=1m to=3m
-meas tran i_buf avg i(vbuf) from=1m to=3m
+tran 5u 10m 0 5u
+meas tran i_ptat avg i(vptat) from=8m to=10m
+meas tran i_reg avg i(vreg) from=8m to=10m
+meas tran i_buf avg i(vbuf) from=8m to=10m
 let ptat_na = -i_ptat*1e9
 let regulator_na = -i_reg*1e9
 let buffer_na = -i_buf*1e9

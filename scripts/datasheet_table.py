@@ -133,11 +133,14 @@ def table_rows(specs, table, core, run):
         for key in keys:
             cells = table.get(key, {})
             low, typical, high = spread(cells, corners)
-            if None in (low, typical, high) and spec["name"] not in missing:
+            judged_at_typ = "typ" in corners
+            if (None in (low, high) or (judged_at_typ and typical is None)) \
+                    and spec["name"] not in missing:
                 missing.append(spec["name"])
             netlists = sorted({netlist for _, netlist in cells.values()})
             source = ", ".join(source_text(spec, netlist, core) for netlist in netlists)
-            lines.append([name, key[1] or "-", number(low), number(typical), number(high),
+            typical_text = number(typical) if judged_at_typ else "-"
+            lines.append([name, key[1] or "-", number(low), typical_text, number(high),
                           limit_text(spec), spec.get("unit", ""), source or "not run", run])
     return lines, missing
 

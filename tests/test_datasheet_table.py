@@ -141,3 +141,14 @@ def test_whole_table_renders_as_list_table(tmp_path):
     assert missing == []
     assert text.startswith(".. list-table::\n   :header-rows: 1\n\n   * - Row\n")
     assert text.count("   * - ") == 1 + 5
+
+
+def test_row_without_the_typical_corner_has_no_typical_value(tmp_path):
+    spec = {"name": "idd_off_extremes", "figure": "off.idd_off_na", "max": 20, "unit": "nA",
+            "corners": ["slow_cold", "fast_hot"]}
+    records = [("idd_off_extremes", "slow_cold", 0.019), ("idd_off_extremes", "fast_hot", 1.15)]
+    table = ds.read_values(write(tmp_path / "values.csv", records))
+    lines, missing = ds.table_rows([spec], table, "extracted", "run A")
+    line = line_of(lines, "idd_off_extremes")
+    assert missing == []
+    assert (line["Min"], line["Typ"], line["Max"]) == ("0.019", "-", "1.15")
