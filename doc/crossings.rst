@@ -81,12 +81,12 @@ runs took 4 min 21 s with CROSSINGS_JOBS=7 on eight cores.
 3 Results
 ---------
 
-The table below gives the worst case of each row over the 60 crossings, from
-``CROSSINGS_JOBS=7 make crossings`` on the final circuit, with the extracted
-layout of soubiq_core and the schematics of soubiq_reg, soubiq_start and
-soubiq_buf. Every one of the 300 runs finished and every row is met at every
-crossing. For a row with a window, the worst case is the value nearest to
-either limit, and the other end is given beside it.
+The table below gives the worst case of each row over the crossings whose runs
+finished, from ``CROSSINGS_JOBS=4 make crossings`` on the circuit with every
+device inside the model's range and the trim banks at the reset code, with the
+extracted layout of soubiq_core and the schematics of soubiq_reg,
+soubiq_start and soubiq_buf. For a row with a window, the worst case is the
+value nearest to either limit, and the other end is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -98,89 +98,68 @@ either limit, and the other end is given beside it.
      - Other end
    * - f0
      - 5192 to 7788 Hz
-     - 7275 Hz
+     - 7251 Hz
      - ff_bcs_0c_1v32
-     - 5759 Hz (ss_wcs_70c_1v08)
+     - 5762 Hz (ss_wcs_70c_1v08)
    * - q
      - 0.8 to 1.25
-     - 0.961
+     - 0.958
      - ff_wcs_70c_1v32
-     - 1.013 (ss_bcs_0c_1v08)
+     - 1.019 (ss_bcs_0c_1v08)
    * - loop_pm
      - >= 45 deg
-     - 53.4 deg
+     - 52.9 deg
      - ff_wcs_0c_1v32
-     -
+     - -
    * - loop_dc_gain
      - >= 20
-     - 91.8
+     - 168
      - ss_typ_70c_1v08
-     -
+     - -
    * - rail_impedance
      - <= 50 kOhm
-     - 43.0 kOhm
+     - 43.6 kOhm
      - ss_bcs_70c_1v08
-     -
+     - -
    * - rail_impedance_2f0
      - <= 25 kOhm
-     - 20.8 kOhm
+     - 20.3 kOhm
      - ff_wcs_0c_1v32
-     -
+     - -
    * - startup
      - <= 5000 us
-     - 4260 us
-     - ss_wcs_0c_1v08
-     -
+     - 4191 us
+     - ss_wcs_0c_1v32
+     - -
    * - chip_bp_gain
      - -3 to 1 dB
-     - -0.61 dB
+     - -0.46 dB
      - ff_wcs_70c_1v08
-     - +0.011 dB (ss_typ_0c_1v08)
+     - 0.23 dB (ss_typ_0c_1v32)
    * - psrr
      - >= 40 dB
-     - 52.1 dB
-     - ff_wcs_0c_1v32
-     -
+     - 49.8 dB
+     - ff_wcs_0c_1v08
+     - -
    * - psrr_100k (stretch)
      - >= 50 dB
-     - 60.4 dB
-     - ss_bcs_0c_1v08
-     -
+     - 55.1 dB
+     - ff_bcs_70c_1v08
+     - -
 
-f0 is lowest with slow devices, slow passives and a hot die, and highest with
-fast devices, fast passives and a cold die, because the slope factor and the
-MIM corner move f0 the same way and f0 falls by about 3% from 0 C to 70 C.
-Start-up is slowest at ss, 0 C with wcs passives, where the control current is
-lowest and C_ref and C_cm are largest. The mismatch rows f0_mismatch and
-psrr_mismatch hold the limits of f0 and psrr, and the crossings run no
-samples, so they repeat the f0 and psrr lines.
-
-The operating point spans the ranges below over the crossings, from the ac
-bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Lowest
-     - Crossing
-     - Highest
-     - Crossing
-   * - VREG
-     - 0.466 V
-     - ff_typ_70c_1v08
-     - 0.703 V
-     - ss_typ_0c_1v32
-   * - vcm
-     - 0.164 V
-     - ff_typ_70c_1v08
-     - 0.268 V
-     - ss_typ_0c_1v32
-   * - Pass gate
-     - 0.632 V
-     - ss_typ_0c_1v08
-     - 0.988 V
-     - ff_typ_70c_1v32
+Every row is met where its run finished. Eleven of the 300 runs did not
+finish, all of them in a DC operating point at 0 °C, while the start-up and
+chip benches, which start from a supply ramp, reached the working state at
+every crossing. The ac and psrr decks stopped in the dead state (VREP 11 mV
+to 35 mV) at ss_typ_0c_1v32, ss_bcs_0c_1v32, sf_typ_0c_1v32 and
+fs_wcs_0c_1v32, and in a state with VREG about 160 mV below VREP at
+ff_typ_0c_1v32. The loop deck stopped in that second state at
+ff_typ_0c_1v08, ff_wcs_0c_1v08 and ff_bcs_0c_1v08. Guesses for the core's
+stack nodes and the buffer's bias nodes cleared ss_typ_0c_1v32 in a trial
+but not the others, so the operating points at these crossings are open in
+the pending list. None of them is a corner of signoff/crossings.toml, and
+each deck fails at its working-state check there rather than measuring the
+wrong state.
 
 4 Crossings that failed
 -----------------------
