@@ -33,9 +33,9 @@ TRIM_CODES = 32
 ADC_START = 8e-3
 
 
-def _working(folder, name="op.dat"):
+def _working(folder, name="op.dat", extra=()):
     """Operating-point figures, after checking that the loop is regulating."""
-    point = read_point(folder / name, POINT)
+    point = read_point(folder / name, POINT + list(extra))
     analysis.check_working(point)
     return {f"{node}_v": value for node, value in point.items()}
 
@@ -143,11 +143,10 @@ def bench_off(folder):
 
 
 def bench_wake(folder):
-    point = read_point(folder / "op.dat", POINT + ["vout"])
-    analysis.check_working(point)
+    point = _working(folder, extra=["vout"])
     time, vrep, vreg, vcm, vout = read(folder / "wake.dat", 5)
     latest, own = analysis.settle_after(time, {"vreg": vreg, "vout": vout},
-                                        {"vreg": point["vreg"], "vout": point["vout"]},
+                                        {"vreg": point["vreg_v"], "vout": point["vout_v"]},
                                         WAKE_AT, SETTLE_BAND)
     time, vreg, vout = read(folder / "mode.dat", 3)
     back, levels = analysis.mode_change(time, {"vreg": (vreg, False), "vout": (vout, True)},
@@ -163,18 +162,19 @@ def bench_trim_sweep(folder):
     largest, falling = analysis.trim_steps(frequencies)
     return figures | {"step_max_pct": largest, "falling_steps": falling,
                       "f0_code0_hz": frequencies[0], "f0_code31_hz": frequencies[-1]}
+
+
 def bench_adc(folder):
-    point = read_point(folder / "op.dat", POINT + ["vout"])
-    analysis.check_working(point)
+    figures = _working(folder, extra=["vout"])
     time, clock, held, vrep, vreg, vcm = read(folder / "adc.dat", 6)
     analysis.check_working({"vrep": vrep[-1], "vreg": vreg[-1], "vcm": vcm[-1]})
-    reference = np.full_like(time, point["vout"])
+    reference = np.full_like(time, figures["vout_v"])
     _, errors, rate, track = analysis.held_samples(time, clock, held, reference, ADC_START)
     worst = analysis.worst(errors)
-    return {f"{node}_v": value for node, value in point.items()} | {
+    return figures | {
         "sample_error_mv": 1e3 * abs(worst), "sample_offset_mv": 1e3 * worst,
         "sample_rate_ksps": rate / 1e3, "track_us": 1e6 * track, "samples": len(errors),
-        "vout_fixed_v": point["vout"]}
+        "vout_fixed_v": figures["vout_v"]}
 
 
 BENCHES = {name[len("bench_"):]: function

@@ -104,7 +104,6 @@ def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        result = None
         for shunt in (False, True):
             log = kit.run(deck(env, shunt), folder, name="trim")
             try:
