@@ -182,6 +182,37 @@ benches at the corner named.
    typ (psrr bench, schematic). An NMOS latched by boostn now holds boost at
    vss once released, and psrr_100k is 64.0 dB.
 
+3.9 Bias copies against an unstacked replica
+   With the buffer's copies of the unit NMOS stacked and the core's replica
+   still a single 40 um device, the copies carried half their current at
+   slow_cold (68 nA of follower bias), the ADC bench read 3.7 mV and start-up
+   took 7.4 ms at 1.32 V (schematic core). The core's unit is now stacked the
+   same way, so the copies follow the replica again.
+
+3.10 Cascode in triode after stacking
+   With the stacked bias devices the cascode xmc sat 4 mV below its
+   saturation voltage at slow_cold. It is narrowed from 4 um to 2 um, which
+   gives 130 mV against 120 mV there, while the bias copies keep 25 mV at
+   fast_hot.
+
+3.11 Start-up latch not armed in power-down
+   With the arming PMOS xarm at 0.3 um by 0.4 um against xhold at 0.3 um by
+   0.45 um, boost stayed at 0.1 V while the part was off, and vout drifted for
+   6 ms after wake. xarm is now 0.3 um by 1 um against xhold at 0.3 um by
+   10 um.
+
+3.12 Thin-gate leakage in power-down
+   The latch inverter's NMOS xbin, 0.15 um by 10 um with its gate at vdd while
+   off, leaked 1.4 nA at typ and 11 nA at fast_hot. It is now an sg13_hv_nmos,
+   as is xhold.
+
+3.13 Fast edges stopping the transient
+   With xhold at 0.3 um by 1 um the latch's release edge stopped 5 to 7 of 30
+   start-up runs with perturbed vcm load ("timestep too small" at the
+   control-current node), and the first vout pull-down, 0.3 um by 0.45 um,
+   pulled vout down in 30 ns and stopped a wake run. Both are now 10 um long,
+   and no run of 75 stopped. The cause inside ngspice was not found.
+
 4 Benches
 ---------
 
