@@ -131,7 +131,8 @@ rises to its lane through a via stack and its source drops to the vss rail.
 An off switch is a conductance in series with its group, and at fast_hot that
 conductance loads the node like a resistor. The off conductance of one switch
 at zero drain voltage is listed below, from a one-switch AC run at 6.49 kHz
-with gate and source at 0 V.
+with gate and source at 0 V, on the schematic device. That run's deck is not
+kept in the project.
 
 .. list-table::
    :header-rows: 1
