@@ -13,6 +13,7 @@ cadc   vout 0 2p
 xcore  vreg ictl 0 in1 in2a in2b in3 vo vcm t4 t3 t2 t1 t0 soubiq_core
 xreg   vdd 0 ictl vreg sense vcm gate en enb soubiq_reg
 xstart vdd 0 ictl vreg gate vcm en soubiq_start
+xdec   vreg 0 soubiq_dec
 xbuf   vdd 0 vcm vo vout en enb soubiq_buf
 xen    vdd en bench_logic
 xtrim  vdd t4 t3 t2 t1 t0 bench_trim

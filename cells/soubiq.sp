@@ -6,6 +6,7 @@
 xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1 trim0 soubiq_core
 xreg   vdd vss ictl vreg vreg vcm gate en enb   soubiq_reg
 xstart vdd vss ictl vreg gate vcm en            soubiq_start
+xdec   vreg vss                                 soubiq_dec
 xbuf   vdd vss vcm vo vout en enb               soubiq_buf
 
 * wire loads between blocks, about 0.1 fF/um

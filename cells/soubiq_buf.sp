@@ -41,8 +41,10 @@ xmc    vout  vgr   vx    vdd   sg13_lv_pmos w=2u    l=5u   ng=1 ad=0.6p   as=0.6
 * The gate leakage of xms1-4 (about 30 pA at typ) drops about 1 mV across it.
 xmr    vbp   vgr   vbpd  vbpd  sg13_lv_pmos w=0.15u l=4u   ng=1 ad=0.045p as=0.045p pd=0.9u  ps=0.9u
 
-* 9.7 pF puts the corner near 450 Hz and keeps the kT/C noise of xmr in budget
-xcf    vbp   vdd   cap_cmim w=80u l=80u
+* 9.7 pF puts the corner near 450 Hz and keeps the kT/C noise of xmr in budget.
+* Two units, because MIM.g allows 5625 um2 a device.
+xcf1   vbp   vdd   cap_cmim w=56.57u l=56.57u
+xcf2   vbp   vdd   cap_cmim w=56.57u l=56.57u
 
 * xmb sets vgr about 0.25 V below vbpd for the xmr and xmc gates, so vx
 * follows vdd and xms1-4 see a constant VSD. xmb2 is five 0.15/10 devices in

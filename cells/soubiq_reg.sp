@@ -65,51 +65,20 @@ xroff  vreg   enb    vss   vss  sg13_hv_nmos  w=0.3u  l=0.45u  ng=1  ad=0.09p  a
 * Place Rz over an n-well on vdd, so that its own capacitance holds the pass
 * gate to vdd. Over substrate it costs 20 dB of supply rejection.
 xrz    gate   comp   vdd   rhigh     w=0.5u  l=527u  b=10       $ 18.8 MOhm, eleven segments of 527u
-xcc    comp   vdd    cap_cmim        w=115u  l=115u             $ 20 pF, zero near 420 Hz
 
-* ------------------------------------------------------------------------------
-* Rail decoupling
-* ------------------------------------------------------------------------------
-* The bank is PMOS in depletion (gate on vreg, well on vss), because an NMOS in
-* inversion leaks 0.75 nA/pF at fast_hot against 0.05 nA/pF here. Devices wider
-* than about 1000u stall the PSP operating point, so the bank is 16 copies of
-* 100 fingers. Its gate leakage holds the bank at 16 copies (27.8 nA at
-* fast_hot against 30 nA), and the MIM above it makes up the rest.
-xdec1  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u   $ 34 to 44 pF and 1.74 nA at fast_hot each
-xdec2  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec3  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec4  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec5  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec6  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec7  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec8  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec9  vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec10 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec11 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec12 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec13 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec14 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec15 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-xdec16 vss    vreg   vss   vss  sg13_lv_pmos  w=1000u  l=10u  ng=100  ad=190p  as=193p  pd=1038u  ps=1058.6u
-
-* MIM over the MOS bank and beyond it
-xdtop1 vreg   vss    cap_cmim        w=128.4u  l=128.4u         $ 25 pF each
-xdtop2 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop3 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop4 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop5 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop6 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop7 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop8 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop9 vreg   vss    cap_cmim        w=128.4u  l=128.4u
-xdtop10 vreg  vss    cap_cmim        w=128.4u  l=128.4u
-xdtop11 vreg  vss    cap_cmim        w=128.4u  l=128.4u
-xdtop12 vreg  vss    cap_cmim        w=128.4u  l=128.4u
+* Each capacitor is three equal MIM units, because MIM.g allows 5625 um2 a device
+xcc1   comp   vdd    cap_cmim        w=66.4u   l=66.4u          $ 20 pF in all, zero near 420 Hz
+xcc2   comp   vdd    cap_cmim        w=66.4u   l=66.4u
+xcc3   comp   vdd    cap_cmim        w=66.4u   l=66.4u
 
 * ------------------------------------------------------------------------------
 * Reference and common-mode capacitors
 * ------------------------------------------------------------------------------
-xcref  vrep   vss    cap_cmim        w=128.4u  l=128.4u         $ 25 pF
-xccm   vcm    vss    cap_cmim        w=114.9u  l=114.9u         $ 20 pF
+xcref1 vrep   vss    cap_cmim        w=74.13u  l=74.13u         $ 25 pF in all
+xcref2 vrep   vss    cap_cmim        w=74.13u  l=74.13u
+xcref3 vrep   vss    cap_cmim        w=74.13u  l=74.13u
+xccm1  vcm    vss    cap_cmim        w=66.33u  l=66.33u         $ 20 pF in all
+xccm2  vcm    vss    cap_cmim        w=66.33u  l=66.33u
+xccm3  vcm    vss    cap_cmim        w=66.33u  l=66.33u
 
 .ends soubiq_reg

@@ -15,6 +15,7 @@ cadc   vout 0 2p
 xcore  rail ictl 0 vcm vcm vcm vcm vo vcm t4 t3 t2 t1 t0 soubiq_core
 xreg   vdd_reg 0 ictl rail rail vcm gate en enb soubiq_reg
 xstart vdd_reg 0 ictl rail gate vcm en soubiq_start
+xdec   rail 0 soubiq_dec
 xbuf   vdd_buf 0 vcm vo vout en enb soubiq_buf
 xen    vdd_reg en bench_logic
 xtrim  vdd_reg t4 t3 t2 t1 t0 bench_trim

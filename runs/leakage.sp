@@ -20,6 +20,7 @@ xd3    vcm 0 in3  bench_drive
 xcore  vreg ictl 0 in1 in2a in2b in3 vo vcm t4 t3 t2 t1 t0 soubiq_core
 xreg   vdd 0 ictl vreg vreg vcm gate en enb soubiq_reg
 xstart vdd 0 ictl vreg probe vcm en soubiq_start
+xdec   vreg 0 soubiq_dec
 vprobe gate probe 0
 xbuf   vdd 0 vcm vo vout en enb soubiq_buf
 
@@ -34,6 +35,7 @@ ecm    hcm  0 vcm 0 1
 vhold  hreg hrail 0
 erail  hrail 0 vreg 0 1
 xcheck vdd 0 hrep hreg hreg hcm vdd en henb soubiq_reg
+xcheckdec hreg 0 soubiq_dec
 
 * ------------------------------------------------------------------------------
 * Operating-point guess, every node

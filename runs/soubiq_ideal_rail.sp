@@ -9,6 +9,7 @@ erail  vreg vss ictl vss 1
 * The regulator still holds C_ref and C_cm, but its own rail feeds nothing.
 xreg   vdd vss ictl spare spare vcm gate en enb soubiq_reg
 xstart vdd vss ictl spare gate vcm en      soubiq_start
+xdec   spare vss                          soubiq_dec
 xbuf   vdd vss vcm vo vout en enb             soubiq_buf
 
 * wire loads between blocks, as in soubiq

@@ -5,6 +5,7 @@
 .subckt soubiq vdd vss ictl en trim4 trim3 trim2 trim1 trim0 vin1 vin2a vin2b vin3 vcm vout
 xcore  vreg ictl vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1 trim0 soubiq_core
 xreg   vdd vss ictl vreg vreg vcm gate en enb soubiq_reg
+xdec   vreg vss                               soubiq_dec
 xbuf   vdd vss vcm vo vout en enb             soubiq_buf
 
 * wire loads between blocks, as in soubiq

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["soubiq_core", "soubiq_reg", "soubiq_start", "soubiq_buf"]
+LEAVES = ["soubiq_core", "soubiq_reg", "soubiq_start", "soubiq_buf", "soubiq_dec"]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 
 

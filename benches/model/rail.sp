@@ -14,6 +14,7 @@ xload  vcm  bench_vcm_load
 xrep   vcm  vcm  ictl 0 model_unit
 xreg   vdd  0 ictl vreg vreg vcm gate en enb soubiq_reg
 xstart vdd  0 ictl vreg gate vcm en soubiq_start
+xdec   vreg 0 soubiq_dec
 xen    vdd  en bench_logic
 cw_vreg vreg 0 25f
 cw_vcm  vcm  0 20f
