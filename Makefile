@@ -9,13 +9,15 @@ BENCHES := ac supply psrr thd noise power loop startup modes chip off wake trim 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS     := build/gds/soubiq_core.gds
+DEC_GDS := build/gds/soubiq_dec.gds
+DEC_NET := build/extracted/soubiq_dec.spice
 
-.PHONY: typ check test signoff results runs model crossings rules layout gds gmid deps clean ctl curves
+.PHONY: typ check test signoff results runs model crossings rules layout gds dec gmid deps clean ctl curves
 
 # ------------------------------------------------------------------------------
 # Typical corner: every bench, results table and five-response plot
 # ------------------------------------------------------------------------------
-typ: deps gds
+typ: deps gds dec
 	$(SIGNOFF) sim signoff/soubiq.toml $(BENCHES) --corner typ --samples 0 -j $(JOBS) --out build/typ
 	$(PYTHON) scripts/results.py build/typ/spec/values.csv --run "make typ" > build/typ/results.md
 	$(PYTHON) scripts/plot_modes.py build/typ/spec/modes/typ doc/responses_typ.png
@@ -29,7 +31,7 @@ check: test rules signoff
 test: deps
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds dec
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -87,7 +89,7 @@ runs: deps
 # ------------------------------------------------------------------------------
 CORNERS := typ slow_cold fast_hot
 
-model: deps gds
+model: deps gds dec
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/soubiq.toml model --corner $$corner --samples 0 \
 	        --out build/model/$$corner/sim || exit 1; \
@@ -100,7 +102,7 @@ model: deps gds
 # ------------------------------------------------------------------------------
 # Short benches at every corner crossing, outside CI
 # ------------------------------------------------------------------------------
-crossings: deps gds
+crossings: deps gds dec
 	$(PYTHON) scripts/crossings.py config build/crossings
 	$(PYTHON) scripts/crossings.py sweep build/crossings --signoff $(SIGNOFF)
 	$(PYTHON) scripts/crossings.py table build/crossings
@@ -108,10 +110,12 @@ crossings: deps gds
 # ------------------------------------------------------------------------------
 # Layout rules measured by the project's own scripts (LU.b, wide-line space)
 # ------------------------------------------------------------------------------
-rules: gds
+# lu_b.py refuses soubiq_dec, which holds no N+ active outside its NWell.
+rules: gds dec
 	@status=0; \
 	$(PYTHON) layout/rules/lu_b.py $(GDS) --cell soubiq_core || status=1; \
 	$(PYTHON) layout/rules/wide_space.py $(GDS) --cell soubiq_core || status=1; \
+	$(PYTHON) layout/rules/wide_space.py $(DEC_GDS) --cell soubiq_dec || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
@@ -122,6 +126,16 @@ gds: deps
 
 layout: gds
 	$(PYTHON) layout/plot_core.py $(GDS) doc/layout_core.png
+
+# ------------------------------------------------------------------------------
+# Decoupling bank: layout, Magic's netlist and its merged fingers
+# ------------------------------------------------------------------------------
+# The whole-circuit configurations read the merged netlist through the cell's
+# extracted key, and signoff can't tell a stale one, so it is made every time.
+dec: deps
+	$(PYTHON) layout/soubiq_dec.py
+	$(SIGNOFF) extract signoff/soubiq_dec.toml soubiq_dec
+	$(PYTHON) scripts/merge_fingers.py $(DEC_NET) build/extracted/soubiq_dec_merged.spice
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -164,6 +178,7 @@ ctl: deps
 
 curves: deps
 	@test -f $(GDS) || { echo "curves: $(GDS) missing, run make gds first"; exit 1; }
+	@test -f $(DEC_NET) || { echo "curves: $(DEC_NET) missing, run make dec first"; exit 1; }
 	@test -f $(CROSSINGS) || { echo "curves: $(CROSSINGS) missing, run make crossings first"; exit 1; }
 	$(SIGNOFF) sim signoff/soubiq.toml psrr noise --corner typ --samples 0 -j 2 --out build/curves/typ
 	$(SIGNOFF) sim signoff/soubiq.toml startup --corner slow_cold --at vdd=1.08 --samples 0 --out build/curves/startup
