@@ -115,6 +115,7 @@ rules: gds dec
 	@status=0; \
 	$(PYTHON) layout/rules/lu_b.py $(GDS) --cell soubiq_core || status=1; \
 	$(PYTHON) layout/rules/wide_space.py $(GDS) --cell soubiq_core || status=1; \
+	$(PYTHON) layout/rules/lu_b.py $(DEC_GDS) --cell soubiq_dec --pmos-only || status=1; \
 	$(PYTHON) layout/rules/wide_space.py $(DEC_GDS) --cell soubiq_dec || status=1; \
 	exit $$status
 

@@ -95,7 +95,8 @@ corner.
    inverts. A series Rz-Cc from the pass gate to vdd (20.5 MOhm of rhigh and
    20 pF of MIM) puts a zero near 390 Hz, close to the rail's load pole, so the
    loop keeps a high DC gain and crosses once near 5 kHz. VREG carries a PMOS
-   depletion bank of 0.65 nF to 0.82 nF and 200 pF of MIM above it.
+   depletion bank of about 0.96 nF at typ in its own leaf, soubiq_dec
+   (section 9).
 
    Above the zero the loop gain is gm_amp Rz gm_pass over s C_dec, and the
    pole of Rz with the pass gate's capacitance is the next one out. The first
@@ -374,7 +375,7 @@ The circuit disagreed with the architecture's estimates in the places below.
      - near 5 kHz, needed for the rail impedance
    * - C_dec
      - 0.5 nF to 1 nF, NMOS or PMOS accumulation, 0.05 mm2 to 0.1 mm2
-     - PMOS depletion bank of 0.16 mm2 plus 200 pF of MIM
+     - PMOS depletion bank of 0.24 mm2 of gate, no MIM
    * - VREG at fast_hot
      - 0.38 V
      - 0.466 V

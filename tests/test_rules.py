@@ -133,6 +133,16 @@ def test_lu_b_nothing_to_judge_fails(cases):
     assert lu_b(cases / "lu_only_ntap.gds")[0] == 2
 
 
+def test_lu_b_pmos_only_cell_without_n_plus_passes(cases):
+    code, lines, _ = run("lu_b.py", cases / "lu_only_ntap.gds", "--pmos-only")
+    assert code == 0
+    assert lines == ["LU.b  0 violations in top (no N+ active outside NWell, nothing to judge)"]
+
+
+def test_lu_b_pmos_only_still_judges_n_plus(cases):
+    assert lu_b(cases / "lu_far_21.gds", "--pmos-only") == (1, [((20.0, 0.0, 21.0, 1.0), 21.0)])
+
+
 # ------------------------------------------------------------------------------
 # Space beside wide lines
 # ------------------------------------------------------------------------------

@@ -110,10 +110,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b: N+ active within 20 um of a substrate tie")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to judge (default: the only top cell)")
+    parser.add_argument("--pmos-only", action="store_true",
+                        help="the cell is drawn with no N+ outside NWell, so a cell without any passes")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
+        if args.pmos_only and active_parts(layout, cell)[0].is_empty():
+            print(f"LU.b  0 violations in {cell.name} (no N+ active outside NWell, nothing to judge)")
+            return 0
         found, n_count, tie_count = measure(layout, cell)
     except RuleInputError as error:
         print(f"LU.b  error: {error}", file=sys.stderr)
