@@ -3,6 +3,11 @@ SOUBIQ supply rejection at the band-pass output
 * psrr.sp   VDD to vout transfer up to 100 kHz
 * ------------------------------------------------------------------------------
 .include cells/soubiq.sp
+.include cells/soubiq_core.sp
+.include cells/soubiq_reg.sp
+.include cells/soubiq_start.sp
+.include cells/soubiq_dec.sp
+.include cells/soubiq_buf.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
 .include benches/lib/nodeset.sp

@@ -3,6 +3,11 @@ SOUBIQ start-up from a supply ramp
 * startup.sp   10 us supply ramp from zero, dead control current
 * ------------------------------------------------------------------------------
 .include cells/soubiq.sp
+.include cells/soubiq_core.sp
+.include cells/soubiq_reg.sp
+.include cells/soubiq_start.sp
+.include cells/soubiq_dec.sp
+.include cells/soubiq_buf.sp
 .include benches/lib/sources.sp
 .include benches/lib/fixture.sp
 

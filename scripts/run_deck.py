@@ -37,11 +37,15 @@ def main():
     lines = (ROOT / args.deck).read_text().splitlines()
     header = kit.header(args.corner)
     swaps = dict(item.split("=", 1) for item in args.swap)
-    body = [f".include {ROOT / 'cells' / (leaf + '.sp')}" for leaf in LEAVES]
+    leaves = [f"cells/{leaf}.sp" for leaf in LEAVES]
+    body = [f".include {ROOT / leaf}" for leaf in leaves if leaf not in swaps]
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match:
-            line = f".include {ROOT / swaps.pop(match.group(1), match.group(1))}"
+            path = match.group(1)
+            if path not in swaps and path in leaves:
+                continue
+            line = f".include {ROOT / swaps.pop(path, path)}"
         body.append(line)
     if swaps:
         sys.exit(f"run_deck: the deck includes none of {', '.join(swaps)}")

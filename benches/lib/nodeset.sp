@@ -24,3 +24,23 @@
 * Core and buffer signal nodes
 .nodeset v(xbench.xdut.xcore.u1)=0.25 v(xbench.xdut.xcore.v2)=0.25 v(xbench.xdut.xcore.v2b)=0.25
 + v(xbench.xdut.vo)=0.25 v(vout)=0.6
+
+* Core stack nodes and buffer bias nodes. These too start Newton at 0 V when
+* left out, and the regulator's extracted netlist then missed the working state
+* at typ. They take plain numbers, since the extracted core has no such nodes.
+.nodeset v(xbench.xdut.xcore.xinv2b.n1)=0.012 v(xbench.xdut.xcore.xinv2b.n2)=0.027 v(xbench.xdut.xcore.xinv2b.n3)=0.05 v(xbench.xdut.xcore.xinv2b.p1)=0.6
++ v(xbench.xdut.xcore.xin1.n1)=0.012 v(xbench.xdut.xcore.xin1.n2)=0.027 v(xbench.xdut.xcore.xin1.n3)=0.05 v(xbench.xdut.xcore.xin1.p1)=0.6
++ v(xbench.xdut.xcore.xload2b.n1)=0.012 v(xbench.xdut.xcore.xload2b.n2)=0.027 v(xbench.xdut.xcore.xload2b.n3)=0.05 v(xbench.xdut.xcore.xload2b.p1)=0.6
++ v(xbench.xdut.xcore.xint1.n1)=0.012 v(xbench.xdut.xcore.xint1.n2)=0.027 v(xbench.xdut.xcore.xint1.n3)=0.05 v(xbench.xdut.xcore.xint1.p1)=0.6
++ v(xbench.xdut.xcore.xint2.n1)=0.012 v(xbench.xdut.xcore.xint2.n2)=0.027 v(xbench.xdut.xcore.xint2.n3)=0.05 v(xbench.xdut.xcore.xint2.p1)=0.6
++ v(xbench.xdut.xcore.xdamp.n1)=0.012 v(xbench.xdut.xcore.xdamp.n2)=0.027 v(xbench.xdut.xcore.xdamp.n3)=0.05 v(xbench.xdut.xcore.xdamp.p1)=0.6
++ v(xbench.xdut.xcore.xin2a.n1)=0.012 v(xbench.xdut.xcore.xin2a.n2)=0.027 v(xbench.xdut.xcore.xin2a.n3)=0.05 v(xbench.xdut.xcore.xin2a.p1)=0.6
++ v(xbench.xdut.xcore.xin2b.n1)=0.012 v(xbench.xdut.xcore.xin2b.n2)=0.027 v(xbench.xdut.xcore.xin2b.n3)=0.05 v(xbench.xdut.xcore.xin2b.p1)=0.6
++ v(xbench.xdut.xcore.xsum2a.n1)=0.012 v(xbench.xdut.xcore.xsum2a.n2)=0.027 v(xbench.xdut.xcore.xsum2a.n3)=0.05 v(xbench.xdut.xcore.xsum2a.p1)=0.6
++ v(xbench.xdut.xcore.xsum2b.n1)=0.012 v(xbench.xdut.xcore.xsum2b.n2)=0.027 v(xbench.xdut.xcore.xsum2b.n3)=0.05 v(xbench.xdut.xcore.xsum2b.p1)=0.6
++ v(xbench.xdut.xcore.xsum3a.n1)=0.012 v(xbench.xdut.xcore.xsum3a.n2)=0.027 v(xbench.xdut.xcore.xsum3a.n3)=0.05 v(xbench.xdut.xcore.xsum3a.p1)=0.6
++ v(xbench.xdut.xcore.xsum3b.n1)=0.012 v(xbench.xdut.xcore.xsum3b.n2)=0.027 v(xbench.xdut.xcore.xsum3b.n3)=0.05 v(xbench.xdut.xcore.xsum3b.p1)=0.6
++ v(xbench.xdut.xcore.xloadoa.n1)=0.012 v(xbench.xdut.xcore.xloadoa.n2)=0.027 v(xbench.xdut.xcore.xloadoa.n3)=0.05 v(xbench.xdut.xcore.xloadoa.p1)=0.6
++ v(xbench.xdut.xcore.xloadob.n1)=0.012 v(xbench.xdut.xcore.xloadob.n2)=0.027 v(xbench.xdut.xcore.xloadob.n3)=0.05 v(xbench.xdut.xcore.xloadob.p1)=0.6
++ v(xbench.xdut.xcore.xrep.n1)=0.012 v(xbench.xdut.xcore.xrep.n2)=0.027 v(xbench.xdut.xcore.xrep.n3)=0.05 v(xbench.xdut.xcore.xrep.p1)=0.6
+.nodeset v(xbench.xdut.xbuf.nd)=0.35 v(xbench.xdut.xbuf.rel)=0 v(xbench.xdut.xbuf.vbp)=0.5 v(xbench.xdut.xbuf.vbpd)=0.5 v(xbench.xdut.xbuf.vgr)=0.14 v(xbench.xdut.xbuf.vx)=0.75
