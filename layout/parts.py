@@ -205,9 +205,11 @@ class Drawing:
             self.box(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
         if not contacts:
             return
+        # A standing strip keeps its contacts clear of the rows it crosses
         horizontal = (x1 - x0) >= (y1 - y0)
         length = (x1 - x0) if horizontal else (y1 - y0)
-        count = max(1, int((length - 0.5) // 1.0) + 1)
+        clear = 0.5 if horizontal else 1.7
+        count = max(1, int((length - clear) // 1.0) + 1)
         start = length / 2 - (count - 1) * 0.5
         for k in range(count):
             along = start + k * 1.0

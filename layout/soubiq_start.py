@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# soubiq_start.py   start-up pull-down layout
+# ------------------------------------------------------------------------------
+from parts import Drawing
+
+# ------------------------------------------------------------------------------
+# Netlist values, (w, l) in um
+# ------------------------------------------------------------------------------
+KICK     = (2.0, 10.0)    # xkick, sg13_lv_nmos
+KICK_OFF = (0.6, 0.45)    # xkoff, sg13_hv_nmos
+
+# Columns, left to right: (w, l), nodes bottom up, gate, kind
+COLUMNS = [(KICK, ["kick", "gate"], "vcm", "n"),
+           (KICK_OFF, ["vreg", "kick"], "en", "nhv")]
+
+# vdd and vrep reach no device and are kept as ports
+PORTS  = ["vdd", "vss", "vrep", "vreg", "gate", "vcm", "en"]
+NAMED  = ["kick"]
+TRACKS = ["vss", "vdd", "vrep", "en", "vreg", "vcm", "kick", "gate"]
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+COLUMN_GAP = 2.3        # lane edge to the next column, with a substrate tie between
+SPARE      = 6.0        # room for a larger kick or switch
+ROW_TOP    = KICK[1] + 0.68
+TIE_Y      = ROW_TOP + 0.7
+CHANNEL_Y  = ROW_TOP + 2.5
+
+start = Drawing("soubiq_start")
+start.tracks(TRACKS, CHANNEL_Y)
+
+# ------------------------------------------------------------------------------
+# Devices in a ring of substrate ties
+# ------------------------------------------------------------------------------
+x = 0.0
+tie_x = [x - 1.75]
+for (w, l), nodes, gate, kind in COLUMNS:
+    right, _ = start.column(x, w, l, nodes, gate, kind)
+    tie_x.append(right + 0.45)
+    x = right + COLUMN_GAP
+tie_x[-1] += SPARE
+right = tie_x[-1] + 0.3
+
+for xt in tie_x:
+    start.tie(xt, -1.2, xt + 0.3, TIE_Y + 0.5, substrate=True)
+start.tie(tie_x[0], -1.2, right, -0.7, substrate=True)
+start.tie(tie_x[0], TIE_Y, right, TIE_Y + 0.5, substrate=True)
+start.pad("vss", tie_x[0] + 0.15, TIE_Y + 0.25)
+
+# ------------------------------------------------------------------------------
+# Tracks, ports and inner names
+# ------------------------------------------------------------------------------
+start.draw_tracks(-3.0, PORTS, NAMED)
+start.write()
