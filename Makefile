@@ -8,7 +8,8 @@ JOBS    ?= $(shell nproc)
 BENCHES := ac supply psrr thd noise power loop startup modes chip off wake trim trim_sweep model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-GDS     := build/gds/soubiq_core.gds
+DRAWN   := soubiq_core soubiq_reg soubiq_start
+CORE    := build/gds/soubiq_core.gds
 
 .PHONY: typ check test signoff results runs model crossings rules layout gds gmid deps clean ctl curves
 
@@ -110,18 +111,20 @@ crossings: deps gds
 # ------------------------------------------------------------------------------
 rules: gds
 	@status=0; \
-	$(PYTHON) layout/rules/lu_b.py $(GDS) --cell soubiq_core || status=1; \
-	$(PYTHON) layout/rules/wide_space.py $(GDS) --cell soubiq_core || status=1; \
+	for leaf in $(DRAWN); do \
+	    $(PYTHON) layout/rules/lu_b.py build/gds/$$leaf.gds --cell $$leaf || status=1; \
+	    $(PYTHON) layout/rules/wide_space.py build/gds/$$leaf.gds --cell $$leaf || status=1; \
+	done; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
-# Core layout and its plot
+# Drawn leaves and the core's plot
 # ------------------------------------------------------------------------------
 gds: deps
-	$(PYTHON) layout/soubiq_core.py
+	@for leaf in $(DRAWN); do $(PYTHON) layout/$$leaf.py || exit 1; done
 
 layout: gds
-	$(PYTHON) layout/plot_core.py $(GDS) doc/layout_core.png
+	$(PYTHON) layout/plot_core.py $(CORE) doc/layout_core.png
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -163,7 +166,7 @@ ctl: deps
 	@cat $(CTL_TABLE)
 
 curves: deps
-	@test -f $(GDS) || { echo "curves: $(GDS) missing, run make gds first"; exit 1; }
+	@test -f $(CORE) || { echo "curves: $(CORE) missing, run make gds first"; exit 1; }
 	@test -f $(CROSSINGS) || { echo "curves: $(CROSSINGS) missing, run make crossings first"; exit 1; }
 	$(SIGNOFF) sim signoff/soubiq.toml psrr noise --corner typ --samples 0 -j 2 --out build/curves/typ
 	$(SIGNOFF) sim signoff/soubiq.toml startup --corner slow_cold --at vdd=1.08 --samples 0 --out build/curves/startup
