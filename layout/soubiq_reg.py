@@ -7,8 +7,8 @@ from parts import METAL1, METAL5, NWELL, TOPMETAL1, TOPVIA1, Drawing
 # ------------------------------------------------------------------------------
 # Netlist values, (w, l) in um
 # ------------------------------------------------------------------------------
-PAIR       = (3.0, 10.0)    # xin1, xin2: each 6u as two parallel halves
-LOAD       = (0.9, 10.0)    # xld1, xld2: each 1.8u as two parallel halves
+PAIR       = (6.0, 10.0)    # xin1, xin2
+LOAD       = (1.8, 10.0)    # xld1, xld2
 TAIL       = (0.5, 10.0)    # xt1 to xt4, one of five fingers
 TAIL_OFF   = (1.0, 0.45)    # xtsw, sg13_hv_nmos
 PASS       = (6.0, 10.0)    # xpass
@@ -24,23 +24,25 @@ RZ_WELL    = "vdd"      # net of the n-well under Rz
 # ------------------------------------------------------------------------------
 # Columns, left to right: (w, l), nodes bottom up, gate, kind
 # ------------------------------------------------------------------------------
-# The input pair and the mirror are common-centroid (ABBA) with a dummy at each
-# end, and the five tail fingers stand together between their own dummies.
-# Every column ends in the same Metal2 lanes, so a size is changed here alone.
+# The input pair and the mirror are each two adjacent columns between dummies,
+# and the five tail fingers stand together between their own dummies. Drawn as
+# common-centroid halves (ABBA), the extracted regulator left the loop deck's
+# operating point dead at slow_cold, so each device is one column. Every column
+# ends in the same Metal2 lanes, so a size is changed here alone.
 PAIR_1 = (PAIR, ["tail", "in1c", "in1b", "diode"], "sense", "n")
 PAIR_2 = (PAIR, ["tail", "in2c", "in2b", "gate"], "vrep", "n")
 LOAD_1 = (LOAD, ["vdd", "ld1b", "ld1c", "diode"], "diode", "p")
 LOAD_2 = (LOAD, ["vdd", "ld2b", "ld2c", "gate"], "diode", "p")
 FINGER = (TAIL, ["tsw", "t4", "t3", "t2", "tail"], "vcm", "n")
 
-NMOS = [(PAIR, ["vss"] * 4, "vss", "n"), PAIR_1, PAIR_2, PAIR_2, PAIR_1, (PAIR, ["vss"] * 4, "vss", "n"),
+NMOS = [(PAIR, ["vss"] * 4, "vss", "n"), PAIR_1, PAIR_2, (PAIR, ["vss"] * 4, "vss", "n"),
         (TAIL, ["vss"] * 5, "vss", "n"), FINGER, FINGER, FINGER, FINGER, FINGER,
         (TAIL, ["vss"] * 5, "vss", "n"),
         (TAIL_OFF, ["vss", "tsw"], "en", "nhv"),
         (RAIL_OFF, ["vss", "vreg"], "enb", "nhv"),
         (ENABLE, ["vss", "enb"], "en", "n")]
 
-PMOS = [(LOAD, ["vdd"] * 4, "vdd", "p"), LOAD_1, LOAD_2, LOAD_2, LOAD_1, (LOAD, ["vdd"] * 4, "vdd", "p"),
+PMOS = [(LOAD, ["vdd"] * 4, "vdd", "p"), LOAD_1, LOAD_2, (LOAD, ["vdd"] * 4, "vdd", "p"),
         (PASS, ["vdd", "vreg"], "gate", "p"),
         (GATE_OFF, ["vdd", "gate"], "en", "phv"),
         (ENABLE, ["vdd", "enb"], "en", "p")]

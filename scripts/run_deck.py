@@ -38,12 +38,12 @@ def main():
     header = kit.header(args.corner)
     swaps = dict(item.split("=", 1) for item in args.swap)
     leaves = [f"cells/{leaf}.sp" for leaf in LEAVES]
-    body = [f".include {ROOT / leaf}" for leaf in leaves if leaf not in swaps]
+    body = [f".include {ROOT / swaps.pop(leaf, leaf)}" for leaf in leaves]
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match:
             path = match.group(1)
-            if path not in swaps and path in leaves:
+            if path in leaves:
                 continue
             line = f".include {ROOT / swaps.pop(path, path)}"
         body.append(line)
