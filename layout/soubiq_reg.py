@@ -52,7 +52,7 @@ NAMED = ["comp", "diode", "tail", "in1b", "in1c", "in2b", "in2c",
          "ld1b", "ld1c", "ld2b", "ld2c", "t2", "t3", "t4", "tsw"]
 
 # The pass gate's track lies between vdd and the mirror gate, which both follow
-# vdd, because a track on a quiet net beside it cost 3 dB of supply rejection.
+# vdd. Beside vreg it cost 1.9 dB of supply rejection at typ.
 TRACKS = ["vss", "en", "enb", "sense", "vrep", "vcm", "tail", "in1b", "in1c", "in2b", "in2c",
           "t2", "t3", "t4", "tsw", "vreg", "ld1b", "ld1c", "ld2b", "ld2c", "vdd", "gate", "diode", "comp"]
 
