@@ -353,7 +353,112 @@ falls by about 2.6% from 27 C to 70 C at ff, the PTAT-biased inverter's own
 residue, so the held error at fast_hot exceeds its 2.5% row (SOUBIQ design
 failures, section 1.7).
 
-8 Departures from the plan
+8 Rail decoupling and the MIM budget
+------------------------------------
+
+The kit's DRC deck recommends at most 174,800 um2 of MIM on a whole chip
+(MIM.gR), and an IP block's MIM counts against it. SOUBIQ keeps its MIM at
+87,400 um2 or less, half of that figure, so the sensor chip keeps the other
+half. The kit also allows at most 5,625 um2 in one cap_cmim (MIM.g), so every
+capacitor is drawn as equal units of that size or less. The circuit held
+264,638 um2 of MIM before, 197,846 um2 of it in twelve 25 pF units of C_dec
+over the MOS bank. Those units are gone, and the MIM left is listed below
+(``python3 scripts/mim_area.py``, the mim_area row of the sign-off, which
+measures the MIM layer of each drawn leaf's GDS and the buffer's schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - MIM (um2)
+     - Capacitors
+     - Source
+   * - soubiq_core
+     - 14,784
+     - C1 and C2, 4 units each, and the two trim banks of 31 units
+     - layout
+   * - soubiq_reg
+     - 42,912
+     - C_ref 3 x 74.13 um, C_cm 3 x 66.33 um, Cc 3 x 66.4 um
+     - layout
+   * - soubiq_start
+     - 0
+     -
+     - layout
+   * - soubiq_dec
+     - 0
+     -
+     - layout
+   * - soubiq_buf
+     - 9,101
+     - bias filter 2 x 56.57 um, start-up latch 45 um and 26 um
+     - schematic
+   * - Total
+     - 66,797
+     - 76% of the 87,400 um2 allowed
+     -
+
+C_ref and C_cm keep their 25 pF and 20 pF, because the budget holds them and
+they carry the supply rejection of the control-current path.
+
+C_dec is now a MOS bank alone, in its own leaf soubiq_dec. It is sg13_lv_pmos
+in depletion, with the gate on VREG and drain, source and n-well on vss,
+because an NMOS in inversion leaks about 15 times more for each pF. The bank
+is 24 devices of 100 fingers of 10 um by 10 um, 240,000 um2 of gate, so every
+finger lies inside the model's fitted range. The count came from the rows
+that the rail carries. With 16 copies and no MIM, rail_impedance_2f0 read
+26.4 kOhm at typ against 25 kOhm. 20 copies met every row, but the wake
+deck's operating point fell dead at slow_cold. 24 copies meet every row, with
+loop_pm at least 63.8 deg. Their gate leakage at fast_hot is within the
+45 nA that the power budget allows for the decoupling.
+
+The bank's own configuration judges its capacitance at f0 and its leakage
+from VREG, with VREG at each corner's running rail, on Magic's netlist
+(signoff run signoff/soubiq_dec.toml, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREG
+     - Capacitance at f0
+     - Leakage from VREG
+   * - typ
+     - 0.617 V
+     - 0.980 nF
+     - 7.7 nA
+   * - slow_cold
+     - 0.733 V
+     - 1.165 nF
+     - 2.2 nA
+   * - fast_hot
+     - 0.481 V
+     - 0.862 nF
+     - 28.6 nA
+
+The extracted leakage is lower than the schematic's (11.9 nA at typ and
+43.5 nA at fast_hot), because Magic's netlist sets pre_layout=0 on every
+finger, which lowers the model's gate current by about 35%. The testbench
+holds VREG at 0 V and vss at the negative rail voltage, because the gate
+current of 2400 fingers summed at a node near 0.6 V was lost in rounding
+(SOUBIQ design failures, section 5.3).
+
+Magic writes each finger as a device of its own, and 1600 separate fingers
+made the ac and startup benches 34 times slower. The build therefore merges
+the extraction (``make dec``). ``signoff extract`` writes Magic's netlist, and
+scripts/merge_fingers.py joins parallel fingers into devices of at most 100
+fingers. Fingers are parallel when they share model, nodes, length, finger
+width and parameters, with drain and source taken in either order. A merged
+device has w equal to the total width and ng equal to the finger count, with
+the junction areas and perimeters summed, and every other line, the wiring
+capacitance among them, is kept as extracted. The whole-circuit
+configurations read this netlist through the cell's extracted key, and
+signoff checks it against the schematic and Magic's capacitance. The merged
+bank reads 0.5% less capacitance than the separate fingers and the same
+leakage, and the ac and loop benches take as long as with the schematic
+bank.
+
+9 Departures from the plan
 --------------------------
 
 The circuit disagreed with the architecture's estimates in the places below.

@@ -277,6 +277,40 @@ benches at the corner named.
    (MIM.g). Each is now four equal units of half the side, in the schematic
    and in the layout, which keeps the sized area exactly.
 
+5.2 Decoupling bank's MIM over the chip's budget
+   C_dec carried twelve 25 pF MIM units over its MOS bank, and the macro held
+   264,638 um2 of MIM, 151% of what the kit's deck recommends for a whole chip
+   (MIM.gR). The MIM left C_dec, and the bank grew from 16 to 24 copies of
+   100 fingers. With 16 copies rail_impedance_2f0 read 26.4 kOhm at typ, and
+   with 20 copies the wake deck's operating point fell dead at slow_cold. The
+   macro now holds 66,797 um2 (mim_area row).
+
+5.3 Bank leakage lost in rounding
+   The first bank testbench held VREG at the rail voltage, and the leakage of
+   the 2400 extracted fingers read 2.06 nA at typ, -2.29 nA at slow_cold and
+   14.8 nA with KLU, where the fingers sum to 7.73 nA. Each finger's gate
+   current is a few pA, below what the summed current at a node near 0.6 V
+   resolves. The testbench now holds VREG at 0 V and vss at the negative rail
+   voltage, and the figure scales exactly with the finger count.
+
+5.4 pSD short of the bank's gates
+   The first bank enclosed each row's Activ in pSD by 0.18 um and failed
+   pSD.i in 4800 places, because a PMOS gate needs 0.30 um of pSD beyond it.
+   The pSD now reaches 0.30 um beyond the row, and contacts that overlapped at
+   the corners of the substrate ring (Cnt.b) were removed.
+
+5.5 Dead operating point on the extracted regulator
+   With the extracted regulator the supply-rejection deck's operating point
+   fell dead at typ (VREP 17 mV), while the schematic converged. Nodes that
+   the shared nodesets left out, the core's stack nodes and the buffer's bias
+   nodes, started Newton at 0 V. They are now guessed in the shared nodesets.
+
+5.6 Pass-gate track beside VREG
+   The first track order of the regulator put the pass-gate track beside
+   VREG, and the coupling cost 1.9 dB of supply rejection at typ. The gate
+   track now lies between the vdd track and the mirror-gate track, which both
+   follow vdd, and only port tracks run to the edge.
+
 6 Model
 -------
 
