@@ -128,8 +128,10 @@ rules: gds dec
 gds: deps
 	@for leaf in $(DRAWN); do $(PYTHON) layout/$$leaf.py || exit 1; done
 
-layout: gds
-	$(PYTHON) layout/plot_core.py $(CORE) doc/layout_core.png
+layout: gds dec
+	$(PYTHON) layout/plot_layout.py $(CORE) doc/layout_core.png
+	$(PYTHON) layout/plot_layout.py build/gds/soubiq_reg.gds doc/layout_reg.png --cell soubiq_reg
+	$(PYTHON) layout/plot_layout.py $(DEC_GDS) doc/layout_dec.png --cell soubiq_dec
 
 # ------------------------------------------------------------------------------
 # Decoupling bank: layout, Magic's netlist and its merged fingers

@@ -831,7 +831,7 @@ about 3% from 0 °C to 70 °C there, and the MIM corner set most of the spread.
    :width: 80%
 
 The drawn core with its trim banks is plotted below from its GDS by
-``layout/plot_core.py`` (``make layout``). Its floorplan is described in
+``layout/plot_layout.py`` (``make layout``). Its floorplan is described in
 SOUBIQ core layout, section 2.
 
 .. image:: layout_core.png

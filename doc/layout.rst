@@ -19,7 +19,7 @@ the single devices that they replace.
 .. image:: layout_core.png
    :width: 100%
 
-The plot above is written by ``layout/plot_core.py`` from the GDS.
+The plot above is written by ``layout/plot_layout.py`` from the GDS.
 
 2 Floorplan
 -----------
