@@ -334,3 +334,47 @@ settled a case.
        supply. The held error at fast_hot is 2.82% against 2.5%, because f0
        falls 2.55% at ff from 27 C to 70 C, and stays open.
      - trim_hold_error (open, pending list)
+
+6 Review of the landed power-down, trim and stacked devices
+-----------------------------------------------------------
+
+The circuit with every device in the model's range, power-down, the 5-bit
+trim and the drawn core was reviewed on its netlists and benches, with short
+probes on the schematic regulator and buffer. Findings 30 and 32 concern the
+trim bench and the DC operating point, and their fixes come with the drawn
+macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The macro held 264,638 um2 of MIM, 151% of the 174,800 um2 that the
+       kit's deck recommends for a whole chip (MIM.gR), 197,846 um2 of it in
+       C_dec's twelve MIM units. Sixteen cap_cmim devices were each over the
+       5,625 um2 of MIM.g, so the regulator and buffer would fail DRC once
+       drawn.
+     - serious
+     - Every cap_cmim is at most 5,625 um2, as equal units. C_dec's MIM is
+       gone and its MOS bank grew from 16 to 24 copies. The macro holds
+       66,797 um2, against 87,400 um2 (half of MIM.gR), measured on the GDS
+       of each drawn leaf.
+     - mim_area, DRC of soubiq_reg and soubiq_dec, loop and rail rows at
+       every corner
+   * - 31
+     - Magic extracts each of the bank's fingers as its own device. With
+       1600 separate sg13_lv_pmos instances the ac and startup benches at typ
+       took 366 s against 10.6 s, so a whole sign-off on extracted leaves
+       would run for hours.
+     - serious
+     - C_dec is its own leaf, soubiq_dec, judged on Magic's netlist in its own
+       configuration. The whole-circuit configurations simulate a netlist of
+       the same extraction with the parallel fingers merged back into
+       100-finger devices and the wiring capacitance kept, made in the build
+       and given through the cell's extracted key.
+     - soubiq_dec configuration, CI time
