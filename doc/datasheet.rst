@@ -832,7 +832,7 @@ about 3% from 0 °C to 70 °C there, and the MIM corner set most of the spread.
 
 The drawn core with its trim banks is plotted below from its GDS by
 ``layout/plot_layout.py`` (``make layout``). Its floorplan is described in
-SOUBIQ core layout, section 2.
+SOUBIQ layout, section 2.
 
 .. image:: layout_core.png
    :width: 100%

@@ -338,7 +338,7 @@ and v2 like resistors, and f0 and Q would drift hot with no code able to
 remove it. The switches are therefore sg13_hv_nmos of 0.3 um by 0.6 um, which
 conduct 0.0078 nS off at fast_hot (0.039 nS on each node, against 0.3 nS
 allowed) and 32 kOhm on at slow_cold, far below the unit's impedance at f0
-(one-switch run of SOUBIQ core layout, section 4, schematic device). The
+(one-switch run of SOUBIQ layout, section 4, schematic device). The
 planted fault with thin-oxide switches lowers Q at code 0 to 0.675 at
 fast_hot (ac bench on a patched copy, extracted core).
 

@@ -1,5 +1,5 @@
-SOUBIQ core layout
-==================
+SOUBIQ layout
+=============
 
 1 Design
 --------
@@ -354,3 +354,122 @@ and 1.34% at fast_hot (into code 8), and the smallest is 0.90% at typ and
 0.88% at fast_hot (into code 30). The step into a code that sets a higher bit
 and clears the lower ones is up to 0.16% larger than its neighbours, because a
 larger group carries more plate and lane wiring than the groups it replaces.
+
+9 Regulator
+-----------
+
+The regulator, soubiq_reg, is drawn by ``layout/soubiq_reg.py`` into
+build/gds/soubiq_reg.gds, 643.9 um by 151.1 um (97,295 um2), of which
+42,912 um2 is MIM. Its width is set by Rz, an rhigh strip of 0.5 um with
+eleven legs of 527 um, which lies on its side in its own n-well on vdd and is
+drawn as the kit's PCell draws it, so that LVS matches its length. The n-well
+under Rz holds the pass gate's side of the resistor to vdd, as the design
+notes require.
+
+.. image:: layout_reg.png
+   :width: 100%
+
+The bands of the block are listed below from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Device row, 0 to 43 um
+     - NMOS: input pair, five tail fingers, the thick-oxide switches and the
+       enable NMOS. PMOS well: mirror, pass device, gate pull-up and enable
+       PMOS
+   * - Channel, 44 to 59 um
+     - 24 Metal3 tracks, one a net, with the ports labelled at the left edge
+   * - Via band, 60 um
+     - via stacks from Metal2 to TopMetal1 for the MIM plates
+   * - Rz band, 62 to 72 um
+     - Rz over its n-well, with a tie along the well strapped to vdd
+   * - MIM row, 74 to 149 um
+     - C_cm (3 x 66.33 um) and C_ref (3 x 74.13 um) on one vss plate, Cc
+       (3 x 66.4 um) on a vdd plate
+
+Every MOS is a column with its channel vertical and each stack node
+contacted, and each node reaches its own track through a Metal2 lane. A
+substrate tie stands between every two NMOS columns and n+ ties run along the
+edges of the PMOS well, so LU.a and LU.b hold. The inner nets that the
+benches' nodesets name are labelled on their tracks, so the extracted netlist
+keeps their names.
+
+The pass-gate track lies between the vdd track and the mirror-gate track,
+which both follow vdd. Beside VREG it cost 1.9 dB of supply rejection at typ.
+
+10 Start-up
+-----------
+
+The start-up, soubiq_start, is drawn by ``layout/soubiq_start.py`` into
+build/gds/soubiq_start.gds, 17.4 um by 18.9 um (329 um2). The kick NMOS
+(2 um by 10 um) and its thick-oxide switch (0.6 um by 0.45 um) stand as two
+columns in a ring of substrate ties, and eight Metal3 tracks run above them.
+vdd and vrep reach no device and are port stubs.
+
+11 Decoupling bank
+------------------
+
+The bank, soubiq_dec, is drawn by ``layout/soubiq_dec.py`` into
+build/gds/soubiq_dec.gds, 527.6 um by 548.8 um (289,590 um2), of which 83% is
+gate.
+
+.. image:: layout_dec.png
+   :width: 60%
+
+The 2400 fingers lie in 48 rows of 50, with 0.38 um of shared diffusion
+between gates, all in one n-well on vss. Rows are placed in mirrored pairs
+about a poly strap that joins the gates of both rows. A contacted n-well tie
+strip carrying the vss bus runs between pairs, so every diffusion lies within
+11 um of a well tie. The Metal1 gate straps run to a vreg spine on the right
+edge and the vss buses to a vss spine on the left, and both spines carry
+Metal2 with the port labels. A substrate tie ring on vss encloses the bank.
+Only Metal1 and Metal2 are used, so the level above can route over it. The
+block holds no N+ outside its n-well, so the project's LU.b script has
+nothing to judge there and says so (``--pmos-only``).
+
+12 Verification of the new leaves
+---------------------------------
+
+Each new leaf has a configuration of its own, which judges DRC with the kit's
+deck, LVS and one row on the extracted leaf, with the blocks around it as
+schematics. The figures below come from ``signoff run`` on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Row
+     - typ
+     - slow_cold
+     - fast_hot
+   * - soubiq_reg
+     - psrr (dB, at least 40)
+     - 51.83
+     - 55.21
+     - 52.54
+   * - soubiq_start
+     - startup at 1.08 V (us, at most 5000)
+     - 3298
+     - 4189
+     - 2494
+   * - soubiq_dec
+     - dec_capacitance (nF, at least 0.85)
+     - 0.980
+     - 1.165
+     - 0.862
+   * - soubiq_dec
+     - dec_leakage (nA, at most 45)
+     - 7.7
+     - 2.2
+     - 28.6
+
+Every configuration reports no DRC error and an LVS match. Extraction gives
+1,270 fF of wiring capacitance in soubiq_reg, 16.7 fF in soubiq_start and
+27.0 pF in soubiq_dec. The planted fault of soubiq_reg straps Rz's n-well to
+vss. LVS does not compare resistor bodies, so the psrr row catches it
+(33.1 dB to 34.1 dB). The planted fault of soubiq_dec leaves the gate strap of
+one row pair out, and LVS finds 101 devices against 1 on that net. ``make
+rules`` reports no LU.b and no wide-space violation on any drawn leaf.
