@@ -1070,11 +1070,11 @@ fast_hot.
 9 Area
 ------
 
-Only soubiq_core is drawn. The other blocks are estimated from their
-schematics as the sum of their device areas (gate area, MIM area and
-resistor body), without spacing, wells, guard rings or wiring, so their
-drawn area will be larger. C_dec's MIM lies over its MOS bank and beyond it,
-so C_dec is counted as the larger of the two, its twelve MIM units.
+soubiq_core, soubiq_reg, soubiq_start and soubiq_dec are drawn, and their
+areas below are their bounding boxes, as the layout scripts report them.
+soubiq_buf is not drawn yet and is estimated from its schematic as the sum
+of its device areas, without spacing, wells or wiring. The leaves have not
+been placed in a top level, so the macro's own area is not known yet.
 
 .. list-table::
    :header-rows: 1
@@ -1086,19 +1086,53 @@ so C_dec is counted as the larger of the two, its twelve MIM units.
      - 30,090
      - drawn, 313.8 um x 95.9 um, trim banks included
    * - soubiq_reg
-     - 244,300
-     - estimate, of which C_dec 197,800 (MIM over a MOS bank of 160,000),
-       C_ref, C_cm and Cc 42,900, Rz 2,900 and the other devices 600
+     - 97,295
+     - drawn, 643.9 um x 151.1 um, of which C_ref, C_cm and Cc 42,912 of MIM
+   * - soubiq_start
+     - 329
+     - drawn, 17.4 um x 18.9 um
+   * - soubiq_dec
+     - 289,590
+     - drawn, 527.6 um x 548.8 um, 240,000 of gate
    * - soubiq_buf
      - 9,300
      - estimate, mostly the 9.7 pF filter capacitor and the start-up
        latch's 3 pF
+   * - Sum of the leaves
+     - 426,604
+     - about 0.43 mm2 before placement and wiring
+
+The MIM of each leaf is given below against the macro's budget of 87,400 um2,
+half of the 174,800 um2 that the kit's DRC deck recommends for a whole chip
+(MIM.gR). The figure is the mim_area row of the sign-off
+(``python3 scripts/mim_area.py``), which reads the MIM layer of each drawn
+leaf's GDS and the cap_cmim devices of the buffer's schematic. Every MIM
+device is at most 5,625 um2 (MIM.g).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - MIM (um2)
+     - Source
+   * - soubiq_core
+     - 14,784
+     - layout
+   * - soubiq_reg
+     - 42,912
+     - layout
    * - soubiq_start
-     - 20
-     - estimate
+     - 0
+     - layout
+   * - soubiq_dec
+     - 0
+     - layout
+   * - soubiq_buf
+     - 9,101
+     - schematic
    * - Total
-     - 283,700
-     - about 0.28 mm2 before placement and wiring
+     - 66,797
+     - 76% of the 87,400 um2 budget
 
 10 Power-down and trim
 ----------------------
