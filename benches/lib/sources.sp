@@ -8,6 +8,7 @@
 .param ictl_noise = 1
 .param ictl_rout = 10g
 .param trim_code = 16
+.param ictl_kept = 0
 
 * ------------------------------------------------------------------------------
 * PTAT control current
@@ -16,14 +17,15 @@
 * supply ramp starts from a dead control current and empty C_ref and C_cm.
 * ptat_collapse = 0 gives the ideal source, which is live before the ramp.
 * enable scales the current as a fraction of vdd, so the bench can stop it
-* together with the en pin. enable lies between 0 and vdd.
+* together with the en pin. enable lies between 0 and vdd. ictl_kept = 1 keeps
+* the current flowing while en is low, as a bias generator that is left on.
 *
 * The B-source is silent, so rnoise and gnoise add the shot noise of a 1:1
 * mirror in weak inversion, 2 x 2qI. rnoise is UT/I at 300.15 K, so its 4kT/R
 * equals 4qI at every temperature. ictl_noise = 0 turns it off.
 .subckt bench_ptat vdd enable ictl
 bptat  vdd ictl i = {ictl0}*(temper+273.15)/300.15*(1 - {ptat_collapse}*exp(-max(v(vdd,ictl), 0)/0.05))
-+                  * v(enable)/max(v(vdd), 0.1)
++                  * max(v(enable)/max(v(vdd), 0.1), {ictl_kept})
 rout   vdd ictl {ictl_rout}
 cout   vdd ictl 50f
 rnoise nz   0    {25.865m/ictl0}
