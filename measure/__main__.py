@@ -29,6 +29,7 @@ OFF_SETTLED = 1e-3
 WAKE_AT = 100e-6
 MODE_OFF_AT = 1e-3
 MODE_ON_AT = 2e-3
+OFF_RAIL = 0.05
 TRIM_CODES = 32
 ADC_START = 8e-3
 
@@ -153,6 +154,42 @@ def bench_wake(folder):
                                         F_SIGNAL, MODE_OFF_AT, MODE_ON_AT, band=SETTLE_BAND)
     return {"wake_us": 1e6 * latest, "vreg_wake_us": 1e6 * own["vreg"],
             "vout_wake_us": 1e6 * own["vout"], "mode_change_us": 1e6 * back,
+            **{f"{name}_back_us": 1e6 * value for name, value in levels.items()}}
+
+
+def bench_wake_ictl(folder):
+    point = _working(folder, extra=["vout"])
+    time, enable, vrep, vreg, vcm, vout = read(folder / "wake_ictl.dat", 6)
+    falls, rises = analysis.enable_edges(time, enable)
+    if len(falls) or len(rises) != 1:
+        raise MeasureError(f"expected en to rise once, found {len(rises)} rises and {len(falls)} falls")
+    on_at = rises[0]
+    vreg_at_en = float(np.interp(on_at, time, vreg))
+    if vreg_at_en > OFF_RAIL:
+        raise MeasureError(f"VREG is {vreg_at_en * 1e3:.1f} mV as en rises, so the part was not off")
+    latest, own = analysis.settle_after(time, {"vreg": vreg, "vout": vout},
+                                        {"vreg": point["vreg_v"], "vout": point["vout_v"]},
+                                        on_at, SETTLE_BAND)
+    return {"wake_us": 1e6 * latest, "vreg_wake_us": 1e6 * own["vreg"],
+            "vout_wake_us": 1e6 * own["vout"], "en_rise_ms": 1e3 * on_at,
+            "vrep_at_en_v": float(np.interp(on_at, time, vrep)),
+            "vcm_at_en_v": float(np.interp(on_at, time, vcm))}
+
+
+def bench_en_glitch(folder):
+    _working(folder, extra=["vout"])
+    time, enable, vreg, vout = read(folder / "glitch.dat", 4)
+    falls, rises = analysis.enable_edges(time, enable)
+    if len(falls) != 1 or len(rises) != 1 or rises[0] <= falls[0]:
+        raise MeasureError(f"expected one low pulse on en, found {len(falls)} falls "
+                           f"and {len(rises)} rises")
+    off_at, on_at = falls[0], rises[0]
+    back, levels = analysis.mode_change(time, {"vreg": (vreg, False), "vout": (vout, True)},
+                                        F_SIGNAL, off_at, on_at, band=SETTLE_BAND)
+    after = time >= off_at
+    return {"recovery_us": 1e6 * back, "low_us": 1e6 * (on_at - off_at),
+            "vreg_low_mv": 1e3 * float(np.min(vreg[after])),
+            "vout_low_mv": 1e3 * float(np.min(vout[after])),
             **{f"{name}_back_us": 1e6 * value for name, value in levels.items()}}
 
 

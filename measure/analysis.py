@@ -259,6 +259,14 @@ def _back_within(name, time, value, reference, after, band):
     return float(time[outside[-1] + 1])
 
 
+def enable_edges(time, enable):
+    """Falling and rising times of the enable, where it crosses half its high level."""
+    high = float(np.max(enable))
+    if high <= 0 or float(np.min(enable)) > 0.1 * high:
+        raise MeasureError("enable does not switch")
+    return _edges(time, enable, 0.5 * high, False), _edges(time, enable, 0.5 * high, True)
+
+
 def period_levels(time, value, frequency, steps=8, points=64):
     """Mean and fundamental amplitude over sliding windows of one period.
 

@@ -167,3 +167,142 @@ def test_wake_command_fails_on_missing_tables(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure", "wake", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# en sequences with the control current on
+# ------------------------------------------------------------------------------
+
+def enable_wave(time, changes, start, high=1.2, edge=100e-9):
+    """Logic level from `start` (0 or 1), toggled at each time in `changes`."""
+    points, levels, level = [time[0]], [start * high], start * high
+    for at in changes:
+        points += [at, at + edge]
+        level = high - level
+        levels += [high - level, level]
+    return np.interp(time, points + [time[-1]], levels + [level])
+
+
+def test_enable_edges_known_answer():
+    time = np.linspace(0, 3e-3, 30001)
+    falls, rises = analysis.enable_edges(time, enable_wave(time, [1e-3, 1.01e-3], 1))
+    assert falls == pytest.approx([1e-3 + 50e-9], abs=1e-9)
+    assert rises == pytest.approx([1.01e-3 + 50e-9], abs=1e-9)
+
+
+def test_enable_edges_of_a_stuck_enable_fails():
+    time = np.linspace(0, 3e-3, 3001)
+    with pytest.raises(MeasureError):
+        analysis.enable_edges(time, np.full_like(time, 1.2))
+
+
+def write_op(path, vrep, vreg, vcm, gate, vout):
+    path.write_text(" v(ictl) v(ictl) v(vreg) v(vcm) v(gate) v(vout)\n"
+                    f" {vrep} {vrep} {vreg} {vcm} {gate} {vout}\n")
+
+
+def run_measure(bench, folder):
+    result = subprocess.run([sys.executable, "-m", "measure", bench, str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def wake_ictl_table(path, taus, on_at=5e-3, vreg_off=0.0):
+    time = np.linspace(0, 12e-3, 12001)
+    enable = enable_wave(time, [on_at], 0)
+    before = time < on_at
+    vreg = np.where(before, vreg_off, recovering(time, on_at, 0.6, vreg_off - 0.6, taus[0]))
+    vout = np.where(before, 0.0, recovering(time, on_at, 0.45, -0.45, taus[1]))
+    vrep = np.full_like(time, 0.6)
+    vcm = np.full_like(time, 0.22)
+    write_table(path, ["time", "enable", "vrep", "vreg", "vcm", "vout"],
+                [time, enable, vrep, vreg, vcm, vout])
+
+
+@pytest.mark.parametrize("taus", [(0.3e-3, 0.8e-3), (0.8e-3, 0.3e-3)])
+def test_wake_ictl_takes_the_later_signal_in_both_orders(tmp_path, taus):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    wake_ictl_table(tmp_path / "wake_ictl.dat", taus)
+    result, figures = run_measure("wake_ictl", tmp_path)
+    assert result.returncode == 0, result.stderr
+    slow, fast = max(taus), min(taus)
+    steps = {"vreg": 0.6, "vout": 0.45}
+    slow_name = "vreg" if taus[0] == slow else "vout"
+    fast_name = "vout" if slow_name == "vreg" else "vreg"
+    expected = 1e6 * slow * np.log(steps[slow_name] / 1e-3)
+    assert figures["wake_us"] == pytest.approx(expected, abs=2)
+    assert figures[f"{slow_name}_wake_us"] == figures["wake_us"]
+    assert figures[f"{fast_name}_wake_us"] == pytest.approx(
+        1e6 * fast * np.log(steps[fast_name] / 1e-3), abs=2)
+    assert figures["en_rise_ms"] == pytest.approx(5.00005, abs=1e-3)
+
+
+def test_wake_ictl_with_the_part_still_on_fails(tmp_path):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    wake_ictl_table(tmp_path / "wake_ictl.dat", (0.3e-3, 0.8e-3), vreg_off=0.45)
+    result, _ = run_measure("wake_ictl", tmp_path)
+    assert result.returncode != 0
+    assert "not off" in result.stderr
+
+
+def test_wake_ictl_fails_on_missing_and_garbled_tables(tmp_path):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    result, _ = run_measure("wake_ictl", tmp_path)
+    assert result.returncode != 0
+    (tmp_path / "wake_ictl.dat").write_text("time enable vrep vreg vcm vout\n0 0 0.6 x 0.2 0\n1 1 1 1 1 1\n")
+    result, _ = run_measure("wake_ictl", tmp_path)
+    assert result.returncode != 0
+
+
+def glitch_table(path, taus, off_at=1e-3, low_time=10e-6, changes=None):
+    time, vout = mode_record(*taus, off_at=off_at, on_at=off_at + low_time, end=6e-3)
+    on_at = off_at + low_time
+    enable = enable_wave(time, changes or [off_at, on_at], 1)
+    vreg = np.where(time < off_at, 0.6, recovering(time, on_at, 0.6, -0.15, 0.2e-3))
+    vreg = np.where((time >= off_at) & (time < on_at), 0.45, vreg)
+    write_table(path, ["time", "enable", "vreg", "vout"], [time, enable, vreg, vout])
+
+
+def test_en_glitch_known_answer(tmp_path):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    glitch_table(tmp_path / "glitch.dat", (1e-3, 0.1e-3))
+    result, figures = run_measure("en_glitch", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["low_us"] == pytest.approx(10, abs=0.2)
+    assert figures["recovery_us"] == pytest.approx(1e6 * window_settle(1e-3, 0.005),
+                                                   abs=1e6 * PERIOD / 8 + 1)
+    assert figures["vreg_low_mv"] == pytest.approx(450, abs=0.5)
+    assert figures["vout_low_mv"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("taus", [(1e-3, 0.4e-3), (0.4e-3, 1e-3)])
+def test_en_glitch_takes_the_later_level_in_both_orders(tmp_path, taus):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    glitch_table(tmp_path / "glitch.dat", taus)
+    result, figures = run_measure("en_glitch", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vout_mean_back_us"] != figures["vout_amplitude_back_us"]
+    assert figures["recovery_us"] == max(figures[name] for name in
+                                         ("vreg_mean_back_us", "vout_mean_back_us",
+                                          "vout_amplitude_back_us"))
+    slow = max(taus)
+    step = 0.005 if taus[0] == slow else 0.02
+    assert figures["recovery_us"] == pytest.approx(1e6 * window_settle(slow, step),
+                                                   abs=1e6 * PERIOD / 4)
+
+
+def test_en_glitch_with_two_pulses_fails(tmp_path):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    glitch_table(tmp_path / "glitch.dat", (1e-3, 0.1e-3), changes=[1e-3, 1.01e-3, 3e-3, 3.01e-3])
+    result, _ = run_measure("en_glitch", tmp_path)
+    assert result.returncode != 0
+
+
+def test_en_glitch_fails_on_missing_and_garbled_tables(tmp_path):
+    write_op(tmp_path / "op.dat", 0.6, 0.6, 0.22, 0.75, 0.45)
+    result, _ = run_measure("en_glitch", tmp_path)
+    assert result.returncode != 0
+    (tmp_path / "glitch.dat").write_text("time enable vreg vout\n0 1.2 0.6\n1 1.2 0.6 0.45\n")
+    result, _ = run_measure("en_glitch", tmp_path)
+    assert result.returncode != 0
