@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
-BENCHES := ac supply psrr thd noise power loop startup modes chip off wake trim trim_sweep model
+BENCHES := ac supply psrr thd noise power loop startup modes chip off wake wake_ictl en_glitch trim trim_sweep model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS     := build/gds/soubiq_core.gds
