@@ -1224,6 +1224,57 @@ device is at most 5,625 um2 (MIM.g).
         - 1794
         - 5000
 
+   en may also rise while the control current still flows, after a glitch on
+   en or after a power-up with en held low. Two benches cover these cases at
+   every corner with 100 ns edges and the wake row's limit. wake_ictl ramps
+   the supply with en low and the control current on, and raises en after
+   20 ms. en_glitch pulls en low for 10 us under a 40 mVpp band-pass input,
+   and its figure is judged as the mode change is. Their rows, wake_ictl_on
+   and en_glitch, are given in section 5.
+
+   A low pulse on en of 80 us or longer powers the part down at typ with the
+   control current flowing. VREG then falls to within 1 mV of vss (0.56 mV
+   after 80 us, 1.75 mV after 70 us), and vout reaches its off level within
+   10 us. A shorter pulse pulls the rail part of the way down, and the part
+   recovers without a full start-up. The table below gives the lowest VREG
+   during the pulse and the time after en rises until VREG and vout are back
+   within 1 mV, under a 40 mVpp band-pass input (``signoff sim
+   signoff/soubiq.toml en_glitch --corner typ --samples 0 --at
+   low_time=...``, with the regulator, start-up, bank and buffer as
+   schematics and the core extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pulse
+        - Lowest VREG
+        - Recovery
+      * - 1 us
+        - 601 mV
+        - 1445 us
+      * - 3 us
+        - 570 mV
+        - 345 us
+      * - 10 us
+        - 451 mV
+        - 531 us
+      * - 30 us
+        - 132 mV
+        - 1050 us
+      * - 100 us
+        - 0.07 mV
+        - 422 us
+      * - 1 ms
+        - 0.003 mV
+        - 1197 us
+
+   The recovery from a short pulse is set by the buffer rather than the rail.
+   The pulse arms the buffer's start-up bypass again, and the bypass lets go
+   about 1 ms after en rises, so at slow_cold vout is the last to return.
+   Pulses of 20 us to 50 us leave VREG part of the way down but above the
+   kick's threshold, and they recover more slowly than a 100 us pulse that
+   empties the rail.
+
 10.2 Trim
    C1 and C2 each carry a bank of 31 equal MIM units in binary groups of 16,
    8, 4, 2 and 1 beside their fixed part. Each unit has its top plate on u1 or
