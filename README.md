@@ -39,18 +39,24 @@ The blocks and their main nets are shown below.
 |---|---|---|
 | soubiq_inv | unit inverter transconductor | in out vreg vss |
 | soubiq_core | eleven filter inverters as fourteen unit cells (the summer's three at double width), replica, C1, C2 and their trim banks | vreg vrep vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1 trim0 |
-| soubiq_reg | enable inverter, error amplifier, pass device, Rz-Cc, C_dec, C_ref, C_cm, power-down switches | vdd vss vrep vreg sense vcm gate en enb |
+| soubiq_reg | enable inverter, error amplifier, pass device, Rz-Cc, C_ref, C_cm, power-down switches | vdd vss vrep vreg sense vcm gate en enb |
 | soubiq_start | start-up pull-down on the pass gate, opened in power-down | vdd vss vrep vreg gate vcm en |
+| soubiq_dec | C_dec, a bank of 24 PMOS depletion capacitors of 100 fingers on VREG | vreg vss |
 | soubiq_buf | PMOS follower with cascoded, filtered bias, a start-up bypass of its filter and power-down switches | vdd vss vcm vo vout en enb |
 | soubiq | top level, wiring only | vdd vss ictl en trim4 trim3 trim2 trim1 trim0 vin1 vin2a vin2b vin3 vcm vout |
 
 The sense port of soubiq_reg is the amplifier's rail input. The top level ties
 it to VREG, and the loop bench opens it there for AC.
 
-soubiq_core is drawn (layout/soubiq_core.py, plotted in doc/layout_core.png)
-and every bench simulates its extracted netlist. The regulator, start-up and
-buffer are simulated as schematics with estimated wire loads. The layout is
-described in doc/layout.rst.
+soubiq_core, soubiq_reg, soubiq_start and soubiq_dec are drawn, each by its
+own gdstk script in layout/, and every bench simulates their extracted
+netlists (capacitance only). The decoupling bank is simulated from its
+extraction with the parallel fingers merged back into 100-finger devices
+(`make dec`), because Magic writes each of its 2400 fingers as a device of
+its own. soubiq_buf is still simulated as a schematic, and the wires between
+the leaves carry estimated loads until the top level is drawn. The layout is
+described in doc/layout.rst, with plots of the core, the regulator and the
+bank.
 
 ## 2 Pins
 
@@ -164,20 +170,22 @@ also have:
 | signoff | the project's sign-off; `signoff run` judges every row |
 | ngspice 45 | every simulation, one thread a run |
 | IHP SG13G2 PDK under $PDK_ROOT/ihp-sg13g2 | device models, OSDI files and layout rules |
-| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | bench measurements, the model, tables, plots and the core layout |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | bench measurements, the model, tables, plots and the layouts |
 | klayout Python module | the project's own layout rule scripts |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which CI
 prints.
 
-`make check` also draws the core (build/gds/soubiq_core.gds, never committed)
-and measures two of the kit's layout rules on it with the project's own
-scripts (`make rules`): LU.b, and the space beside wide lines on Metal1 to
-TopMetal2.
+`make check` also draws the leaves (build/gds/, never committed), makes the
+bank's merged netlist (build/extracted/, through `signoff extract`) and
+measures two of the kit's layout rules on every drawn leaf with the project's
+own scripts (`make rules`): LU.b, and the space beside wide lines on Metal1 to
+TopMetal2. The bank holds no N+ outside its n-well, so the LU.b script has
+nothing to judge there and says so.
 
 Other targets are `make gmid` (the gm/ID tables in gmid/ and doc/gmid_typ.png),
-`make layout` (the core's GDS and doc/layout_core.png), `make runs` (the runs
+`make gds` and `make dec` (the leaves' GDS and the bank's merged netlist), `make layout` (doc/layout_core.png, doc/layout_reg.png and doc/layout_dec.png), `make runs` (the runs
 outside CI that the design notes record), `make crossings` (the short benches
 at the 60 crossings of process, passives, temperature and supply, recorded in
 doc/crossings.rst), `make model` (the model's records at the three corners,
@@ -193,9 +201,9 @@ its supply shift with the control-current source at 10 GOhm and 1 GOhm),
 | benches/ | ngspice decks, one a bench, their shared sources, and the model bench's block decks (benches/model/) |
 | measure/ | the figures that the benches compute from their tables |
 | model/ | the Python model of the core, its command bench and its records |
-| signoff/ | sign-off configurations (the whole circuit, the drawn core, the kept crossings), the locked limits and the pending list |
-| layout/ | the core's gdstk script, its plot and the project's own rule scripts |
-| scripts/ | gm/ID tables, kit headers, the runs outside CI, tables and plots |
+| signoff/ | sign-off configurations (the whole circuit, each drawn leaf, the kept crossings), the locked limits and the pending list |
+| layout/ | one gdstk script a drawn leaf, their shared parts, the plot script and the project's own rule scripts |
+| scripts/ | gm/ID tables, kit headers, the bank's finger merge, the MIM area, the runs outside CI, tables and plots |
 | runs/ | top-level variants for the runs outside CI |
 | gmid/ | gm/ID tables, generated by scripts/gmid.py |
 | doc/ | datasheet, design notes, design review, design failures and plots |
