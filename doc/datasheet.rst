@@ -1425,11 +1425,16 @@ were not simulated or drawn.
 - ngspice has no periodic noise analysis and its devices are silent in
   transient, so noise is a small-signal .noise result at the operating point,
   and the THD, start-up, wake and ADC runs carry no noise.
-- soubiq_reg, soubiq_start and soubiq_buf are still not drawn. They are
-  simulated as schematics with estimated wire loads (25 fF on VREG, 20 fF on
-  vcm and 8 fF on vo), have no DRC or LVS, and their area is an estimate.
-- The core, with its trim banks and their switches, is drawn and extracted
-  with capacitance only. Density and antenna rules are not run on the block.
+- soubiq_buf is still not drawn. It is simulated as a schematic, has no DRC
+  or LVS, and its area is an estimate. The leaves are not placed in a top
+  level yet, so the wires between them carry estimated loads (25 fF on VREG,
+  20 fF on vcm and 8 fF on vo).
+- The core, the regulator, the start-up and the decoupling bank are drawn and
+  extracted with capacitance only. Density and antenna rules are not run on
+  them. The whole circuit simulates the bank from its extraction with the
+  parallel fingers merged, which reads 0.5% less capacitance than the
+  separate fingers of Magic's netlist that the bank's own configuration
+  judges.
 - The crossings recorded in SOUBIQ corner crossings were run before the units
   were stacked and the trim banks and power-down switches were added. They
   were not rerun for this datasheet, so the f0 range, margins and operating
