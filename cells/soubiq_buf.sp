@@ -111,13 +111,10 @@ xhold  boost boostn vss    vss  sg13_hv_nmos w=0.3u  l=10u  ng=1 ad=0.09p  as=0.
 * 0.5 pF and the thick-gate xbin it still did at fast_hot and 1.32 V.
 xcbn   boostn vss   cap_cmim w=26u l=26u
 
-* 2 pF across the latch inverter. Its feedback holds the inverter in its
-* linear range while xbrel drains boost, so boostn ramps at the release
-* current and the flip no longer regenerates within one time step. Without it
-* a step limit of 5 us to 20 us stopped 11 of 60 en-sequence runs at the
-* flip (timestep too small at ictl), and none stopped there with it. The ramp
-* delays the release by up to 2 ms at slow_cold. A release current doubled to
-* win that back made start-up at slow_cold and 1.08 V miss its row (5.5 ms).
+* 2 pF across the latch inverter holds it in its linear range while xbrel
+* drains boost, so the flip ramps instead of regenerating within one time
+* step, which stopped transients with long step limits at ictl. The ramp
+* delays the release by up to 2 ms at slow_cold.
 xcmil  boostn boost cap_cmim w=37u l=37u
 
 * ------------------------------------------------------------------------------
