@@ -132,6 +132,17 @@ benches at the corner named.
    guessed too, after the vcm_load deck fell into the dead state at typ with
    the stacked core.
 
+2.12 Wake with the control current present, stopped at long step limits
+   With the control current flowing before en rises, the amplifier's tail
+   pulls the pass gate to about 0.12 V and VREG slews at about 10 V/ms. At a
+   step limit of 5 us to 20 us the wake_ictl run at slow_cold stops 28 us
+   after en, as VREG passes 0.3 V, where the kick's VGS crosses zero and the
+   amplifier's sense half starts to conduct. A weaker kick (1 um or 0.5 um by
+   10 um) or no kick only moved the stop. 1 pF of MIM from the pass gate to
+   VREG cleared it on the schematic but took psrr to 24.5 dB, and 1 pF from
+   the pass gate to vdd did not clear it. The stop is not fixed and is listed
+   as open. The benches' own 2 us limit never stops.
+
 3 Buffer
 --------
 
@@ -212,6 +223,23 @@ benches at the corner named.
    control-current node), and the first vout pull-down, 0.3 um by 0.45 um,
    pulled vout down in 30 ns and stopped a wake run. Both are now 10 um long,
    and no run of 75 stopped. The cause inside ngspice was not found.
+
+3.14 Latch flip stopping long-step transients
+   With a step limit of 5 us to 20 us, as an integrator's own transient can
+   use, 14 of 60 en-sequence runs (en_glitch with pulses of 3, 9 and 20 us,
+   wake_ictl and wake at three corners) stopped with "timestep too small" at
+   the control-current node, on the schematics. 11 of them stopped 0.7 ms to
+   1.7 ms after en rose, as boostn passed 0.3 V to 0.6 V, while the start-up
+   latch flipped, and none stopped at the en edge. The benches' own 2 us limit
+   hid it. These were tried and failed: a thin-gate xhold (mode_change at
+   slow_cold 5049 us), the same with a thick-gate xarm of 1 um by 0.4 um (8 of
+   12 wake runs stopped), xcbn of 2 pF or 4 pF, a stacked xhold, a thick-gate
+   xhold of 1 um by 10 um and a thin-gate xbin. A 2 pF MIM, xcmil, now sits
+   from boostn to boost. It holds the inverter in its linear range, so boostn
+   ramps at the release current, and 3 of the 60 runs stop, all of them the
+   case of section 2.12. The ramp delays the release, and wake at slow_cold
+   grows from 2.70 ms to 4.57 ms. Doubling the release current to win that
+   back made start-up at slow_cold and 1.08 V miss its row (5.53 ms).
 
 4 Benches
 ---------
