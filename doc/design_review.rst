@@ -366,6 +366,22 @@ macro.
        of each drawn leaf.
      - mim_area, DRC of soubiq_reg and soubiq_dec, loop and rail rows at
        every corner
+   * - 29
+     - en rising while the control current flows stopped the transient with
+       the project's options ("timestep too small" at ictl) after a 9 us low
+       pulse on en and after a power-up with en held low, while trap
+       integration, a slower en edge or a 0.1 us step limit passed. A 9 us
+       pulse pulled VREG from 0.617 V to 0.456 V and vout to 0 V.
+     - serious
+     - The stalling edges were found inside the part, not at en. The start-up
+       latch's flip now ramps through a 2 pF MIM across its inverter, which
+       cut the stops at step limits of 2 us to 20 us from 14 to 3 of 60
+       runs. The wake with the control current present at slow_cold, where
+       VREG slews through 0.3 V, still stops at long step limits and is open.
+       The datasheet gives the shortest pulse that powers the part down
+       (80 us at typ) and the recovery from shorter ones.
+     - wake_ictl_on and en_glitch at every corner, the open item of the
+       pending list
    * - 31
      - Magic extracts each of the bank's fingers as its own device. With
        1600 separate sg13_lv_pmos instances the ac and startup benches at typ
