@@ -1233,15 +1233,14 @@ device is at most 5,625 um2 (MIM.g).
    and en_glitch, are given in section 5.
 
    A low pulse on en of 80 us or longer powers the part down at typ with the
-   control current flowing. VREG then falls to within 1 mV of vss (0.56 mV
-   after 80 us, 1.75 mV after 70 us), and vout reaches its off level within
-   10 us. A shorter pulse pulls the rail part of the way down, and the part
-   recovers without a full start-up. The table below gives the lowest VREG
-   during the pulse and the time after en rises until VREG and vout are back
-   within 1 mV, under a 40 mVpp band-pass input (``signoff sim
-   signoff/soubiq.toml en_glitch --corner typ --samples 0 --at
-   low_time=...``, with the regulator, start-up, bank and buffer as
-   schematics and the core extracted).
+   control current flowing. VREG then falls to within 1 mV of vss (0.74 mV
+   after 80 us, 2.2 mV after 70 us), and vout reaches its off level. A shorter
+   pulse pulls the rail part of the way down, and the part recovers without a
+   full start-up. The table below gives the lowest VREG during the pulse and
+   the time after en rises until VREG and vout are back within 1 mV, under a
+   40 mVpp band-pass input (``signoff sim signoff/soubiq.toml en_glitch
+   --corner typ --samples 0 --at low_time=...``, with the core, regulator,
+   start-up and bank extracted and the buffer as a schematic).
 
    .. list-table::
       :header-rows: 1
@@ -1253,16 +1252,19 @@ device is at most 5,625 um2 (MIM.g).
         - 601 mV
         - 1445 us
       * - 3 us
-        - 570 mV
-        - 345 us
+        - 571 mV
+        - 1616 us
       * - 10 us
-        - 451 mV
-        - 531 us
+        - 455 mV
+        - 415 us
       * - 30 us
-        - 132 mV
-        - 1050 us
+        - 142 mV
+        - 1031 us
+      * - 80 us
+        - 0.74 mV
+        - 557 us
       * - 100 us
-        - 0.07 mV
+        - 0.09 mV
         - 422 us
       * - 1 ms
         - 0.003 mV
