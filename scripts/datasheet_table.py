@@ -87,12 +87,25 @@ def limit_text(spec):
     raise TableError(f"row {spec['name']} has no limit")
 
 
+# benches whose figure is not a simulation of the netlists
+BENCH_SOURCES = {
+    "model":    "model",
+    "mim_area": "drawn leaves, buffer schematic",
+}
+CORE_SOURCES = {
+    "extracted": "extracted core",
+    "leaves":    "extracted leaves, buffer schematic",
+    "schematic": "schematic",
+}
+
+
 def source_text(spec, netlist, core):
-    if spec["figure"].split(".")[0] == "model":
-        return "model"
+    bench = spec["figure"].split(".")[0]
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
     if netlist == "extracted":
         return "extracted layout"
-    return "extracted core" if core == "extracted" else "schematic"
+    return CORE_SOURCES[core]
 
 
 def spread(cells, corners):
@@ -157,8 +170,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run or sim")
     parser.add_argument("--run", required=True, help="name of the run that made the values")
-    parser.add_argument("--core", required=True, choices=["extracted", "schematic"],
-                        help="netlist of soubiq_core in that run")
+    parser.add_argument("--core", required=True, choices=sorted(CORE_SOURCES),
+                        help="drawn netlists in that run: the core, every drawn leaf, or none")
     parser.add_argument("--config", type=Path, action="append", help="default: the sign-off rows")
     parser.add_argument("--partial", action="store_true",
                         help="print rows that were not run as such, in place of failing")
