@@ -143,6 +143,22 @@ benches at the corner named.
    the pass gate to vdd did not clear it. The stop is not fixed and is listed
    as open. The benches' own 2 us limit never stops.
 
+2.13 Operating point with the common-centroid pair
+   With the input pair and mirror drawn as common-centroid halves (xin1,
+   xin2, xin2, xin1 and the same for the mirror, 3 um and 0.9 um halves
+   between dummies), 9 of 30 mismatch samples of the ac and psrr decks fell
+   into the dead state at slow_cold (VREP 8 mV to 10.5 mV, VREG 0.1 mV). With
+   one column a device none did, though 9 needed gmin stepping. The halves'
+   stack nodes are one net on their named tracks, so the guesses reach them.
+   The nominal loop deck needed 2,293 Newton iterations against 53 for one
+   column while the bank was a schematic, and 219 to more than 5,000 with the
+   same devices listed in another order, so the count follows the solver's
+   path rather than the layout's topology. A failing sample converged in 13
+   iterations from a guess of every node at the working state, and guesses
+   moved towards the slow_cold values left 14 of 30 dead. The regulator keeps
+   one column a device until its start-up also acts in DC, so that the dead
+   state is no DC solution.
+
 3 Buffer
 --------
 

@@ -397,6 +397,18 @@ edges of the PMOS well, so LU.a and LU.b hold. The inner nets that the
 benches' nodesets name are labelled on their tracks, so the extracted netlist
 keeps their names.
 
+The input pair and the mirror are each two adjacent columns, xin1 and xin2,
+xld1 and xld2, between dummy columns of the same size with every terminal on
+vss or vdd, so that both devices of a pair see the same neighbours. A
+common-centroid order in half-width columns (xin1, xin2, xin2, xin1) was drawn
+and passed DRC, LVS and every nominal row, but it left 9 of 30 mismatch
+samples of the ac and psrr decks in the dead operating point at slow_cold
+(SOUBIQ design failures, section 2.13). The kit's mismatch models have no
+gradient, so the centroid's gain is not simulated, and over 30 samples at typ
+the amplifier offset had a sigma of 0.55 mV with one column a device against
+0.44 mV in the centroid order. The centroid order waits for a start-up that
+also acts in DC.
+
 The pass-gate track lies between the vdd track and the mirror-gate track,
 which both follow vdd. Beside VREG it cost 1.9 dB of supply rejection at typ.
 
