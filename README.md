@@ -92,12 +92,13 @@ go to vcm.
 
 The table below is written by `make results` from the spec/values.csv of
 `signoff run signoff/soubiq.toml`, run here before the last commit; CI runs
-the same in a fresh clone. Every figure
-comes from the extracted layout of soubiq_core with the schematics of
-soubiq_reg, soubiq_start and soubiq_buf. signoff labels such a figure
-"schematic", because it calls a figure extracted only when every block of its
-bench is drawn. model_f0 compares the model with the transistors. Rows below
-it are the project's own.
+the same in a fresh clone. Every figure comes from the extracted layouts of
+soubiq_core, soubiq_reg, soubiq_start and soubiq_dec with the schematic of
+soubiq_buf. signoff labels such a figure "schematic", because it calls a
+figure extracted only when every block of its bench is drawn. mim_area is
+measured on the GDS of the drawn leaves and the buffer's schematic, which
+signoff labels "configured". model_f0 compares the model with the
+transistors. Rows below it are the project's own.
 
 | Row | Condition | Limit | Unit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -139,14 +140,23 @@ it are the project's own.
 trim_hold_error is not met at fast_hot and stands in signoff/pending with its
 best figure. A part trimmed at 27 °C and 1.20 V loses about 2.55% of f0 at ff
 from 27 °C to 70 °C, and three recorded changes of the unit inverter did not
-remove that fall (SOUBIQ design failures, section 1.7).
+remove that fall (SOUBIQ design failures, section 1.7). Three parts are also
+open there. With a step limit of 5 us to 20 us, as an integrator's own
+transient may use, a wake with the control current already flowing stops at
+slow_cold, though the benches' own 2 us limit never stops (SOUBIQ design failures, sections 2.12
+and 3.14). The regulator's input pair and mirror are drawn side by
+side between dummies, because the common-centroid order left mismatch samples
+in the dead operating point at slow_cold (the same document, section 2.13). Eight crossings at
+0 °C still fall into the dead state in their ac, psrr or loop deck.
 
 The model row (model_f0) compares the Python model of the core (model/) with
 the transistor band-pass at each corner. The model takes its parameters from
 block simulations that its bench makes at the same corner, and gives the long
 noise and distortion records and the spread over 1000 mismatch draws
-(`make model`, datasheet section 7). signoff/soubiq_core.toml passes the drawn core's DRC,
-LVS and extraction, and signoff/crossings.toml holds the crossings of process,
+(`make model`, datasheet section 7). signoff/soubiq_core.toml,
+signoff/soubiq_reg.toml, signoff/soubiq_start.toml and signoff/soubiq_dec.toml
+pass each drawn leaf's DRC, LVS and extraction with one row on it, and
+signoff/crossings.toml holds the crossings of process,
 passives, temperature and supply that once failed (doc/crossings.rst). The five
 responses at typ are plotted in doc/responses_typ.png, and the design notes
 give the reasons behind the sizes.
