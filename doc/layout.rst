@@ -412,6 +412,11 @@ also acts in DC.
 The pass-gate track lies between the vdd track and the mirror-gate track,
 which both follow vdd. Beside VREG it cost 1.9 dB of supply rejection at typ.
 
+The devices take the left 160 um of the block, and the 480 um by 55 um below
+Rz to their right holds no device. Rz's legs and the row of nine MIM units
+set the width, and folding both to shorten the block is left to the macro's
+floorplan.
+
 10 Start-up
 -----------
 
