@@ -7,6 +7,8 @@ from pathlib import Path
 
 import gdstk
 
+from parts import ACTIV, CONT, METAL1, METAL2, NWELL, POLY, PSD, SUBSTRATE, VIA1, Drawing
+
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "soubiq_dec.gds"
 
@@ -18,20 +20,6 @@ FINGER_L = 10.0
 FINGERS  = 2400       # 24 copies of ng = 100
 ROW_FINGERS = 50
 ROWS = FINGERS // ROW_FINGERS
-
-# ------------------------------------------------------------------------------
-# Layers (sg13g2.map, sg13g2.lyp)
-# ------------------------------------------------------------------------------
-ACTIV     = (1, 0)
-POLY      = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-PSD       = (14, 0)
-VIA1      = (19, 0)
-METAL2    = (10, 0)
-NWELL     = (31, 0)
-SUBSTRATE = (40, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2)}
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -56,27 +44,8 @@ RING_W     = 0.5
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-cell = gdstk.Cell("soubiq_dec")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, side):
-    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def label(layer, name, x0, y0, x1, y1):
-    pin = PIN[layer]
-    box(pin, x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                         layer=pin[0], texttype=pin[1]))
+drawing = Drawing("soubiq_dec")
+cell, box, square, label = drawing.cell, drawing.box, drawing.square, drawing.label
 
 
 def contact_row(x0, x1, y, pitch=1.0):
