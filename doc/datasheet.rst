@@ -49,10 +49,10 @@ The blocks and their signal paths are shown below.
 
 The replica inverter, the filter inverters, C1 and C2 with their trim banks
 form soubiq_core. The enable inverter, error amplifier, pass device,
-compensation, C_dec, C_ref, C_cm and the power-down switches form soubiq_reg,
-and the follower with its cascoded bias, its start-up bypass and its
-power-down switches forms soubiq_buf. vcm also biases the amplifier's tail and
-the buffer's reference. The blocks are listed below.
+compensation, C_ref, C_cm and the power-down switches form soubiq_reg, the
+MOS bank of C_dec forms soubiq_dec, and the follower with its cascoded bias,
+its start-up bypass and its power-down switches forms soubiq_buf. vcm also
+biases the amplifier's tail and the buffer's reference. The blocks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +69,15 @@ the buffer's reference. The blocks are listed below.
      - vreg vrep vss vin1 vin2a vin2b vin3 vo vcm trim4 trim3 trim2 trim1
        trim0
    * - soubiq_reg
-     - enable inverter, error amplifier, pass device, Rz-Cc, C_dec, C_ref,
-       C_cm, power-down switches
+     - enable inverter, error amplifier, pass device, Rz-Cc, C_ref, C_cm,
+       power-down switches
      - vdd vss vrep vreg sense vcm gate en enb
    * - soubiq_start
      - start-up pull-down on the pass gate, opened in power-down
      - vdd vss vrep vreg gate vcm en
+   * - soubiq_dec
+     - C_dec, 24 PMOS depletion capacitors of 100 fingers on VREG
+     - vreg vss
    * - soubiq_buf
      - PMOS follower with cascoded, filtered bias, a start-up bypass of its
        filter and power-down switches
@@ -437,15 +440,16 @@ trim_step and trim_monotonic) has one value, and idd_off_extremes is judged at
 slow_cold and fast_hot only, because the typical corner has its own bound. The
 table is written by ``scripts/datasheet_table.py`` from the values.csv of the
 whole sign-off run, ``signoff run signoff/soubiq.toml`` on the circuit with
-stacked units, power-down and trim (named "signoff run" in the Run column).
-That run ended SIGNOFF OPEN with every planted fault caught. The model_f0 row
-compares the model with the transistors at the same corner, and section 7
-gives its figures.
+the regulator, start-up and decoupling bank drawn (named "signoff run" in the
+Run column). That run ended SIGNOFF OPEN with every planted fault caught. The
+model_f0 row compares the model with the transistors at the same corner, and
+section 7 gives its figures.
 
-A Source of "extracted core" means the extracted layout of soubiq_core with
-the schematics of soubiq_reg, soubiq_start and soubiq_buf. signoff labels
-such a figure "schematic" in its values.csv, because it calls a figure
-extracted only when every block of the bench is drawn. Stretch rows gate
+A Source of "extracted leaves" means the extracted layouts of soubiq_core,
+soubiq_reg, soubiq_start and soubiq_dec with the schematic of soubiq_buf.
+signoff labels such a figure "schematic" in its values.csv, because it calls a
+figure extracted only when every block of the bench is drawn. mim_area is
+read from the drawn leaves' GDS and the buffer's schematic. Stretch rows gate
 nothing.
 
 .. list-table::
