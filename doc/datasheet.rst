@@ -1063,8 +1063,10 @@ come from a copy of the deck that runs 10 ms and averages from 8 ms to 10 ms
 (``python3 scripts/run_deck.py`` on that copy at each corner). At slow_cold
 and fast_hot both windows give the same currents.
 
-Of the regulator's share at typ, C_dec leaks 7.9 nA (runs/leakage.sp at typ,
-schematic core). The rest is the fourteen core units and the amplifier's tail
+Of the regulator's share at typ, C_dec leaked 7.9 nA with 16 copies and its
+MIM (runs/leakage.sp at typ, schematic core). The 24 copies of the drawn bank
+leak 7.7 nA at typ and 28.6 nA at fast_hot from the running rail
+(``signoff run signoff/soubiq_dec.toml``, extracted layout). The rest is the fourteen core units and the amplifier's tail
 of five replica copies, each unit carrying about the control current, and was
 not measured apart. The power row, at typ, reads 0.455 uW on the extracted
 core, as does the total above. At the other corners the total gives 0.362 uW
