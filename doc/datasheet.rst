@@ -1101,11 +1101,11 @@ been placed in a top level, so the macro's own area is not known yet.
      - 289,590
      - drawn, 527.6 um x 548.8 um, 240,000 of gate
    * - soubiq_buf
-     - 9,300
+     - 10,700
      - estimate, mostly the 9.7 pF filter capacitor and the start-up
-       latch's 3 pF
+       latch's 3 pF and 2 pF
    * - Sum of the leaves
-     - 426,604
+     - 428,004
      - about 0.43 mm2 before placement and wiring
 
 The MIM of each leaf is given below against the macro's budget of 87,400 um2,
@@ -1134,11 +1134,11 @@ device is at most 5,625 um2 (MIM.g).
      - 0
      - layout
    * - soubiq_buf
-     - 9,101
+     - 10,470
      - schematic
    * - Total
-     - 66,797
-     - 76% of the 87,400 um2 budget
+     - 68,166
+     - 78% of the 87,400 um2 budget
 
 10 Power-down and trim
 ----------------------

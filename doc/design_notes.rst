@@ -390,12 +390,12 @@ measures the MIM layer of each drawn leaf's GDS and the buffer's schematic).
      -
      - layout
    * - soubiq_buf
-     - 9,101
-     - bias filter 2 x 56.57 um, start-up latch 45 um and 26 um
+     - 10,470
+     - bias filter 2 x 56.57 um, start-up latch 45 um, 26 um and 37 um
      - schematic
    * - Total
-     - 66,797
-     - 76% of the 87,400 um2 allowed
+     - 68,166
+     - 78% of the 87,400 um2 allowed
      -
 
 C_ref and C_cm keep their 25 pF and 20 pF, because the budget holds them and

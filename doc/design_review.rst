@@ -362,7 +362,7 @@ macro.
      - serious
      - Every cap_cmim is at most 5,625 um2, as equal units. C_dec's MIM is
        gone and its MOS bank grew from 16 to 24 copies. The macro holds
-       66,797 um2, against 87,400 um2 (half of MIM.gR), measured on the GDS
+       68,166 um2, against 87,400 um2 (half of MIM.gR), measured on the GDS
        of each drawn leaf.
      - mim_area, DRC of soubiq_reg and soubiq_dec, loop and rail rows at
        every corner

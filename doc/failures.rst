@@ -327,7 +327,7 @@ benches at the corner named.
    (MIM.gR). The MIM left C_dec, and the bank grew from 16 to 24 copies of
    100 fingers. With 16 copies rail_impedance_2f0 read 26.4 kOhm at typ, and
    with 20 copies the wake deck's operating point fell dead at slow_cold. The
-   macro now holds 66,797 um2 (mim_area row).
+   macro now holds 68,166 um2 (mim_area row).
 
 5.3 Bank leakage lost in rounding
    The first bank testbench held VREG at the rail voltage, and the leakage of

@@ -102,39 +102,42 @@ transistors. Rows below it are the project's own.
 
 | Row | Condition | Limit | Unit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| f0 | - | 5192 to 7788 | Hz | 6474 (schematic) | 5934 (schematic) | 6989 (schematic) |
-| f0_supply_shift | - | <= 3 | % | 0.1092 (schematic) | 0.1441 (schematic) | 0.1415 (schematic) |
-| psrr | - | >= 40 | dB | 52.93 (schematic) | 54.73 (schematic) | 54.16 (schematic) |
-| q | mismatch | 0.8 to 1.25 |  | 0.9588 to 1.017 (30 samples, schematic) | 0.9464 to 1.01 (30 samples, schematic) | 0.9509 to 0.9996 (30 samples, schematic) |
-| thd | - | <= 3 | % | 0.4169 (schematic) | 0.2896 (schematic) | 1.221 (schematic) |
-| noise | - | <= 120 | uVrms | 74.12 (schematic) | 68.94 (schematic) | 79.82 (schematic) |
-| power | - | <= 0.8 | uW | 0.455 (schematic) | not a row here | not a row here |
-| psrr_100k (stretch) | - | >= 50 | dB | 56.37 (schematic) | 56.55 (schematic) | 56.92 (schematic) |
-| power_low (stretch) | - | <= 0.5 | uW | 0.455 (schematic) | not a row here | not a row here |
-| loop_pm | - | >= 45 | deg | 66.48 (schematic) | 63.14 (schematic) | 70.86 (schematic) |
-| startup | vdd=1.08 | <= 5000 | us | 3290 (schematic) | 4173 (schematic) | 2491 (schematic) |
-| startup | vdd=1.32 | <= 5000 | us | 3158 (schematic) | 4191 (schematic) | 2470 (schematic) |
+| f0 | - | 5192 to 7788 | Hz | 6477 (schematic) | 5938 (schematic) | 6990 (schematic) |
+| f0_supply_shift | - | <= 3 | % | 0.1132 (schematic) | 0.1509 (schematic) | 0.1379 (schematic) |
+| psrr | - | >= 40 | dB | 51.33 (schematic) | 55.45 (schematic) | 52.36 (schematic) |
+| q | mismatch | 0.8 to 1.25 |  | 0.9594 to 1.018 (30 samples, schematic) | 0.9472 to 1.011 (30 samples, schematic) | 0.9521 to 0.9994 (30 samples, schematic) |
+| thd | - | <= 3 | % | 0.4342 (schematic) | 0.2994 (schematic) | 1.233 (schematic) |
+| noise | - | <= 120 | uVrms | 73.72 (schematic) | 68.34 (schematic) | 79.56 (schematic) |
+| power | - | <= 0.8 | uW | 0.4548 (schematic) | not a row here | not a row here |
+| psrr_100k (stretch) | - | >= 50 | dB | 55.23 (schematic) | 55.49 (schematic) | 55.15 (schematic) |
+| power_low (stretch) | - | <= 0.5 | uW | 0.4548 (schematic) | not a row here | not a row here |
+| loop_pm | - | >= 45 | deg | 65.02 (schematic) | 61.95 (schematic) | 69.55 (schematic) |
+| startup | vdd=1.08 | <= 5000 | us | 3653 (schematic) | 4509 (schematic) | 2506 (schematic) |
+| startup | vdd=1.32 | <= 5000 | us | 3185 (schematic) | 4210 (schematic) | 2486 (schematic) |
 | responses | - | >= 5 |  | 5 (schematic) | not a row here | not a row here |
-| chip_bp_gain | - | -3 to 1 | dB | 0.1991 (schematic) | 0.05701 (schematic) | -0.2303 (schematic) |
-| model_f0 | - | <= 5 | % | 0.2285 (schematic) | 0.1147 (schematic) | 0.5428 (schematic) |
-| loop_dc_gain | - | >= 20 |  | 260.3 (schematic) | 199.2 (schematic) | 315.4 (schematic) |
-| rail_impedance | - | <= 50 | kOhm | 28.91 (schematic) | 25.12 (schematic) | 37.45 (schematic) |
-| rail_impedance_2f0 | - | <= 25 | kOhm | 16.64 (schematic) | 14.57 (schematic) | 17.75 (schematic) |
-| vcm_load_shift | - | <= 0.5 | % | 0.06881 (schematic) | 0.0755 (schematic) | 0.06381 (schematic) |
-| f0_mismatch | mismatch | 5192 to 7788 | Hz | 6285 to 6628 (30 samples, schematic) | 5740 to 6087 (30 samples, schematic) | 6814 to 7133 (30 samples, schematic) |
-| psrr_mismatch | mismatch | >= 40 | dB | 52.11 to 54.35 (30 samples, schematic) | 50.67 to 56.59 (30 samples, schematic) | 53.59 to 54.99 (30 samples, schematic) |
-| idd_off | - | <= 1 | nA | 0.1233 (schematic) | not a row here | not a row here |
-| idd_off_extremes | - | <= 20 | nA | not a row here | 0.01912 (schematic) | 1.154 (schematic) |
-| wake | - | <= 5000 | us | 2372 (schematic) | 2688 (schematic) | 2171 (schematic) |
-| mode_change | - | <= 5000 | us | 1775 (schematic) | 1948 (schematic) | 1794 (schematic) |
-| adc_sample_error | - | <= 2 | mV | 0.2889 (schematic) | 0.2487 (schematic) | 0.304 (schematic) |
-| trim_f0_error | mismatch | <= 1 | % | 0.03246 to 0.5678 (30 samples, schematic) | 0.04507 to 0.6112 (30 samples, schematic) | 0.02585 to 0.4787 (30 samples, schematic) |
-| trim_hold_error | - | <= 2.5 | % | 0.2512 (schematic) | 0.2527 (schematic) | 2.817 (schematic) |
-| trim_span_up | - | >= 15.4 | % | 21.35 (schematic) | 21.59 (schematic) | 21 (schematic) |
-| trim_span_down | - | >= 12.8 | % | 13.99 (schematic) | 14.1 (schematic) | 13.81 (schematic) |
-| trim_q_low | - | >= 0.8 |  | 0.9886 (schematic) | 0.9825 (schematic) | 0.9713 (schematic) |
-| trim_q_high | - | <= 1.25 |  | 1.018 (schematic) | 1.007 (schematic) | 1.004 (schematic) |
-| trim_step | - | <= 1.5 | % | 1.346 (schematic) | not a row here | not a row here |
+| chip_bp_gain | - | -3 to 1 | dB | 0.2011 (schematic) | 0.05874 (schematic) | -0.229 (schematic) |
+| model_f0 | - | <= 5 | % | 0.228 (schematic) | 0.1158 (schematic) | 0.545 (schematic) |
+| mim_area | - | <= 87400 | um2 | 6.817e+04 (configured) | 6.817e+04 (configured) | 6.817e+04 (configured) |
+| loop_dc_gain | - | >= 20 |  | 260.4 (schematic) | 199.2 (schematic) | 319.6 (schematic) |
+| rail_impedance | - | <= 50 | kOhm | 29.47 (schematic) | 25.79 (schematic) | 37.91 (schematic) |
+| rail_impedance_2f0 | - | <= 25 | kOhm | 15.94 (schematic) | 13.44 (schematic) | 17.26 (schematic) |
+| vcm_load_shift | - | <= 0.5 | % | 0.06833 (schematic) | 0.07539 (schematic) | 0.06376 (schematic) |
+| f0_mismatch | mismatch | 5192 to 7788 | Hz | 6312 to 6626 (30 samples, schematic) | 5767 to 6093 (30 samples, schematic) | 6842 to 7131 (30 samples, schematic) |
+| psrr_mismatch | mismatch | >= 40 | dB | 50.86 to 52.17 (30 samples, schematic) | 51.92 to 56.06 (30 samples, schematic) | 52.08 to 52.76 (30 samples, schematic) |
+| idd_off | - | <= 1 | nA | 0.118 (schematic) | not a row here | not a row here |
+| idd_off_extremes | - | <= 20 | nA | not a row here | 0.01835 (schematic) | 1.102 (schematic) |
+| wake | - | <= 5000 | us | 2368 (schematic) | 4572 (schematic) | 2004 (schematic) |
+| mode_change | - | <= 5000 | us | 1756 (schematic) | 3759 (schematic) | 1621 (schematic) |
+| wake_ictl_on | - | <= 5000 | us | 1136 (schematic) | 3067 (schematic) | 694.1 (schematic) |
+| en_glitch | - | <= 5000 | us | 415.2 (schematic) | 4229 (schematic) | 453.7 (schematic) |
+| adc_sample_error | - | <= 2 | mV | 0.2891 (schematic) | 0.2487 (schematic) | 0.3037 (schematic) |
+| trim_f0_error | mismatch | <= 1 | % | 0.08932 to 0.542 (30 samples, schematic) | 0.05745 to 0.6609 (30 samples, schematic) | 0.01637 to 0.4653 (30 samples, schematic) |
+| trim_hold_error | - | <= 2.5 | % | 0.1979 (schematic) | 0.326 (schematic) | 2.788 (schematic) |
+| trim_span_up | - | >= 15.4 | % | 21.34 (schematic) | 21.58 (schematic) | 20.99 (schematic) |
+| trim_span_down | - | >= 12.8 | % | 14 (schematic) | 14.12 (schematic) | 13.81 (schematic) |
+| trim_q_low | - | >= 0.8 |  | 0.9883 (schematic) | 0.9823 (schematic) | 0.9716 (schematic) |
+| trim_q_high | - | <= 1.25 |  | 1.019 (schematic) | 1.009 (schematic) | 1.005 (schematic) |
+| trim_step | - | <= 1.5 | % | 1.345 (schematic) | not a row here | not a row here |
 | trim_monotonic | - | >= 31 |  | 31 (schematic) | not a row here | not a row here |
 
 trim_hold_error is not met at fast_hot and stands in signoff/pending with its
