@@ -466,111 +466,111 @@ nothing.
      - Run
    * - f0
      - -
-     - 5934
-     - 6474
-     - 6989
+     - 5938
+     - 6477
+     - 6990
      - 5192 to 7788
      - Hz
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - f0_supply_shift
      - -
-     - 0.1092
-     - 0.1092
-     - 0.1441
+     - 0.1132
+     - 0.1132
+     - 0.1509
      - <= 3
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - psrr
      - -
-     - 52.93
-     - 52.93
-     - 54.73
+     - 51.33
+     - 51.33
+     - 55.45
      - >= 40
      - dB
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - q
      - mismatch
-     - 0.9464
-     - 0.9964
-     - 1.017
+     - 0.9472
+     - 0.9968
+     - 1.018
      - 0.8 to 1.25
      -
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - thd
      - -
-     - 0.2896
-     - 0.4169
-     - 1.221
+     - 0.2994
+     - 0.4342
+     - 1.233
      - <= 3
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - noise
      - -
-     - 68.94
-     - 74.12
-     - 79.82
+     - 68.34
+     - 73.72
+     - 79.56
      - <= 120
      - uVrms
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - power
      - -
-     - 0.455
-     - 0.455
-     - 0.455
+     - 0.4548
+     - 0.4548
+     - 0.4548
      - <= 0.8
      - uW
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - psrr_100k (stretch)
      - -
-     - 56.37
-     - 56.37
-     - 56.92
+     - 55.15
+     - 55.23
+     - 55.49
      - >= 50
      - dB
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - power_low (stretch)
      - -
-     - 0.455
-     - 0.455
-     - 0.455
+     - 0.4548
+     - 0.4548
+     - 0.4548
      - <= 0.5
      - uW
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - loop_pm
      - -
-     - 63.14
-     - 66.48
-     - 70.86
+     - 61.95
+     - 65.02
+     - 69.55
      - >= 45
      - deg
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - startup
      - vdd=1.08
-     - 2491
-     - 3290
-     - 4173
+     - 2506
+     - 3653
+     - 4509
      - <= 5000
      - us
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - startup
      - vdd=1.32
-     - 2470
-     - 3158
-     - 4191
+     - 2486
+     - 3185
+     - 4210
      - <= 5000
      - us
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - responses
      - -
@@ -579,187 +579,214 @@ nothing.
      - 5
      - >= 5
      -
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - chip_bp_gain
      - -
-     - -0.2303
-     - 0.1991
-     - 0.1991
+     - -0.229
+     - 0.2011
+     - 0.2011
      - -3 to 1
      - dB
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - model_f0
      - -
-     - 0.1147
-     - 0.2285
-     - 0.5428
+     - 0.1158
+     - 0.228
+     - 0.545
      - <= 5
      - %
      - model
      - signoff run
+   * - mim_area
+     - -
+     - 6.817e+04
+     - 6.817e+04
+     - 6.817e+04
+     - <= 87400
+     - um2
+     - drawn leaves, buffer schematic
+     - signoff run
    * - loop_dc_gain
      - -
      - 199.2
-     - 260.3
-     - 315.4
+     - 260.4
+     - 319.6
      - >= 20
      -
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - rail_impedance
      - -
-     - 25.12
-     - 28.91
-     - 37.45
+     - 25.79
+     - 29.47
+     - 37.91
      - <= 50
      - kOhm
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - rail_impedance_2f0
      - -
-     - 14.57
-     - 16.64
-     - 17.75
+     - 13.44
+     - 15.94
+     - 17.26
      - <= 25
      - kOhm
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - vcm_load_shift
      - -
-     - 0.06381
-     - 0.06881
-     - 0.0755
+     - 0.06376
+     - 0.06833
+     - 0.07539
      - <= 0.5
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - f0_mismatch
      - mismatch
-     - 5740
-     - 6454
-     - 7133
+     - 5767
+     - 6458
+     - 7131
      - 5192 to 7788
      - Hz
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - psrr_mismatch
      - mismatch
-     - 50.67
-     - 52.99
-     - 56.59
+     - 50.86
+     - 51.42
+     - 56.06
      - >= 40
      - dB
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - idd_off
      - -
-     - 0.1233
-     - 0.1233
-     - 0.1233
+     - 0.118
+     - 0.118
+     - 0.118
      - <= 1
      - nA
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - idd_off_extremes
      - -
-     - 0.01912
+     - 0.01835
      - -
-     - 1.154
+     - 1.102
      - <= 20
      - nA
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - wake
      - -
-     - 2171
-     - 2372
-     - 2688
+     - 2004
+     - 2368
+     - 4572
      - <= 5000
      - us
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - mode_change
      - -
-     - 1775
-     - 1775
-     - 1948
+     - 1621
+     - 1756
+     - 3759
      - <= 5000
      - us
-     - extracted core
+     - extracted leaves, buffer schematic
+     - signoff run
+   * - wake_ictl_on
+     - -
+     - 694.1
+     - 1136
+     - 3067
+     - <= 5000
+     - us
+     - extracted leaves, buffer schematic
+     - signoff run
+   * - en_glitch
+     - -
+     - 415.2
+     - 415.2
+     - 4229
+     - <= 5000
+     - us
+     - extracted leaves, buffer schematic
      - signoff run
    * - adc_sample_error
      - -
      - 0.2487
-     - 0.2889
-     - 0.304
+     - 0.2891
+     - 0.3037
      - <= 2
      - mV
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_f0_error
      - mismatch
-     - 0.02585
-     - 0.3048
-     - 0.6112
+     - 0.01637
+     - 0.3264
+     - 0.6609
      - <= 1
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_hold_error
      - -
-     - 0.2512
-     - 0.2512
-     - 2.817
+     - 0.1979
+     - 0.1979
+     - 2.788
      - <= 2.5
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_span_up
      - -
-     - 21
-     - 21.35
-     - 21.59
+     - 20.99
+     - 21.34
+     - 21.58
      - >= 15.4
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_span_down
      - -
      - 13.81
-     - 13.99
-     - 14.1
+     - 14
+     - 14.12
      - >= 12.8
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_q_low
      - -
-     - 0.9713
-     - 0.9886
-     - 0.9886
+     - 0.9716
+     - 0.9883
+     - 0.9883
      - >= 0.8
      -
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_q_high
      - -
-     - 1.004
-     - 1.018
-     - 1.018
+     - 1.005
+     - 1.019
+     - 1.019
      - <= 1.25
      -
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_step
      - -
-     - 1.346
-     - 1.346
-     - 1.346
+     - 1.345
+     - 1.345
+     - 1.345
      - <= 1.5
      - %
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
    * - trim_monotonic
      - -
@@ -768,10 +795,10 @@ nothing.
      - 31
      - >= 31
      -
-     - extracted core
+     - extracted leaves, buffer schematic
      - signoff run
 
-The trim_hold_error row is open. It is unmet at fast_hot, 2.82% against 2.5%
+The trim_hold_error row is open. It is unmet at fast_hot, 2.79% against 2.5%
 in this run, and is listed as unmet with its best figure in the pending list.
 A part trimmed at 27 °C and 1.20 V keeps its code, and at ff f0 falls by 2.55%
 from 27 °C and 1.20 V to 70 °C and 1.32 V, which is the PTAT-biased inverter's

@@ -46,7 +46,7 @@ def read_values(path):
             corner, _, condition = where.partition(" ")
             if corner not in CORNERS:
                 raise TableError(f"{path}:{number}: unknown corner {where!r}")
-            if netlist not in ("schematic", "extracted"):
+            if netlist not in ("schematic", "extracted", "configured"):
                 raise TableError(f"{path}:{number}: unknown netlist {netlist!r}")
             try:
                 value = float(text)

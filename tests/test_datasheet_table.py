@@ -155,9 +155,11 @@ def test_row_without_the_typical_corner_has_no_typical_value(tmp_path):
 
 
 def test_drawn_leaves_and_area_sources(tmp_path):
-    records = f0_records() + [("mim_area", corner, 66797.4) for corner in ds.CORNERS]
+    path = write(tmp_path / "values.csv", f0_records())
+    with path.open("a") as values:
+        values.writelines(f"mim_area,{corner},66797.4,,configured\n" for corner in ds.CORNERS)
     specs = SPECS[:1] + [{"name": "mim_area", "figure": "mim_area.mim_area_um2", "max": 87400}]
-    table = ds.read_values(write(tmp_path / "values.csv", records))
+    table = ds.read_values(path)
     lines, missing = ds.table_rows(specs, table, "leaves", "run B")
     assert line_of(lines, "f0")["Source"] == "extracted leaves, buffer schematic"
     assert line_of(lines, "mim_area")["Source"] == "drawn leaves, buffer schematic"
