@@ -1197,7 +1197,7 @@ device is at most 5,625 um2 (MIM.g).
    The off current is the supply current from vdd with en low and the control
    current stopped, without the control current itself. The off bench holds
    en low for 3 ms, and its figures from the whole sign-off run (extracted
-   core) are given below.
+   leaves) are given below.
 
    .. list-table::
       :header-rows: 1
@@ -1208,14 +1208,14 @@ device is at most 5,625 um2 (MIM.g).
         - fast_hot
         - Limit
       * - Off current (nA)
-        - 0.123
-        - 0.019
-        - 1.154
+        - 0.118
+        - 0.018
+        - 1.102
         - 1 at typ, 20 elsewhere
       * - VREG (uV)
-        - 0.2
-        - 0.04
-        - 2.1
+        - 0.15
+        - 0.03
+        - 1.7
         -
       * - vout (uV)
         - 1.9
@@ -1236,7 +1236,8 @@ device is at most 5,625 um2 (MIM.g).
    VREG and vout stay within 1 mV. Mode change is the time after 1 ms of
    power-down under a 40 mVpp band-pass input until VREG and vout are back
    within 1 mV. Both are given below from the whole sign-off run (extracted
-   core).
+   leaves). The start-up latch's release ramps through its 2 pF capacitor, so
+   at slow_cold vout is the last to settle.
 
    .. list-table::
       :header-rows: 1
@@ -1247,14 +1248,14 @@ device is at most 5,625 um2 (MIM.g).
         - fast_hot
         - Limit
       * - Wake (us)
-        - 2372
-        - 2688
-        - 2171
+        - 2368
+        - 4572
+        - 2004
         - 5000
       * - Mode change (us)
-        - 1775
-        - 1948
-        - 1794
+        - 1756
+        - 3759
+        - 1621
         - 5000
 
    en may also rise while the control current still flows, after a glitch on
