@@ -114,7 +114,7 @@ corner.
    it to 0.43 mV, with 1.32 mV the largest of 90 samples (signoff sim ac with
    30 samples at each corner).
 
-   The figures below are from sign-off (loop bench, extracted core).
+   The figures below are from sign-off (loop bench, extracted leaves).
 
    .. list-table::
       :header-rows: 1
@@ -124,30 +124,30 @@ corner.
         - slow_cold
         - fast_hot
       * - DC loop gain (positive is negative feedback)
-        - 148
-        - 105
-        - 286
+        - 260
+        - 199
+        - 320
       * - Phase margin (deg)
-        - 67.3
-        - 65.2
-        - 71.0
+        - 65.0
+        - 62.0
+        - 69.5
       * - Crossover (kHz)
-        - 5.51
-        - 5.50
-        - 5.00
+        - 5.23
+        - 5.13
+        - 4.69
       * - Rail impedance, largest from DC to f0 (kOhm)
-        - 29.2
+        - 29.5
         - 25.8
-        - 36.5
+        - 37.9
       * - Rail impedance at 2 f0 (kOhm)
-        - 16.9
-        - 15.1
-        - 17.9
+        - 15.9
+        - 13.4
+        - 17.3
 
    The crossover is higher than the 1 kHz of the plan. Below the crossover the
    rail impedance is about 1/(2 pi fc C_dec), so a 1 kHz loop on 1 nF leaves
    160 kOhm at f0. The amplifier's noise on the rail is therefore spread to
-   about 5 kHz, and the whole output noise is 74.1 uVrms at typ and 80.4 uVrms
+   about 5 kHz, and the whole output noise is 73.7 uVrms at typ and 79.6 uVrms
    at fast_hot (sign-off), against 120 uVrms allowed.
 
    The noise bench gives the control current the shot noise of a 1:1 mirror in
