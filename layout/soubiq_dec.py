@@ -2,15 +2,7 @@
 # ------------------------------------------------------------------------------
 # soubiq_dec.py   MOS decoupling bank on the filter rail
 # ------------------------------------------------------------------------------
-import sys
-from pathlib import Path
-
-import gdstk
-
 from parts import ACTIV, CONT, METAL1, METAL2, NWELL, POLY, PSD, SUBSTRATE, VIA1, Drawing
-
-ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds" / "soubiq_dec.gds"
 
 # ------------------------------------------------------------------------------
 # Netlist values
@@ -164,11 +156,4 @@ for x0, y0, y1, net in ((VSS_SPINE, ring_bottom, ring_top + RING_W, "vss"),
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-library = gdstk.Library("soubiq_dec", unit=1e-6, precision=1e-9)
-library.add(cell)
-GDS.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(GDS)
-left, bottom = cell.bounding_box()[0]
-right, top = cell.bounding_box()[1]
-print(f"{GDS.relative_to(ROOT)}: {right - left:.1f} um x {top - bottom:.1f} um, "
-      f"{(right - left) * (top - bottom):.0f} um2", file=sys.stderr)
+drawing.write()
