@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# parts.py   drawing helpers shared by the regulator and start-up
+# parts.py   layers and drawing helpers shared by the drawn leaves
 # ------------------------------------------------------------------------------
 import math
 import sys
@@ -197,6 +197,26 @@ class Drawing:
     # --------------------------------------------------------------------------
     # Ties
     # --------------------------------------------------------------------------
+    def nmos_row(self, columns, tie_y, gap, spare, spare_after=()):
+        """Columns from x = 0 with a substrate tie between every two and a tie
+        ring round them, spare room after the gates named in spare_after and at
+        the right end. Returns the ring's right edge."""
+        x = 0.0
+        tie_x = [x - 1.75]
+        for (w, l), nodes, gate, kind in columns:
+            right, _ = self.column(x, w, l, nodes, gate, kind)
+            tie_x.append(right + 0.45)
+            x = right + gap + (spare if gate in spare_after else 0.0)
+        tie_x[-1] += spare
+        edge = tie_x[-1] + 0.3
+
+        for xt in tie_x:
+            self.tie(xt, -1.2, xt + 0.3, tie_y + 0.5, substrate=True)
+        self.tie(tie_x[0], -1.2, edge, -0.7, substrate=True)
+        self.tie(tie_x[0], tie_y, edge, tie_y + 0.5, substrate=True)
+        self.pad("vss", tie_x[0] + 0.15, tie_y + 0.25)
+        return edge
+
     def tie(self, x0, y0, x1, y1, substrate, contacts=True):
         """p+ substrate tie or n+ well tie, contacts along its long side."""
         self.box(ACTIV, x0, y0, x1, y1)

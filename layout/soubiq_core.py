@@ -7,6 +7,9 @@ from pathlib import Path
 
 import gdstk
 
+from parts import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL5, METALS, MIM, NWELL, PIN, POLY,
+                   PSD, SUBSTRATE, THICKOX, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIAS, VMIM)
+
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "soubiq_core.gds"
 
@@ -25,31 +28,6 @@ PMOS_FINGERS = 2
 STACK_GAP = 0.4       # shared diffusion between stacked gates
 SWITCH_W  = 0.3       # xs1_*, xs2_*, sg13_hv_nmos
 SWITCH_L  = 0.6
-
-# ------------------------------------------------------------------------------
-# Layers (sg13g2.map, sg13g2.lyp)
-# ------------------------------------------------------------------------------
-ACTIV     = (1, 0)
-POLY      = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-PSD       = (14, 0)
-VIA1      = (19, 0)
-METAL2    = (10, 0)
-VIA2      = (29, 0)
-METAL3    = (30, 0)
-NWELL     = (31, 0)
-MIM       = (36, 0)
-SUBSTRATE = (40, 0)
-THICKOX   = (44, 0)
-VIA3      = (49, 0)
-METAL4    = (50, 0)
-VIA4      = (66, 0)
-METAL5    = (67, 0)
-TOPVIA1   = (125, 0)
-TOPMETAL1 = (126, 0)
-VMIM      = (129, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -146,10 +124,6 @@ def label(layer, name, x0, y0, x1, y1):
     box(pin, x0, y0, x1, y1)
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                          layer=pin[0], texttype=pin[1]))
-
-
-METALS = [None, METAL1, METAL2, METAL3, METAL4, METAL5]
-VIAS = [None, VIA1, VIA2, VIA3, VIA4]
 
 
 def via_stack(x, y, bottom, top):

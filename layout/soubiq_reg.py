@@ -75,20 +75,7 @@ STACK_Y = CHANNEL_Y + len(TRACKS) * 0.6 + 1.5
 # ------------------------------------------------------------------------------
 # NMOS row with a substrate tie between every two columns
 # ------------------------------------------------------------------------------
-x = 0.0
-tie_x = [x - 1.75]
-for (w, l), nodes, gate, kind in NMOS:
-    right, _ = reg.column(x, w, l, nodes, gate, kind)
-    tie_x.append(right + 0.45)
-    x = right + COLUMN_GAP + (SPARE if gate == "enb" else 0.0)
-tie_x[-1] += SPARE
-nmos_right = tie_x[-1] + 0.3
-
-for xt in tie_x:
-    reg.tie(xt, -1.2, xt + 0.3, TIE_Y + 0.5, substrate=True)
-reg.tie(tie_x[0], -1.2, nmos_right, -0.7, substrate=True)
-reg.tie(tie_x[0], TIE_Y, nmos_right, TIE_Y + 0.5, substrate=True)
-reg.pad("vss", tie_x[0] + 0.15, TIE_Y + 0.25)
+nmos_right = reg.nmos_row(NMOS, TIE_Y, COLUMN_GAP, SPARE, spare_after=("enb",))
 
 # ------------------------------------------------------------------------------
 # PMOS row in one n-well on vdd, ties along its edges

@@ -34,20 +34,7 @@ start.tracks(TRACKS, CHANNEL_Y)
 # ------------------------------------------------------------------------------
 # Devices in a ring of substrate ties
 # ------------------------------------------------------------------------------
-x = 0.0
-tie_x = [x - 1.75]
-for (w, l), nodes, gate, kind in COLUMNS:
-    right, _ = start.column(x, w, l, nodes, gate, kind)
-    tie_x.append(right + 0.45)
-    x = right + COLUMN_GAP
-tie_x[-1] += SPARE
-right = tie_x[-1] + 0.3
-
-for xt in tie_x:
-    start.tie(xt, -1.2, xt + 0.3, TIE_Y + 0.5, substrate=True)
-start.tie(tie_x[0], -1.2, right, -0.7, substrate=True)
-start.tie(tie_x[0], TIE_Y, right, TIE_Y + 0.5, substrate=True)
-start.pad("vss", tie_x[0] + 0.15, TIE_Y + 0.25)
+start.nmos_row(COLUMNS, TIE_Y, COLUMN_GAP, SPARE)
 
 # ------------------------------------------------------------------------------
 # Tracks, ports and inner names
