@@ -140,7 +140,8 @@ class Drawing:
 
         nodes run from the bottom contact to the top one. kind is "n", "p",
         "nhv" or "phv". Every node gets a contact row and a lane on the right,
-        the gate a contact on the left. Returns the column's right edge and
+        the gate a contact on the left. An inner node given as None is bare
+        diffusion between its two gates. Returns the column's right edge and
         height.
         """
         gates = len(nodes) - 1
@@ -161,9 +162,11 @@ class Drawing:
             self.box(ACTIV, x, 0, x + w, height)
             left, right = x, x + w
 
-        # gates on one spine, contact pad at the middle of the top gate
+        # gates on one spine, contact pad at the middle of the top gate; narrow
+        # stacked gates reach left past their widened contact ends to the spine
+        reach = x if gates > 1 else left
         for bottom in bottoms:
-            self.box(POLY, left - 0.18, bottom, right + 0.18, bottom + l)
+            self.box(POLY, reach - 0.18, bottom, right + 0.18, bottom + l)
         if gates > 1:
             self.box(POLY, x - 0.38, bottoms[0], x - 0.18, bottoms[-1] + l)
         gate_y = bottoms[-1] + l / 2
@@ -178,7 +181,8 @@ class Drawing:
         count = max(1, int((span - 0.14 - 0.16) / 0.36 + 1e-6) + 1)
         first = x + (span - (count - 1) * 0.36) / 2
         lane_x = x + span + 0.6
-        for k, (net, y) in enumerate(zip(nodes, node_y)):
+        contacted = [(net, y) for net, y in zip(nodes, node_y) if net is not None]
+        for k, (net, y) in enumerate(contacted):
             for i in range(count):
                 self.square(CONT, first + i * 0.36, y, 0.16)
             xl = lane_x + k * LANE
@@ -192,7 +196,7 @@ class Drawing:
             self.box(PSD, pad_left - 0.18, -0.18, x + span + side, height + 0.18)
         if kind in ("nhv", "phv"):
             self.box(THICKOX, pad_left - 0.34, -0.34, x + span + 0.52, height + 0.34)
-        return lane_x + (len(nodes) - 1) * LANE + LANE_WIDTH / 2, height
+        return lane_x + (len(contacted) - 1) * LANE + LANE_WIDTH / 2, height
 
     # --------------------------------------------------------------------------
     # Ties
@@ -216,6 +220,27 @@ class Drawing:
         self.tie(tie_x[0], tie_y, edge, tie_y + 0.5, substrate=True)
         self.pad("vss", tie_x[0] + 0.15, tie_y + 0.25)
         return edge
+
+    def well_row(self, columns, left, net, gap, spare=0.0):
+        """Columns from x = left in an n-well of their own, n+ ties round its
+        edge strapped to net at the top right. Returns the well's right edge."""
+        x = left + 2.6
+        top = 0.0
+        for (w, l), nodes, gate, kind in columns:
+            x += 0.5 if kind == "phv" else 0.0
+            right, height = self.column(x, w, l, nodes, gate, kind)
+            top = max(top, height)
+            x = right + gap + (0.5 if kind == "phv" else 0.0)
+        right = x + spare
+
+        tie_y = top + 0.7
+        self.tie(left + 0.6, -1.2, right - 0.6, -0.7, substrate=False)
+        self.tie(left + 0.6, tie_y, right - 0.6, tie_y + 0.5, substrate=False)
+        for xt in (left + 0.6, right - 0.9):
+            self.tie(xt, -1.2, xt + 0.3, tie_y + 0.5, substrate=False)
+        self.box(NWELL, left, -1.9, right, tie_y + 1.2)
+        self.pad(net, right - 0.75, tie_y + 0.25)
+        return right
 
     def tie(self, x0, y0, x1, y1, substrate, contacts=True):
         """p+ substrate tie or n+ well tie, contacts along its long side."""
