@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# soubiq_buf.py   output source follower layout
+# ------------------------------------------------------------------------------
+from parts import METAL5, TOPMETAL1, TOPVIA1, Drawing
+
+# ------------------------------------------------------------------------------
+# Netlist values, (w, l) in um
+# ------------------------------------------------------------------------------
+FOLLOWER   = (5.0, 1.0)     # xmf, one of eight fingers
+COPY       = (0.6, 10.0)    # xms1 to xms4, xmda, xmdb
+CASCODE    = (2.0, 5.0)     # xmc
+FILTER     = (0.15, 4.0)    # xmr
+GATE_SHIFT = (0.5, 4.0)     # xmb
+SHIFT_SINK = (0.15, 10.0)   # xmb2a to xmb2j
+RELEASE    = (0.15, 2.0)    # xbrel1
+DRAIN      = (0.15, 10.0)   # xbrl2a to xbrl2j
+LATCH_P    = (0.15, 10.0)   # xbip
+LATCH_N    = (0.3, 1.0)     # xbin, sg13_hv_nmos
+HOLD       = (0.3, 10.0)    # xhold, sg13_hv_nmos
+BYPASS     = (1.0, 1.0)     # xbyp
+ARM        = (0.3, 1.0)     # xarm, sg13_hv_pmos
+CASCODE_N  = (2.0, 2.0)     # xmnc
+REPLICA    = (0.5, 10.0)    # xmn1a to xmn3d
+KICK       = (0.6, 10.0)    # xmst
+SUPPLY_OFF = (1.0, 0.4)     # xens1 to xens4, xend, sg13_hv_pmos
+FOOT_OFF   = (1.0, 0.45)    # xenr, sg13_hv_nmos
+PULL_UP    = (0.3, 2.0)     # xpu, sg13_hv_pmos
+OUT_OFF    = (0.3, 10.0)    # xoff, sg13_hv_nmos
+CF_UNIT    = 56.57          # xcf1, xcf2, w = l
+CB_UNIT    = 45.0           # xcb
+CMIL_UNIT  = 37.0           # xcmil
+CBN_UNIT   = 26.0           # xcbn
+FOLLOWER_WELL = "vout"      # net of the follower's n-well
+
+# ------------------------------------------------------------------------------
+# Columns, left to right: (w, l), nodes bottom up, gate, kind
+# ------------------------------------------------------------------------------
+# A ten-device stack stands as two columns of five that meet on a track, so
+# the row is no taller than 52 um. Inner stack nodes are bare diffusion.
+INNER4 = [None] * 4
+INNER3 = [None] * 3
+
+NMOS = [(SHIFT_SINK, ["mb5"] + INNER4 + ["vgr"], "vcm", "n"),
+        (SHIFT_SINK, ["nbot"] + INNER4 + ["mb5"], "vcm", "n"),
+        (REPLICA, ["nbot"] + INNER3 + ["nd"], "vcm", "n"),
+        (REPLICA, ["nbot"] + INNER3 + ["nd"], "vcm", "n"),
+        (REPLICA, ["nbot"] + INNER3 + ["nd"], "vcm", "n"),
+        (KICK, ["nd", "vbpd"], "vcm", "n"),
+        (CASCODE_N, ["nd", "vbpd"], "vout", "n"),
+        (FOOT_OFF, ["vss", "nbot"], "en", "nhv"),
+        (DRAIN, ["br5"] + INNER4 + ["rel"], "vcm", "n"),
+        (DRAIN, ["vss"] + INNER4 + ["br5"], "vcm", "n"),
+        (RELEASE, ["rel", "boost"], "vout", "n"),
+        (HOLD, ["vss", "boost"], "boostn", "nhv"),
+        (LATCH_N, ["vss", "boostn"], "boost", "nhv"),
+        (OUT_OFF, ["vss", "vout"], "enb", "nhv")]
+
+# The four copies stand two on each side of their reference, every stack with
+# its source at the bottom, between dummies with every terminal on vdd.
+DUMMY = (COPY, ["vdd"] * 3, "vdd", "p")
+BIAS_COPY = (COPY, ["vsf", None, "vx"], "vbp", "p")
+REFERENCE = (COPY, ["vsd", None, "vbpd"], "vbpd", "p")
+
+SUPPLY_PMOS = [DUMMY, BIAS_COPY, BIAS_COPY, REFERENCE, BIAS_COPY, BIAS_COPY, DUMMY,
+               (CASCODE, ["vx", "vout"], "vgr", "p"),
+               (BYPASS, ["vbp", "vbpd"], "boostn", "p"),
+               (LATCH_P, ["vdd", "boostn"], "boost", "p"),
+               (ARM, ["vdd", "boost"], "en", "phv"),
+               (PULL_UP, ["vdd", "vbp"], "en", "phv"),
+               (SUPPLY_OFF, ["vdd", "vsd"], "enb", "phv")] + \
+              [(SUPPLY_OFF, ["vdd", "vsf"], "enb", "phv")] * 4
+
+FILTER_PMOS = [(FILTER, ["vbpd", "vbp"], "vgr", "p"),
+               (GATE_SHIFT, ["vbpd", "vgr"], "vgr", "p")]
+
+FOLLOWER_PMOS = [(FOLLOWER, ["vout", "vss"], "vo", "p")] * 8
+
+PORTS  = ["vdd", "vss", "vcm", "vo", "vout", "en", "enb"]
+NAMED  = ["boost", "boostn", "nd", "rel", "vbp", "vbpd", "vgr", "vx", "vsf", "vsd", "nbot"]
+
+# vo and vout lie between quiet tracks, away from vdd. vbp and vx follow vdd
+# and sit beside it.
+TRACKS = ["vss", "en", "enb", "vcm", "vo", "vout", "nd", "nbot", "rel", "br5", "mb5",
+          "boost", "boostn", "vgr", "vbpd", "vsd", "vsf", "vx", "vdd", "vbp"]
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+COLUMN_GAP = 2.3        # lane edge to the next column, with a substrate tie between
+WELL_GAP   = 1.5        # lane edge to the next column in an n-well
+WELL_SPACE = 3.0        # n-well to n-well, or to the substrate ring
+ROW_TOP    = 5 * SHIFT_SINK[1] + 4 * 0.4 + 0.74
+TIE_Y      = ROW_TOP + 0.7
+CHANNEL_Y  = ROW_TOP + 2.5
+MIM_SPACE  = 1.2        # MIM to MIM on one plate
+GROUP_GAP  = 3.0        # MIM to MIM between plates or top sheets
+
+buf = Drawing("soubiq_buf")
+buf.tracks(TRACKS, CHANNEL_Y)
+STACK_Y = CHANNEL_Y + len(TRACKS) * 0.6 + 1.5
+
+# ------------------------------------------------------------------------------
+# Device row: NMOS in a substrate tie ring, then three n-wells
+# ------------------------------------------------------------------------------
+nmos_right = buf.nmos_row(NMOS, TIE_Y, COLUMN_GAP, 3.0)
+supply_right = buf.well_row(SUPPLY_PMOS, nmos_right + WELL_SPACE, "vdd", WELL_GAP)
+filter_right = buf.well_row(FILTER_PMOS, supply_right + WELL_SPACE, "vbpd", WELL_GAP)
+buf.well_row(FOLLOWER_PMOS, filter_right + WELL_SPACE, FOLLOWER_WELL, WELL_GAP)
+
+# ------------------------------------------------------------------------------
+# MIM row: C_f on a vdd plate, C_b and C_mil on a boost plate, C_bn on vss
+# ------------------------------------------------------------------------------
+mim_y = STACK_Y + 2.5
+
+
+def unit(x0, size):
+    """One unit and its TopMetal1 sheet; returns (sheet left, sheet right, MIM right)."""
+    inset = buf.mim_unit(x0, mim_y, size)
+    buf.box(TOPMETAL1, x0 + inset, mim_y + inset, x0 + size - inset, mim_y + size - inset)
+    return x0 + inset, x0 + size - inset, x0 + size
+
+
+cf1 = unit(0.0, CF_UNIT)
+cf2 = unit(cf1[2] + MIM_SPACE, CF_UNIT)
+cb = unit(cf2[2] + GROUP_GAP, CB_UNIT)
+cmil = unit(cb[2] + GROUP_GAP, CMIL_UNIT)
+cbn = unit(cmil[2] + GROUP_GAP, CBN_UNIT)
+
+# sheets of one net joined along their lower edge, plates 0.6 um round their units
+buf.box(TOPMETAL1, cf1[0], mim_y + 2.0, cf2[1], mim_y + 8.0)
+buf.box(TOPMETAL1, cmil[0], mim_y + 2.0, cbn[1], mim_y + 8.0)
+buf.box(METAL5, -0.6, mim_y - 0.6, cf2[2] + 0.6, mim_y + CF_UNIT + 0.6)
+buf.box(METAL5, cb[2] - CB_UNIT - 0.6, mim_y - 0.6, cmil[2] + 0.6, mim_y + CB_UNIT + 0.6)
+buf.box(METAL5, cbn[2] - CBN_UNIT - 0.6, mim_y - 0.6, cbn[2] + 0.6, mim_y + CBN_UNIT + 0.6)
+
+
+def top_plate(net, sheet, near):
+    """Via stack in the stack band, TopMetal1 up to the sheet, lane down to the track."""
+    xs = buf.free_x(max(near, sheet[0] + 2.0))
+    buf.via_stack(xs, STACK_Y, 2, 5)
+    buf.square(TOPVIA1, xs, STACK_Y, 0.42)
+    buf.box(TOPMETAL1, xs - 1.0, STACK_Y - 1.0, xs + 1.0, mim_y + 2.0)
+    buf.lane(net, xs, STACK_Y)
+
+
+def bottom_plate(net, near):
+    xs = buf.free_x(near)
+    buf.via_stack(xs, STACK_Y, 2, 5)
+    buf.box(METAL5, xs - 0.4, STACK_Y, xs + 0.4, mim_y)
+    buf.lane(net, xs, STACK_Y)
+
+
+top_plate("vbp", cf1, cf1[0] + 20.0)
+bottom_plate("vdd", cf2[0] + 20.0)
+top_plate("vdd", cb, cb[0] + 10.0)
+bottom_plate("boost", cb[0] + 30.0)
+top_plate("boostn", cmil, cmil[0] + 20.0)
+bottom_plate("vss", cbn[0] + 15.0)
+
+# ------------------------------------------------------------------------------
+# Tracks, ports and inner names
+# ------------------------------------------------------------------------------
+buf.draw_tracks(-3.0, PORTS, NAMED)
+buf.write()
