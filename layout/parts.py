@@ -119,12 +119,18 @@ class Drawing:
         self.square(VIA1, x, y, 0.19)
         self.lane(net, x, y)
 
-    def draw_tracks(self, left, ports, names):
-        """Port tracks run to the left edge, where they are labelled; other
-        tracks span their lanes, named ones with their name at the left end."""
+    def draw_tracks(self, left, ports, names, right=None, right_ports=()):
+        """Port tracks run to the left edge, where they are labelled, or those
+        in right_ports to the right edge; other tracks span their lanes, named
+        ones with their name at the left end."""
         for net, y in self.track_y.items():
             if not self.reach[net] and net not in ports:
                 raise ValueError(f"{self.name}: track {net} has no lane")
+            if net in right_ports:
+                x0 = min(self.reach[net]) - 0.3
+                self.box(METAL3, x0, y, right, y + TRACK_WIDTH)
+                self.label(METAL3, net, right - 1.0, y, right, y + TRACK_WIDTH)
+                continue
             # a port that no device uses is a stub at the edge
             x0 = left if net in ports else min(self.reach[net]) - 0.3
             x1 = max(self.reach[net], default=left + 2.0) + 0.3
@@ -135,8 +141,8 @@ class Drawing:
     # --------------------------------------------------------------------------
     # MOS column: channel vertical, gates stacked bottom up
     # --------------------------------------------------------------------------
-    def column(self, x, w, l, nodes, gate, kind):
-        """Series stack of len(nodes) - 1 gates with its Activ's lower-left at (x, 0).
+    def column(self, x, w, l, nodes, gate, kind, y=0.0):
+        """Series stack of len(nodes) - 1 gates with its Activ's lower-left at (x, y).
 
         nodes run from the bottom contact to the top one. kind is "n", "p",
         "nhv" or "phv". Every node gets a contact row and a lane on the right,
@@ -148,18 +154,19 @@ class Drawing:
         narrow = w < 0.3
         end = NARROW_END if narrow else END
         height = 2 * end + gates * l + (gates - 1) * STACK_GAP
-        bottoms = [end + k * (l + STACK_GAP) for k in range(gates)]
-        node_y = [0.15] + [b + l + STACK_GAP / 2 for b in bottoms[:-1]] + [height - 0.15]
+        bottoms = [y + end + k * (l + STACK_GAP) for k in range(gates)]
+        node_y = [y + 0.15] + [b + l + STACK_GAP / 2 for b in bottoms[:-1]] + [y + height - 0.15]
+        top = y + height
 
         # diffusion, widened at the contacts when narrow
         if narrow:
             inset = (0.3 - w) / 2
-            self.box(ACTIV, x, 0, x + 0.3, 0.3)
-            self.box(ACTIV, x, height - 0.3, x + 0.3, height)
-            self.box(ACTIV, x + inset, 0, x + inset + w, height)
+            self.box(ACTIV, x, y, x + 0.3, y + 0.3)
+            self.box(ACTIV, x, top - 0.3, x + 0.3, top)
+            self.box(ACTIV, x + inset, y, x + inset + w, top)
             left, right = x + inset, x + inset + w
         else:
-            self.box(ACTIV, x, 0, x + w, height)
+            self.box(ACTIV, x, y, x + w, top)
             left, right = x, x + w
 
         # gates on one spine, contact pad at the middle of the top gate; narrow
@@ -181,21 +188,21 @@ class Drawing:
         count = max(1, int((span - 0.14 - 0.16) / 0.36 + 1e-6) + 1)
         first = x + (span - (count - 1) * 0.36) / 2
         lane_x = x + span + 0.6
-        contacted = [(net, y) for net, y in zip(nodes, node_y) if net is not None]
-        for k, (net, y) in enumerate(contacted):
+        contacted = [(net, yc) for net, yc in zip(nodes, node_y) if net is not None]
+        for k, (net, yc) in enumerate(contacted):
             for i in range(count):
-                self.square(CONT, first + i * 0.36, y, 0.16)
+                self.square(CONT, first + i * 0.36, yc, 0.16)
             xl = lane_x + k * LANE
-            self.box(METAL1, first - 0.13, y - 0.08, xl, y + 0.08)
-            self.pad(net, xl, y)
+            self.box(METAL1, first - 0.13, yc - 0.08, xl, yc + 0.08)
+            self.pad(net, xl, yc)
 
         # pSD reaches 0.3 um past a thin gate's ends and 0.4 um past a thick one's
         pad_left = x - PAD_LEFT
         if kind in ("p", "phv"):
             side = 0.4 if kind == "phv" else 0.3
-            self.box(PSD, pad_left - 0.18, -0.18, x + span + side, height + 0.18)
+            self.box(PSD, pad_left - 0.18, y - 0.18, x + span + side, top + 0.18)
         if kind in ("nhv", "phv"):
-            self.box(THICKOX, pad_left - 0.34, -0.34, x + span + 0.52, height + 0.34)
+            self.box(THICKOX, pad_left - 0.34, y - 0.34, x + span + 0.52, top + 0.34)
         return lane_x + (len(contacted) - 1) * LANE + LANE_WIDTH / 2, height
 
     # --------------------------------------------------------------------------
@@ -221,24 +228,27 @@ class Drawing:
         self.pad("vss", tie_x[0] + 0.15, tie_y + 0.25)
         return edge
 
-    def well_row(self, columns, left, net, gap, spare=0.0):
+    def well_row(self, columns, left, net, gap, spare=0.0, top=None):
         """Columns from x = left in an n-well of their own, n+ ties round its
-        edge strapped to net at the top right. Returns the well's right edge."""
+        edge strapped to net at the top right. The columns stand on y = 0, or
+        hang from y = top when it is given. Returns the well's right edge."""
+        heights = [2 * (NARROW_END if w < 0.3 else END) + (len(nodes) - 1) * (l + STACK_GAP) - STACK_GAP
+                   for (w, l), nodes, _, _ in columns]
+        base = 0.0 if top is None else top - max(heights)
         x = left + 2.6
-        top = 0.0
-        for (w, l), nodes, gate, kind in columns:
+        for ((w, l), nodes, gate, kind), height in zip(columns, heights):
             x += 0.5 if kind == "phv" else 0.0
-            right, height = self.column(x, w, l, nodes, gate, kind)
-            top = max(top, height)
+            right, _ = self.column(x, w, l, nodes, gate, kind,
+                                   y=base if top is None else top - height)
             x = right + gap + (0.5 if kind == "phv" else 0.0)
         right = x + spare
 
-        tie_y = top + 0.7
-        self.tie(left + 0.6, -1.2, right - 0.6, -0.7, substrate=False)
+        tie_y = base + max(heights) + 0.7
+        self.tie(left + 0.6, base - 1.2, right - 0.6, base - 0.7, substrate=False)
         self.tie(left + 0.6, tie_y, right - 0.6, tie_y + 0.5, substrate=False)
         for xt in (left + 0.6, right - 0.9):
-            self.tie(xt, -1.2, xt + 0.3, tie_y + 0.5, substrate=False)
-        self.box(NWELL, left, -1.9, right, tie_y + 1.2)
+            self.tie(xt, base - 1.2, xt + 0.3, tie_y + 0.5, substrate=False)
+        self.box(NWELL, left, base - 1.9, right, tie_y + 1.2)
         self.pad(net, right - 0.75, tie_y + 0.25)
         return right
 

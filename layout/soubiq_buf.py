@@ -79,10 +79,14 @@ FOLLOWER_PMOS = [(FOLLOWER, ["vout", "vss"], "vo", "p")] * 8
 PORTS  = ["vdd", "vss", "vcm", "vo", "vout", "en", "enb"]
 NAMED  = ["boost", "boostn", "nd", "rel", "vbp", "vbpd", "vgr", "vx", "vsf", "vsd", "nbot"]
 
-# vo and vout lie between quiet tracks, away from vdd. vbp and vx follow vdd
-# and sit beside it.
-TRACKS = ["vss", "en", "enb", "vcm", "vo", "vout", "nd", "nbot", "rel", "br5", "mb5",
-          "boost", "boostn", "vgr", "vbpd", "vsd", "vsf", "vx", "vdd", "vbp"]
+# Every fF from a net that follows vdd to vo or vout costs supply rejection at
+# 100 kHz, so vout runs lowest, where only lanes inside its span cross it, and
+# vo above it spans the follower alone, to its port at the right edge. The
+# cascode node vx lies between quiet tracks, and the mirror gate vbp between
+# vsf and vdd, which both follow vdd as it must.
+TRACKS = ["vout", "vo", "vss", "nd", "nbot", "rel", "vx", "br5", "mb5", "vcm", "enb",
+          "boost", "en", "boostn", "vgr", "vbpd", "vsd", "vsf", "vbp", "vdd"]
+RIGHT_PORTS = ["vo"]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -101,12 +105,12 @@ buf.tracks(TRACKS, CHANNEL_Y)
 STACK_Y = CHANNEL_Y + len(TRACKS) * 0.6 + 1.5
 
 # ------------------------------------------------------------------------------
-# Device row: NMOS in a substrate tie ring, then three n-wells
+# Device row: NMOS in a substrate tie ring, then three n-wells hung from its top
 # ------------------------------------------------------------------------------
 nmos_right = buf.nmos_row(NMOS, TIE_Y, COLUMN_GAP, 3.0)
-supply_right = buf.well_row(SUPPLY_PMOS, nmos_right + WELL_SPACE, "vdd", WELL_GAP)
-filter_right = buf.well_row(FILTER_PMOS, supply_right + WELL_SPACE, "vbpd", WELL_GAP)
-buf.well_row(FOLLOWER_PMOS, filter_right + WELL_SPACE, FOLLOWER_WELL, WELL_GAP)
+supply_right = buf.well_row(SUPPLY_PMOS, nmos_right + WELL_SPACE, "vdd", WELL_GAP, top=ROW_TOP)
+filter_right = buf.well_row(FILTER_PMOS, supply_right + WELL_SPACE, "vbpd", WELL_GAP, top=ROW_TOP)
+buf.well_row(FOLLOWER_PMOS, filter_right + WELL_SPACE, FOLLOWER_WELL, WELL_GAP, top=ROW_TOP)
 
 # ------------------------------------------------------------------------------
 # MIM row: C_f on a vdd plate, C_b and C_mil on a boost plate, C_bn on vss
@@ -151,8 +155,8 @@ def bottom_plate(net, near):
     buf.lane(net, xs, STACK_Y)
 
 
-top_plate("vbp", cf1, cf1[0] + 20.0)
-bottom_plate("vdd", cf2[0] + 20.0)
+top_plate("vbp", cf2, cf2[0] + 40.0)
+bottom_plate("vdd", cf1[0] + 20.0)
 top_plate("vdd", cb, cb[0] + 10.0)
 bottom_plate("boost", cb[0] + 30.0)
 top_plate("boostn", cmil, cmil[0] + 20.0)
@@ -161,5 +165,5 @@ bottom_plate("vss", cbn[0] + 15.0)
 # ------------------------------------------------------------------------------
 # Tracks, ports and inner names
 # ------------------------------------------------------------------------------
-buf.draw_tracks(-3.0, PORTS, NAMED)
+buf.draw_tracks(-3.0, PORTS, NAMED, right=cbn[2] + 0.6, right_ports=RIGHT_PORTS)
 buf.write()
