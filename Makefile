@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := ac supply psrr thd noise power loop startup modes chip off wake wake_ictl en_glitch trim trim_sweep model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-DRAWN   := soubiq_core soubiq_reg soubiq_start
+DRAWN   := soubiq_core soubiq_reg soubiq_start soubiq_buf
 CORE    := build/gds/soubiq_core.gds
 DEC_GDS := build/gds/soubiq_dec.gds
 DEC_NET := build/extracted/soubiq_dec.spice

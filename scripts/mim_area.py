@@ -28,7 +28,7 @@ LEAVES = {
     "soubiq_reg":   True,
     "soubiq_start": True,
     "soubiq_dec":   True,
-    "soubiq_buf":   False,
+    "soubiq_buf":   True,
 }
 
 
