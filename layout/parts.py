@@ -59,6 +59,12 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def stack_height(w, l, nodes):
+    """Activ height of a column with len(nodes) - 1 stacked gates."""
+    end = NARROW_END if w < 0.3 else END
+    return 2 * end + (len(nodes) - 1) * (l + STACK_GAP) - STACK_GAP
+
+
 class Drawing:
     """One flat cell with Metal3 tracks that every lane ends on."""
 
@@ -208,14 +214,16 @@ class Drawing:
     # --------------------------------------------------------------------------
     # Ties
     # --------------------------------------------------------------------------
-    def nmos_row(self, columns, tie_y, gap, spare, spare_after=()):
+    def nmos_row(self, columns, tie_y, gap, spare, spare_after=(), top=None):
         """Columns from x = 0 with a substrate tie between every two and a tie
         ring round them, spare room after the gates named in spare_after and at
-        the right end. Returns the ring's right edge."""
+        the right end. The columns stand on y = 0, or hang from y = top when it
+        is given. Returns the ring's right edge."""
         x = 0.0
         tie_x = [x - 1.75]
         for (w, l), nodes, gate, kind in columns:
-            right, _ = self.column(x, w, l, nodes, gate, kind)
+            y = 0.0 if top is None else top - stack_height(w, l, nodes)
+            right, _ = self.column(x, w, l, nodes, gate, kind, y=y)
             tie_x.append(right + 0.45)
             x = right + gap + (spare if gate in spare_after else 0.0)
         tie_x[-1] += spare
@@ -232,8 +240,7 @@ class Drawing:
         """Columns from x = left in an n-well of their own, n+ ties round its
         edge strapped to net at the top right. The columns stand on y = 0, or
         hang from y = top when it is given. Returns the well's right edge."""
-        heights = [2 * (NARROW_END if w < 0.3 else END) + (len(nodes) - 1) * (l + STACK_GAP) - STACK_GAP
-                   for (w, l), nodes, _, _ in columns]
+        heights = [stack_height(w, l, nodes) for (w, l), nodes, _, _ in columns]
         base = 0.0 if top is None else top - max(heights)
         x = left + 2.6
         for ((w, l), nodes, gate, kind), height in zip(columns, heights):

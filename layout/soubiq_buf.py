@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # soubiq_buf.py   output source follower layout
 # ------------------------------------------------------------------------------
-from parts import METAL5, TOPMETAL1, TOPVIA1, Drawing
+from parts import METAL1, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, Drawing
 
 # ------------------------------------------------------------------------------
 # Netlist values, (w, l) in um
@@ -57,17 +57,19 @@ NMOS = [(SHIFT_SINK, ["mb5"] + INNER4 + ["vgr"], "vcm", "n"),
         (OUT_OFF, ["vss", "vout"], "enb", "nhv")]
 
 # The four copies stand two on each side of their reference, every stack with
-# its source at the bottom, between dummies with every terminal on vdd.
+# its source at the bottom, between dummies with every terminal on vdd. The
+# other two devices on vbp stand at the left end, next to the filter's well,
+# to keep the vbp track short.
 DUMMY = (COPY, ["vdd"] * 3, "vdd", "p")
 BIAS_COPY = (COPY, ["vsf", None, "vx"], "vbp", "p")
 REFERENCE = (COPY, ["vsd", None, "vbpd"], "vbpd", "p")
 
-SUPPLY_PMOS = [DUMMY, BIAS_COPY, BIAS_COPY, REFERENCE, BIAS_COPY, BIAS_COPY, DUMMY,
+SUPPLY_PMOS = [(BYPASS, ["vbp", "vbpd"], "boostn", "p"),
+               (PULL_UP, ["vdd", "vbp"], "en", "phv"),
+               DUMMY, BIAS_COPY, BIAS_COPY, REFERENCE, BIAS_COPY, BIAS_COPY, DUMMY,
                (CASCODE, ["vx", "vout"], "vgr", "p"),
-               (BYPASS, ["vbp", "vbpd"], "boostn", "p"),
                (LATCH_P, ["vdd", "boostn"], "boost", "p"),
                (ARM, ["vdd", "boost"], "en", "phv"),
-               (PULL_UP, ["vdd", "vbp"], "en", "phv"),
                (SUPPLY_OFF, ["vdd", "vsd"], "enb", "phv")] + \
               [(SUPPLY_OFF, ["vdd", "vsf"], "enb", "phv")] * 4
 
@@ -105,12 +107,13 @@ buf.tracks(TRACKS, CHANNEL_Y)
 STACK_Y = CHANNEL_Y + len(TRACKS) * 0.6 + 1.5
 
 # ------------------------------------------------------------------------------
-# Device row: NMOS in a substrate tie ring, then three n-wells hung from its top
+# Device row, hung from its top: NMOS in a substrate tie ring, then the filter's,
+# the supply's and the follower's n-wells
 # ------------------------------------------------------------------------------
-nmos_right = buf.nmos_row(NMOS, TIE_Y, COLUMN_GAP, 3.0)
-supply_right = buf.well_row(SUPPLY_PMOS, nmos_right + WELL_SPACE, "vdd", WELL_GAP, top=ROW_TOP)
-filter_right = buf.well_row(FILTER_PMOS, supply_right + WELL_SPACE, "vbpd", WELL_GAP, top=ROW_TOP)
-buf.well_row(FOLLOWER_PMOS, filter_right + WELL_SPACE, FOLLOWER_WELL, WELL_GAP, top=ROW_TOP)
+nmos_right = buf.nmos_row(NMOS, TIE_Y, COLUMN_GAP, 3.0, top=ROW_TOP)
+filter_right = buf.well_row(FILTER_PMOS, nmos_right + WELL_SPACE, "vbpd", WELL_GAP, top=ROW_TOP)
+supply_right = buf.well_row(SUPPLY_PMOS, filter_right + WELL_SPACE, "vdd", WELL_GAP, top=ROW_TOP)
+buf.well_row(FOLLOWER_PMOS, supply_right + WELL_SPACE, FOLLOWER_WELL, WELL_GAP, top=ROW_TOP)
 
 # ------------------------------------------------------------------------------
 # MIM row: C_f on a vdd plate, C_b and C_mil on a boost plate, C_bn on vss
@@ -146,6 +149,7 @@ def top_plate(net, sheet, near):
     buf.square(TOPVIA1, xs, STACK_Y, 0.42)
     buf.box(TOPMETAL1, xs - 1.0, STACK_Y - 1.0, xs + 1.0, mim_y + 2.0)
     buf.lane(net, xs, STACK_Y)
+    return xs
 
 
 def bottom_plate(net, near):
@@ -157,10 +161,20 @@ def bottom_plate(net, near):
 
 top_plate("vbp", cf2, cf2[0] + 40.0)
 bottom_plate("vdd", cf1[0] + 20.0)
-top_plate("vdd", cb, cb[0] + 10.0)
+cb_vdd = top_plate("vdd", cb, cb[0] + 10.0)
 bottom_plate("boost", cb[0] + 30.0)
 top_plate("boostn", cmil, cmil[0] + 20.0)
 bottom_plate("vss", cbn[0] + 15.0)
+
+# The boost plate lies over an n-well on vdd. Over the substrate its 52 fF to
+# vss slowed the release of the start-up bypass, and vout settled 105 us later
+# at slow_cold and 1.08 V.
+boost_left, boost_right = cb[2] - CB_UNIT - 2.6, cmil[2] + 2.6
+tie_y = mim_y - 1.8
+buf.box(NWELL, boost_left, tie_y - 0.6, boost_right, mim_y + CB_UNIT + 2.6)
+buf.tie(boost_left + 0.6, tie_y, boost_right - 0.6, tie_y + 0.5, substrate=False)
+buf.box(METAL1, cb_vdd - 0.4, STACK_Y - 0.4, cb_vdd + 0.4, tie_y + 0.5)
+buf.square(VIA1, cb_vdd, STACK_Y, 0.19)
 
 # ------------------------------------------------------------------------------
 # Tracks, ports and inner names
