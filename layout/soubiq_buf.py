@@ -82,10 +82,10 @@ PORTS  = ["vdd", "vss", "vcm", "vo", "vout", "en", "enb"]
 NAMED  = ["boost", "boostn", "nd", "rel", "vbp", "vbpd", "vgr", "vx", "vsf", "vsd", "nbot"]
 
 # Every fF from a net that follows vdd to vo or vout costs supply rejection at
-# 100 kHz, so vout runs lowest, where only lanes inside its span cross it, and
-# vo above it spans the follower alone, to its port at the right edge. The
-# cascode node vx lies between quiet tracks, and the mirror gate vbp between
-# vsf and vdd, which both follow vdd as it must.
+# 100 kHz. vout therefore runs lowest, where only the lanes inside its span
+# cross it, and vo above it spans the follower alone, to its port at the right
+# edge. The cascode node vx lies between quiet tracks. The mirror gate vbp,
+# which must follow vdd, lies between vsf and vdd.
 TRACKS = ["vout", "vo", "vss", "nd", "nbot", "rel", "vx", "br5", "mb5", "vcm", "enb",
           "boost", "en", "boostn", "vgr", "vbpd", "vsd", "vsf", "vbp", "vdd"]
 RIGHT_PORTS = ["vo"]
@@ -170,10 +170,10 @@ bottom_plate("vss", cbn[0] + 15.0)
 # vss slowed the release of the start-up bypass, and vout settled 105 us later
 # at slow_cold and 1.08 V.
 boost_left, boost_right = cb[2] - CB_UNIT - 2.6, cmil[2] + 2.6
-tie_y = mim_y - 1.8
-buf.box(NWELL, boost_left, tie_y - 0.6, boost_right, mim_y + CB_UNIT + 2.6)
-buf.tie(boost_left + 0.6, tie_y, boost_right - 0.6, tie_y + 0.5, substrate=False)
-buf.box(METAL1, cb_vdd - 0.4, STACK_Y - 0.4, cb_vdd + 0.4, tie_y + 0.5)
+well_tie_y = mim_y - 1.8
+buf.box(NWELL, boost_left, well_tie_y - 0.6, boost_right, mim_y + CB_UNIT + 2.6)
+buf.tie(boost_left + 0.6, well_tie_y, boost_right - 0.6, well_tie_y + 0.5, substrate=False)
+buf.box(METAL1, cb_vdd - 0.4, STACK_Y - 0.4, cb_vdd + 0.4, well_tie_y + 0.5)
 buf.square(VIA1, cb_vdd, STACK_Y, 0.19)
 
 # ------------------------------------------------------------------------------
