@@ -355,6 +355,35 @@ benches at the corner named.
    track now lies between the vdd track and the mirror-gate track, which both
    follow vdd, and only port tracks run to the edge.
 
+5.7 Narrow stacked gates apart from their spine
+   The first buffer failed Gat.b in 24 places, and LVS missed 16 gates on
+   vcm. The shared column drew each gate from the edge of a narrow channel,
+   0.075 um inside the widened contact ends, while the gate spine lies
+   outside those ends. Stacked narrow gates now reach the spine. A single gate
+   is drawn as before, and the other leaves' GDS is unchanged.
+
+5.8 Supply rejection lost in the buffer's first floorplan
+   The first drawn buffer gave psrr of 49.16 dB, 46.79 dB and 49.29 dB at
+   typ, slow_cold and fast_hot in its own configuration, against 52.26 dB,
+   55.42 dB and 53.12 dB with the schematic buffer. Lanes from short wells
+   crossed bare substrate and gave vbp 23.5 fF to vss, vo and vout ran side
+   by side, and nets that follow vdd ran beside vo, vout and vx. The wells now
+   hang from the top of the row, vo leaves at the right edge, and the tracks
+   were reordered, which gives 50.34 dB, 53.32 dB and 50.78 dB. About 14 fF
+   from vbp to vss remains and costs about 2 dB at 10 kHz. A Metal1 strip on
+   vdd under the vbp track, a wider Metal5 plate, a Metal4 sheet under C_f
+   and an n-well under C_f each moved it by less than 2 fF, and its place in
+   Magic's extraction was not found.
+
+5.9 Bypass release slowed by the boost plate
+   With the first drawn buffer the start-up bench at slow_cold and 1.08 V
+   settled vout after 4641 us, against 4492 us with the schematic buffer. The
+   boost plate's 52 fF of Metal5 to the substrate, and long lanes from short
+   NMOS columns, slowed the release of the bypass, and removing that one
+   capacitance from the netlist gave back 105 us. The plate now lies over an
+   n-well on vdd and the NMOS row hangs from its top, and the same bench gives
+   4490 us.
+
 6 Model
 -------
 

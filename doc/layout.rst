@@ -447,7 +447,59 @@ Only Metal1 and Metal2 are used, so the level above can route over it. The
 block holds no N+ outside its n-well, so the project's LU.b script has
 nothing to judge there and says so (``--pmos-only``).
 
-12 Verification of the new leaves
+12 Output buffer
+---------------
+
+The output buffer, soubiq_buf, is drawn by ``layout/soubiq_buf.py`` into
+build/gds/soubiq_buf.gds. It measures 234.9 um by 129.2 um (30,364 um2,
+soubiq_buf.area_um2 of ``signoff run signoff/soubiq_buf.toml``), of which
+10,470 um2 is MIM in five cap_cmim units. Its bands are listed below from the
+bottom up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Device row, -1.2 um to 53.5 um
+     - NMOS row in a substrate tie ring, then the n-wells of the mirror-gate
+       filter (vbpd), of the bias and switches (vdd) and of the follower
+       (vout)
+   * - Channel, 54.8 um to 66.7 um
+     - 20 Metal3 tracks, one a net, with the ports at the edges
+   * - Via band, 68.3 um
+     - via stacks from Metal2 to TopMetal1 for the MIM plates
+   * - MIM row, 70.8 um to 128.0 um
+     - C_f (xcf1, xcf2) on a vdd plate, C_b (xcb) and the latch capacitor
+       (xcmil) on a boost plate, xcbn on a vss plate
+
+Every MOS is a column with a vertical channel, as in the other leaves, and
+every column hangs from the top of its row so that the lanes to the channel
+are short. The stacks of ten (xmb2a to xmb2j and xbrl2a to xbrl2j) each stand
+as two columns of five that meet on a track, which keeps the row 52 um tall.
+The follower xmf is eight columns of 5 um by 1 um in an n-well of its own,
+tied to vout and 3 um from the next well. xmr and xmb share a well on vbpd,
+and every other PMOS stands in the vdd well.
+
+The four bias copies stand two on each side of their reference (xmda, xmdb)
+in one row between dummy stacks whose terminals are all on vdd. Each copy and
+the reference is one column of two 0.6 um by 10 um devices with its source at
+the bottom, so every stack of the row is drawn the same way round. xbyp and
+xpu, the other devices on vbp, stand at the left end of the vdd well next to
+the filter's well, which keeps vbp short.
+
+Any coupling from a net that follows vdd onto vo or vout costs supply
+rejection. vout therefore runs on the lowest track, where only the lanes
+inside its span cross it, and vo runs on the next track over the follower
+alone to its port at the right edge. The cascode node vx lies between quiet
+tracks, and vbp between vsf and vdd. The boost plate lies over an n-well on
+vdd, because over the substrate its 52 fF to vss slowed the release of the
+start-up bypass (SOUBIQ design failures, section 5.9).
+
+The ports are labelled on Metal3 in the top cell. vo ends at the right edge,
+and vout, vss, vcm, enb, en and vdd end at the left edge, from the bottom up.
+
+13 Verification of the new leaves
 ---------------------------------
 
 Each new leaf has a configuration of its own, which judges DRC with the kit's
@@ -482,11 +534,22 @@ schematics. The figures below come from ``signoff run`` on each.
      - 7.7
      - 2.2
      - 28.6
+   * - soubiq_buf
+     - psrr (dB, at least 40)
+     - 50.34
+     - 53.32
+     - 50.78
 
 Every configuration reports no DRC error and an LVS match. Extraction gives
-1,270 fF of wiring capacitance in soubiq_reg, 16.7 fF in soubiq_start and
-27.0 pF in soubiq_dec. The planted fault of soubiq_reg straps Rz's n-well to
+1,270 fF of wiring capacitance in soubiq_reg, 16.7 fF in soubiq_start,
+27.0 pF in soubiq_dec and 557 fF in soubiq_buf. The buffer's row comes from
+the whole circuit with the extracted buffer, the other blocks as schematics
+and the 2 pF ADC input on vout. The same bench with the schematic buffer
+reads 52.26 dB, 55.42 dB and 53.12 dB, and about 14 fF from vbp to vss in the
+extraction accounts for most of the difference. The planted fault of soubiq_reg straps Rz's n-well to
 vss. LVS does not compare resistor bodies, so the psrr row catches it
 (33.1 dB to 34.1 dB). The planted fault of soubiq_dec leaves the gate strap of
-one row pair out, and LVS finds 101 devices against 1 on that net. ``make
+one row pair out, and LVS finds 101 devices against 1 on that net. The
+planted fault of soubiq_buf ties the follower's n-well to vdd, and LVS finds
+the follower's body on vdd where the schematic has vout. ``make
 rules`` reports no LU.b and no wide-space violation on any drawn leaf.
