@@ -3,15 +3,18 @@
 * ------------------------------------------------------------------------------
 
 .subckt soubiq_start vdd vss vrep vreg gate vcm en
-* vdd and vrep are not used by this circuit and are kept for the block's ports.
+* vdd and vcm are not used by this circuit and are kept for the block's ports.
 
 * ------------------------------------------------------------------------------
 * Gate pull-down
 * ------------------------------------------------------------------------------
-* The source is on vreg rather than vss. While the rail is low, vcm turns the
-* device on, and once the rail passes vcm its VGS goes negative, which holds the
-* released leakage to a few pA at fast_hot.
-xkick  gate   vcm    kick  vss  sg13_lv_nmos  w=2u    l=10u    ng=1  ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ 16 x the unit NMOS W/L, about 0.17 uA at VGS = vcm, L=10u table
+* The gate is on vrep and the source on vreg, so the device conducts whenever
+* the rail sits a threshold below VREP. The control current holds VREP up in
+* every DC solution, so a dead rail is never one, and no chain through vcm and
+* the amplifier's tail has to wake first. Regulated, VGS is zero or a little
+* negative, and the thick gate then leaks femtoamperes where a thin one leaks
+* 0.16 nA at fast_hot.
+xkick  gate   vrep   kick  vss  sg13_hv_nmos  w=0.6u  l=1u     ng=1  ad=0.18p  as=0.18p  pd=1.8u  ps=1.8u   $ 37 nA to 0.33 uA at VGS = VREP with vreg at vss, under 0.01 pA at VGS = 0
 
 * The switch opens the kick path while en is low, so that the kick cannot
 * fight the pull-up on the pass gate. It sits on the source side, away from the

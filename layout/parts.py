@@ -197,12 +197,12 @@ class Drawing:
     # --------------------------------------------------------------------------
     # Ties
     # --------------------------------------------------------------------------
-    def nmos_row(self, columns, tie_y, gap, spare, spare_after=()):
+    def nmos_row(self, columns, tie_y, gap, spare, spare_after=(), tie_left=1.75):
         """Columns from x = 0 with a substrate tie between every two and a tie
         ring round them, spare room after the gates named in spare_after and at
         the right end. Returns the ring's right edge."""
         x = 0.0
-        tie_x = [x - 1.75]
+        tie_x = [x - tie_left]
         for (w, l), nodes, gate, kind in columns:
             right, _ = self.column(x, w, l, nodes, gate, kind)
             tie_x.append(right + 0.45)

@@ -7,14 +7,14 @@ from parts import Drawing
 # ------------------------------------------------------------------------------
 # Netlist values, (w, l) in um
 # ------------------------------------------------------------------------------
-KICK     = (2.0, 10.0)    # xkick, sg13_lv_nmos
+KICK     = (0.6, 1.0)     # xkick, sg13_hv_nmos
 KICK_OFF = (0.6, 0.45)    # xkoff, sg13_hv_nmos
 
 # Columns, left to right: (w, l), nodes bottom up, gate, kind
-COLUMNS = [(KICK, ["kick", "gate"], "vcm", "n"),
+COLUMNS = [(KICK, ["kick", "gate"], "vrep", "nhv"),
            (KICK_OFF, ["vreg", "kick"], "en", "nhv")]
 
-# vdd and vrep reach no device and are kept as ports
+# vdd and vcm reach no device and are kept as ports
 PORTS  = ["vdd", "vss", "vrep", "vreg", "gate", "vcm", "en"]
 NAMED  = ["kick"]
 TRACKS = ["vss", "vdd", "vrep", "en", "vreg", "vcm", "kick", "gate"]
@@ -22,9 +22,11 @@ TRACKS = ["vss", "vdd", "vrep", "en", "vreg", "vcm", "kick", "gate"]
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
+# The outline and the port tracks stay where the earlier 10 um kick put them,
+# so the top level places the cell unchanged.
 COLUMN_GAP = 2.3        # lane edge to the next column, with a substrate tie between
-SPARE      = 6.0        # room for a larger kick or switch
-ROW_TOP    = KICK[1] + 0.68
+SPARE      = 7.4        # room for a larger kick or switch
+ROW_TOP    = 10.68
 TIE_Y      = ROW_TOP + 0.7
 CHANNEL_Y  = ROW_TOP + 2.5
 
@@ -34,7 +36,8 @@ start.tracks(TRACKS, CHANNEL_Y)
 # ------------------------------------------------------------------------------
 # Devices in a ring of substrate ties
 # ------------------------------------------------------------------------------
-start.nmos_row(COLUMNS, TIE_Y, COLUMN_GAP, SPARE)
+# The left tie stands further out, because a thick-gate column comes first (TGO.b)
+start.nmos_row(COLUMNS, TIE_Y, COLUMN_GAP, SPARE, tie_left=1.85)
 
 # ------------------------------------------------------------------------------
 # Tracks, ports and inner names
