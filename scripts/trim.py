@@ -26,6 +26,8 @@ TARGET_HZ = 6490.0
 RESET_CODE = 16
 END_CODES = (0, 31)
 POINT = ["vrep", "vreg", "vcm", "gate"]
+TRIM_SUPPLY = 1.20
+GATE_MARGIN = 0.2
 
 # The search resets the circuit at every step, and one of its operating points
 # now and then settles in the dead state (ff at 27 C without a shunt, ss at
@@ -68,14 +70,53 @@ def code_found(log):
     return int(code)
 
 
+def trials(log):
+    """Codes that the search simulated, in the order of the log."""
+    codes = []
+    for line in log.splitlines():
+        if line.startswith("search "):
+            fields = line.split()
+            try:
+                code = float(fields[1])
+            except (IndexError, ValueError):
+                raise MeasureError(f"unreadable search line: {line.strip()}") from None
+            if code != int(code) or not 0 <= code <= 31:
+                raise MeasureError(f"the search tried code {code:g}")
+            codes.append(int(code))
+    if not codes:
+        raise MeasureError("the search printed no trial")
+    return codes
+
+
+def check_point(folder, name, supply):
+    """The regulated state at one operating point, pass gate included.
+
+    A dead rail leaves the pass gate at the supply, and the regulated gate
+    sits at least 0.3 V below it at every corner.
+    """
+    point = read_point(folder / name, POINT)
+    try:
+        analysis.check_working(point)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    if supply - point["gate"] < GATE_MARGIN:
+        raise MeasureError(f"{name}: the pass gate is {point['gate'] * 1e3:.0f} mV, "
+                           f"within {GATE_MARGIN * 1e3:.0f} mV of the {supply:g} V supply")
+
+
 def bandpass(folder, name):
     freq, (h,) = complex_pairs(read(folder / name, 3))
     return analysis.bandpass(freq, h)
 
 
-def figures(folder, log):
-    for name in ("op_trim.dat", "op_hold.dat"):
-        analysis.check_working(read_point(folder / name, POINT))
+def figures(folder, log, supply=1.20):
+    """Figures of one run. supply is the corner's own, where the code is held."""
+    for code in sorted(set(trials(log))):
+        check_point(folder, f"op_trial{code}", TRIM_SUPPLY)
+    check_point(folder, "op_trim.dat", TRIM_SUPPLY)
+    check_point(folder, "op_hold.dat", supply)
+    for end in (END_CODES[0], RESET_CODE, END_CODES[1]):
+        check_point(folder, f"op_code{end}", supply)
     code = code_found(log)
     f_trim = bandpass(folder, "trim.dat")[0]
     f_hold = bandpass(folder, "hold.dat")[0]
@@ -107,7 +148,7 @@ def main():
         for shunt in (False, True):
             log = kit.run(deck(env, shunt), folder, name="trim")
             try:
-                result = figures(folder, log) | {"shunt": int(shunt)}
+                result = figures(folder, log, float(env["SIGNOFF_VDD"])) | {"shunt": int(shunt)}
                 break
             except MeasureError as error:
                 if shunt:

@@ -86,9 +86,10 @@ def written_run(folder, f_trim=6500.0, f_hold=6600.0, ends=(7500.0, 6500.0, 5650
     bandpass_table(folder / "hold.dat", f_hold)
     for code, f0 in zip((0, 16, 31), ends):
         bandpass_table(folder / f"code{code}", f0, q=1.0 if code == 0 else 1.1)
-    point_table(folder / "op_trim.dat")
-    point_table(folder / "op_hold.dat")
-    return "search 16 6500\ntrim_code = 17\n"
+    for name in ("op_trim.dat", "op_hold.dat", "op_trial16", "op_trial24", "op_trial20",
+                 "op_code0", "op_code16", "op_code31"):
+        point_table(folder / name)
+    return "search 16 6500\nsearch 24 6300\nsearch 20 6420\ntrim_code = 17\n"
 
 
 def test_figures_known_answer(tmp_path):
@@ -120,6 +121,49 @@ def test_figures_on_a_dead_rail_fail(tmp_path):
     point_table(tmp_path / "op_hold.dat", vrep=0.035, vreg=0.0)
     with pytest.raises(MeasureError):
         trim.figures(tmp_path, log)
+
+
+@pytest.mark.parametrize("name", ["op_trial16", "op_trial20", "op_code0", "op_code16", "op_code31"])
+def test_figures_with_a_dead_trial_or_end_code_fail(tmp_path, name):
+    log = written_run(tmp_path)
+    point_table(tmp_path / name, vrep=0.0105, vreg=0.0001, vcm=0.0003, gate=1.05)
+    with pytest.raises(MeasureError, match=name):
+        trim.figures(tmp_path, log)
+
+
+@pytest.mark.parametrize("name", ["op_trial24", "op_code31"])
+def test_figures_with_the_pass_gate_at_the_supply_fail(tmp_path, name):
+    log = written_run(tmp_path)
+    point_table(tmp_path / name, gate=1.19)
+    with pytest.raises(MeasureError, match="pass gate"):
+        trim.figures(tmp_path, log)
+
+
+def test_figures_take_the_corner_supply_for_the_held_points(tmp_path):
+    log = written_run(tmp_path)
+    for name in ("op_hold.dat", "op_code0", "op_code16", "op_code31"):
+        point_table(tmp_path / name, gate=1.0)
+    trim.figures(tmp_path, log, supply=1.32)
+    with pytest.raises(MeasureError, match="pass gate"):
+        trim.figures(tmp_path, log, supply=1.08)
+
+
+def test_figures_without_a_trial_point_fail(tmp_path):
+    log = written_run(tmp_path)
+    (tmp_path / "op_trial20").unlink()
+    with pytest.raises(MeasureError):
+        trim.figures(tmp_path, log)
+
+
+@pytest.mark.parametrize("log", ["trim_code = 17\n", "search x 6500\ntrim_code = 17\n",
+                                 "search 40 6500\ntrim_code = 17\n"])
+def test_trials_without_a_readable_search_fail(log):
+    with pytest.raises(MeasureError):
+        trim.trials(log)
+
+
+def test_trials_known_answer():
+    assert trim.trials("search 16 6500\nsearch 8 7000\nsearch 12 6800\n") == [16, 8, 12]
 
 
 def test_figures_with_a_missing_table_fail(tmp_path):

@@ -43,6 +43,7 @@ while bit > 0.5
   reset
   option temp = 27
   op
+  wrdata op_trial$&trial v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
   ac dec 200 2k 20k
   let gain = mag(v(vout))
   let slope = deriv(gain)
@@ -62,6 +63,7 @@ while candidate <= code + 1.5
     reset
     option temp = 27
     op
+    wrdata op_trial$&candidate v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
     ac dec 200 2k 20k
     let gain = mag(v(vout))
     let slope = deriv(gain)
@@ -104,6 +106,7 @@ foreach end 0 16 31
   reset
   option temp = @TEMP@
   op
+  wrdata op_code$end v(ictl) v(xbench.xdut.vreg) v(vcm) v(xbench.xdut.gate)
   ac dec 200 1k 40k
   wrdata code$end real(v(vout)) imag(v(vout))
 end
