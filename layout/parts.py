@@ -214,13 +214,13 @@ class Drawing:
     # --------------------------------------------------------------------------
     # Ties
     # --------------------------------------------------------------------------
-    def nmos_row(self, columns, tie_y, gap, spare, spare_after=(), top=None):
+    def nmos_row(self, columns, tie_y, gap, spare, spare_after=(), top=None, tie_left=1.75):
         """Columns from x = 0 with a substrate tie between every two and a tie
         ring round them, spare room after the gates named in spare_after and at
         the right end. The columns stand on y = 0, or hang from y = top when it
         is given. Returns the ring's right edge."""
         x = 0.0
-        tie_x = [x - 1.75]
+        tie_x = [x - tie_left]
         for (w, l), nodes, gate, kind in columns:
             y = 0.0 if top is None else top - stack_height(w, l, nodes)
             right, _ = self.column(x, w, l, nodes, gate, kind, y=y)
