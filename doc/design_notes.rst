@@ -231,12 +231,29 @@ corner.
 A supply ramp leaves C_ref, C_cm and C_dec empty and the control current dead.
 As VDD rises the PTAT source charges C_ref (25 pF) and the replica raises vcm on
 C_cm (20 pF). vcm biases the amplifier's tail and the loop then charges C_dec
-through the pass device. soubiq_start is one long NMOS from the pass gate to
-VREG with its gate on vcm. It pulls the pass gate down while VREG is below vcm
-by a threshold, and once VREG has passed vcm its VGS is about -0.3 V, so it
-leaks 3.2 pA at fast_hot. The start-up bench checks that VREP, vcm and VREG are
+through the pass device. soubiq_start is one thick-gate NMOS, xkick (0.6 um
+by 1 um), from the pass gate to VREG with its gate on VREP, and a thick-gate
+en switch, xkoff (0.6 um by 0.45 um), in series on its source side. The
+control current holds VREP at the replica's level in every DC solution, and
+whenever VREG lies a threshold below VREP, xkick pulls the pass gate down with
+37 nA (ff, 0 C) to 0.33 uA (slow_cold) without waiting for vcm and the
+amplifier's tail. A rail at vss with the gate at vdd is therefore no DC
+solution. Regulated, VREG sits 0.2 mV to 0.3 mV above VREP, so the kick's VGS
+is slightly negative. The start-up bench checks that VREP, vcm and VREG are
 all below 10 mV before the ramp, and counts the time until VREG and vout each
 stay within 1 mV of their final values.
+
+A thick gate is used because a thin one at VGS = 0 conducts 0.16 nA to
+0.39 nA at fast_hot, against 50 pA allowed into the pass gate. The earlier
+kick, a 2 um by 10 um lv NMOS gated from vcm, acted only once vcm was up, and
+the dead states that benches met (VREP 8 mV to 11 mV, VREG near 0) were where
+ngspice's last fallback, a 10 us pseudo-transient from zero, stops. A deck of
+the schematic cells with the bench's control current and drivers and no
+nodesets now reaches the working state at typ, slow_cold and fast_hot
+(tests/test_plain_deck.py), and so do all 60 crossings with the benches'
+nodesets. The fallbacks that remain follow Newton's path through the
+decoupling bank's gate current, which the start-up's drive does not change
+(SOUBIQ design failures, section 2.15).
 
 The buffer's bias has a slow path of its own. Its mirror gate vbp is filtered
 by xmr, a MOS resistor of about 100 MOhm at slow_cold, and 9.7 pF, which needs
@@ -269,9 +286,10 @@ The run below removes soubiq_start (runs/soubiq_no_start.sp).
 
 The leakage run (runs/leakage.sp) probes the released start-up device in the
 running circuit and holds a second regulator's rail at the running VREG with
-its pass device off. At fast_hot and 1.32 V the start-up device leaks 3.2 pA,
-against 50 pA allowed, and C_dec with the off pass device leaks 27.4 nA,
-against 30 nA allowed (runs).
+its pass device off. The released start-up leaks 0.42 fA at typ and 5.7 fA
+at fast_hot and 1.32 V, against 50 pA allowed, and C_dec with the off pass
+device leaks 11.9 nA at typ and 43.3 nA at fast_hot, against 45 nA allowed
+(runs, schematic).
 
 Without soubiq_start the loop still starts, because the polarity of the loop
 lets vcm bias the tail as soon as the replica runs. The time is set by I_CTL

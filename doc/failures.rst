@@ -159,6 +159,30 @@ benches at the corner named.
    one column a device until its start-up also acts in DC, so that the dead
    state is no DC solution.
 
+2.14 Thin-gate start-up gated from VREP
+   Moving the kick's gate from vcm to VREP on the 2 um by 10 um lv NMOS left
+   its VGS at zero once regulated, where a thin gate conducts 0.39 nA at
+   fast_hot (0.16 nA at 0.15 um by 10 um, device runs at VDS = 0.5 V),
+   against 50 pA allowed into the pass gate. On the common-centroid regulator
+   the nominal ac deck at slow_cold also ended in the transient fallback (VREP
+   7.7 mV). The kick is now a thick-gate NMOS of 0.6 um by 1 um, which
+   conducts under 0.01 pA at VGS = 0 and 37 nA to 0.33 uA at VGS = VREP.
+
+2.15 Start-up drive against the fallbacks of the operating point
+   The common-centroid regulator was tried again with the kick gated from
+   VREP. Op-only runs of its 31 ac decks at slow_cold ended in ngspice's
+   transient fallback 10 times with the kick gated from vcm, 10 times with a
+   0.3 um by 2 um thick-gate kick on VREP, 13 times with the kick as built, 8
+   times with the kick's gate on vss, and 2 times with soubiq_start removed
+   (8 and 11 with other Newton settings). With soubiq_dec removed, or replaced
+   by 100 MOhm, none did. A DC sweep of the supply at ss, wcs and 0 C failed
+   from 0.35 V to 0.69 V with either start-up and converged at 0.45 V once the
+   bank was removed. The fallbacks follow Newton's path through the bank's
+   gate current, not a dead DC solution, so the start-up is kept for its DC
+   action and the regulator keeps one column a device. With the drawn buffer
+   as well, 6 of 30 samples of the ac and psrr decks ended in the fallback
+   (VREP 8.7 mV).
+
 3 Buffer
 --------
 

@@ -421,10 +421,12 @@ floorplan.
 -----------
 
 The start-up, soubiq_start, is drawn by ``layout/soubiq_start.py`` into
-build/gds/soubiq_start.gds, 17.4 um by 18.9 um (329 um2). The kick NMOS
-(2 um by 10 um) and its thick-oxide switch (0.6 um by 0.45 um) stand as two
-columns in a ring of substrate ties, and eight Metal3 tracks run above them.
-vdd and vrep reach no device and are port stubs.
+build/gds/soubiq_start.gds, 17.4 um by 18.9 um (329 um2). The thick-gate
+kick (0.6 um by 1 um) and its thick-gate switch (0.6 um by 0.45 um) stand as
+two columns in a ring of substrate ties, and eight Metal3 tracks run above
+them. The outline and the port tracks are where the earlier 10 um kick placed
+them, and the left tie stands 1.85 um out for TGO.b. vdd and vcm reach no
+device and are port stubs. The extraction holds 14.8 fF of wiring.
 
 11 Decoupling bank
 ------------------
