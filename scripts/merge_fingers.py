@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # merge_fingers.py   parallel extracted fingers back into multi-finger devices
 # ------------------------------------------------------------------------------
-"""python3 scripts/merge_fingers.py INPUT OUTPUT [--max-fingers 100]
+"""python3 scripts/merge_fingers.py INPUT OUTPUT [--max-fingers 100] [--names FILE ...]
 
 Reads a flat netlist from signoff extract, in which Magic writes every finger
 as its own device, and writes it again with parallel fingers merged into
@@ -10,8 +10,13 @@ devices of at most --max-fingers fingers. Fingers are parallel when they share
 model, drain, gate, source, bulk, l, finger width and every other parameter,
 with drain and source taken in either order. A merged device gets w as the
 total width, ng as the finger count and the sums of ad, as, pd and ps. Every
-line that is no device (wiring capacitors, .subckt, .ends, comments) is
-written as it was.
+line that is no device (wiring capacitors, .subckt, .ends, comments) and every
+MIM or rhigh device is written as it was.
+
+With --names, the schematic files that define the netlist's cell, a flat net
+name that signoff made from a schematic path (xreg_diode for xreg/diode) gets
+that path back with dots (xreg.diode), so that a deck reaches it by the name
+that it has in the schematic's hierarchy.
 """
 
 import argparse
@@ -20,6 +25,7 @@ import sys
 from pathlib import Path
 
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+PASSIVES = {"cap_cmim", "rhigh"}
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -43,7 +49,11 @@ def value(text, where):
 
 
 def is_device(line):
-    return line[:1].lower() in ("x", "m")
+    """A MOS line to merge; MIM and rhigh lines are kept as they are."""
+    if line[:1].lower() not in ("x", "m"):
+        return False
+    words = [word.lower() for word in line.split() if "=" not in word]
+    return not PASSIVES.intersection(words[1:])
 
 
 def parse_device(line, where):
@@ -179,6 +189,64 @@ def merge(text, max_fingers=100):
 
 
 # ------------------------------------------------------------------------------
+# Schematic names
+# ------------------------------------------------------------------------------
+
+def subcircuits(texts):
+    """Instances of other subcircuits in every .subckt, as {cell: {instance: cell}}."""
+    bodies = {}
+    for text in texts:
+        cell = None
+        for number, line in logical_lines(text):
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                if len(words) < 2:
+                    raise MergeError(f"line {number}: .subckt without a name")
+                cell = words[1]
+                bodies[cell] = []
+            elif head == ".ends":
+                cell = None
+            elif cell is not None and head.startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                if nodes:
+                    bodies[cell].append((words[0], nodes[-1]))
+    return {cell: {name: model for name, model in body if model in bodies}
+            for cell, body in bodies.items()}
+
+
+def schematic_name(flat, cell, cells):
+    """xa_xb_n as xa.xb.n where xa is an instance in cell and xb one in xa's cell."""
+    for instance, child in cells.get(cell, {}).items():
+        prefix = instance + "_"
+        if flat.lower().startswith(prefix.lower()) and len(flat) > len(prefix):
+            return flat[:len(instance)] + "." + schematic_name(flat[len(prefix):], child, cells)
+    return flat
+
+
+def rename(text, cells):
+    """Netlist text with the nets of its .subckt renamed to their schematic paths."""
+    lines = text.splitlines()
+    tops = [line.split()[1] for line in lines if line.lower().startswith(".subckt ")]
+    if len(tops) != 1:
+        raise MergeError(f"the netlist holds {len(tops)} .subckt lines, not one")
+    if tops[0] not in cells:
+        raise MergeError(f"the schematic files hold no .subckt {tops[0]}")
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            out.append(line)
+            continue
+        names = [schematic_name(word, tops[0], cells) if "=" not in word else word
+                 for word in words[1:]]
+        out.append(" ".join([words[0]] + names))
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -187,13 +255,18 @@ def main(argv=None):
     parser.add_argument("input")
     parser.add_argument("output")
     parser.add_argument("--max-fingers", type=int, default=100)
+    parser.add_argument("--names", nargs="+", type=Path, default=[],
+                        help="schematic files whose hierarchy names the flat nets")
     args = parser.parse_args(argv)
 
     source = Path(args.input)
     try:
-        if not source.is_file():
-            raise MergeError(f"{source}: no such file")
+        for path in [source] + args.names:
+            if not path.is_file():
+                raise MergeError(f"{path}: no such file")
         text, (fingers, devices) = merge(source.read_text(), args.max_fingers)
+        if args.names:
+            text = rename(text, subcircuits(path.read_text() for path in args.names))
     except MergeError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

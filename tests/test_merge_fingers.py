@@ -78,9 +78,73 @@ def test_continuation_lines_are_joined():
     assert counts == (2, 1)
 
 
+def test_mim_and_rhigh_lines_are_kept():
+    text = ("X0 d g s b sg13_lv_pmos w=1u l=1u\nX1 top bot cap_cmim l=8.44u w=8.44u\n"
+            "X2 a b vdd rhigh w=0.5u l=527u\nX3 d g s b sg13_lv_pmos w=1u l=1u")
+    merged, counts = merge_fingers.merge(text)
+    assert counts == (2, 1)
+    assert "X1 top bot cap_cmim l=8.44u w=8.44u" in merged.splitlines()
+    assert "X2 a b vdd rhigh w=0.5u l=527u" in merged.splitlines()
+
+
+HIERARCHY = """.subckt top a b
+xcore a n core
+xreg n b reg
+.ends top
+.subckt core a n
+xunit a n inv
+x1 a n m n sg13_lv_nmos w=1u l=1u
+.ends core
+.subckt inv in out
+x2 in out n1 n1 sg13_lv_nmos w=1u l=1u
+.ends inv
+.subckt reg a b
+x3 a b diode diode sg13_lv_nmos w=1u l=1u
+.ends reg
+"""
+
+
+def test_flat_names_get_their_schematic_paths():
+    cells = merge_fingers.subcircuits([HIERARCHY])
+    assert cells["top"] == {"xcore": "core", "xreg": "reg"}
+    assert cells["core"] == {"xunit": "inv"}
+    netlist = (".subckt top a b\nX0 xcore_xunit_n1 xreg_diode xcore_k1_0 b sg13_lv_nmos w=1u l=1u\n"
+               "C0 xreg_diode xcore_m 1e-15\nC1 a_12_34# xmisc_n 1e-15\n.ends top")
+    renamed = merge_fingers.rename(netlist, cells).splitlines()
+    assert renamed[1] == "X0 xcore.xunit.n1 xreg.diode xcore.k1_0 b sg13_lv_nmos w=1u l=1u"
+    assert renamed[2] == "C0 xreg.diode xcore.m 1e-15"
+    assert renamed[3] == "C1 a_12_34# xmisc_n 1e-15"
+
+
+def test_names_option_renames_the_written_netlist(tmp_path):
+    names = tmp_path / "cells.sp"
+    names.write_text(HIERARCHY)
+    source = tmp_path / "flat.spice"
+    source.write_text(".subckt top a b\nX0 xreg_diode a b b sg13_lv_nmos w=1u l=1u\n"
+                      "X1 xreg_diode a b b sg13_lv_nmos w=1u l=1u\n.ends top\n")
+    out = tmp_path / "merged.spice"
+    result = run(source, out, "--names", names)
+    assert result.returncode == 0, result.stderr
+    assert "X0 b a xreg.diode b sg13_lv_nmos w=2u l=1u ng=2" in out.read_text()
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
+
+def test_names_without_the_netlists_cell_fails():
+    cells = merge_fingers.subcircuits([HIERARCHY])
+    with pytest.raises(merge_fingers.MergeError, match="no .subckt other"):
+        merge_fingers.rename(".subckt other a\nC0 a 0 1e-15\n.ends other", cells)
+
+
+def test_missing_names_file_fails(tmp_path):
+    out = tmp_path / "merged.spice"
+    result = run(CASES / "merge_fingers_pair.spice", out, "--names", tmp_path / "absent.sp")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert not out.exists()
+
 
 def test_garbled_number_fails(tmp_path):
     out = tmp_path / "merged.spice"
