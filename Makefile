@@ -8,12 +8,15 @@ JOBS    ?= $(shell nproc)
 BENCHES := ac supply psrr thd noise power loop startup modes chip off wake wake_ictl en_glitch trim trim_sweep model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-DRAWN   := soubiq_core soubiq_reg soubiq_start
+DRAWN   := soubiq_core soubiq_reg soubiq_start soubiq_buf
+LEAVES  := soubiq_core soubiq_reg soubiq_start soubiq_dec soubiq_buf
 CORE    := build/gds/soubiq_core.gds
 DEC_GDS := build/gds/soubiq_dec.gds
 DEC_NET := build/extracted/soubiq_dec.spice
+MACRO   := build/gds/soubiq.gds
+MACRO_NET := build/extracted/soubiq.spice
 
-.PHONY: typ check test signoff results runs model crossings rules layout gds dec gmid deps clean ctl curves
+.PHONY: typ check test signoff results runs model crossings rules layout gds dec macro wires gmid deps clean ctl curves
 
 # ------------------------------------------------------------------------------
 # Typical corner: every bench, results table and five-response plot
@@ -32,7 +35,7 @@ check: test rules signoff
 test: deps
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: gds dec
+signoff: gds dec macro
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -112,26 +115,46 @@ crossings: deps gds dec
 # Layout rules measured by the project's own scripts (LU.b, wide-line space)
 # ------------------------------------------------------------------------------
 # lu_b.py refuses soubiq_dec, which holds no N+ active outside its NWell.
-rules: gds dec
+rules: gds dec macro
 	@status=0; \
-	for leaf in $(DRAWN); do \
-	    $(PYTHON) layout/rules/lu_b.py build/gds/$$leaf.gds --cell $$leaf || status=1; \
-	    $(PYTHON) layout/rules/wide_space.py build/gds/$$leaf.gds --cell $$leaf || status=1; \
+	for cell in $(DRAWN) soubiq; do \
+	    $(PYTHON) layout/rules/lu_b.py build/gds/$$cell.gds --cell $$cell || status=1; \
+	    $(PYTHON) layout/rules/wide_space.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; \
 	$(PYTHON) layout/rules/lu_b.py $(DEC_GDS) --cell soubiq_dec --pmos-only || status=1; \
 	$(PYTHON) layout/rules/wide_space.py $(DEC_GDS) --cell soubiq_dec || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
-# Drawn leaves and the core's plot
+# Drawn leaves, the macro and their plots
 # ------------------------------------------------------------------------------
 gds: deps
 	@for leaf in $(DRAWN); do $(PYTHON) layout/$$leaf.py || exit 1; done
 
-layout: gds dec
+layout: gds dec macro
 	$(PYTHON) layout/plot_layout.py $(CORE) doc/layout_core.png
 	$(PYTHON) layout/plot_layout.py build/gds/soubiq_reg.gds doc/layout_reg.png --cell soubiq_reg
 	$(PYTHON) layout/plot_layout.py $(DEC_GDS) doc/layout_dec.png --cell soubiq_dec
+	$(PYTHON) layout/plot_layout.py $(MACRO) doc/layout_macro.png --cell soubiq
+
+# The macro's GDS and LEF, its LVS view and its merged netlist. The LVS view is
+# cells/soubiq.sp without the wire loads, which only the schematic benches
+# simulate. Its extraction is merged as the bank's is, and its nets get their
+# schematic paths back, which the benches' nodesets name.
+macro: gds dec
+	$(PYTHON) layout/soubiq.py
+	@mkdir -p build/lvs
+	{ for leaf in $(LEAVES); do echo ".include ../../cells/$$leaf.sp"; done; \
+	  sed '/^cw_/d' cells/soubiq.sp; } > build/lvs/soubiq.sp
+	$(SIGNOFF) extract signoff/soubiq_macro.toml soubiq
+	$(PYTHON) scripts/merge_fingers.py $(MACRO_NET) build/extracted/soubiq_merged.spice \
+	    --names $(foreach leaf,soubiq $(LEAVES) soubiq_inv,cells/$(leaf).sp)
+
+# Top-level wire loads for cells/soubiq.sp: the macro's extraction less each leaf's
+wires: macro
+	$(SIGNOFF) extract signoff/soubiq.toml $(LEAVES)
+	$(PYTHON) scripts/wire_loads.py $(MACRO_NET) cells/soubiq.sp \
+	    $(foreach leaf,$(LEAVES),build/extracted/$(leaf).spice) --nets vreg vcm vo
 
 # ------------------------------------------------------------------------------
 # Decoupling bank: layout, Magic's netlist and its merged fingers
