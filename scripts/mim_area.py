@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# mim_area.py   MIM area of the macro's leaves
+# mim_area.py   MIM area of the drawn macro
 # ------------------------------------------------------------------------------
 """python3 scripts/mim_area.py [--root DIR]
 
-Sums the cap_cmim area of every leaf of SOUBIQ. A drawn leaf is measured on
-its GDS (the merged MIM layer of the flattened cell), any other leaf on the
-cap_cmim devices of its schematic. Prints a line a leaf with its source, then
-mim_area_um2 for signoff. Exits non-zero if a file is missing or unreadable.
+Measures the cap_cmim area of the drawn macro on build/gds/soubiq.gds: the
+merged MIM layer of the top cell soubiq with every cell placed in it. Prints a
+line for each placed leaf, then mim_area_um2 of the whole macro for signoff.
+Exits non-zero if the file is missing or unreadable, or holds no cell soubiq
+or no MIM in it.
 """
 
 import argparse
@@ -16,20 +17,9 @@ from pathlib import Path
 
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from device_range import RangeError, logical_lines, micron  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
 MIM = (36, 0)
-
-# leaf: drawn (measured on build/gds/LEAF.gds) or not (cells/LEAF.sp)
-LEAVES = {
-    "soubiq_core":  True,
-    "soubiq_reg":   True,
-    "soubiq_start": True,
-    "soubiq_dec":   True,
-    "soubiq_buf":   False,
-}
+MACRO = "soubiq"
 
 
 class MimError(Exception):
@@ -59,42 +49,19 @@ def layout_area(path, cell_name):
 
 
 # ------------------------------------------------------------------------------
-# Schematic
-# ------------------------------------------------------------------------------
-
-def schematic_area(path):
-    """Sum of w * l over the cap_cmim instances of a SPICE file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MimError(f"{path}: no such file")
-    total = 0.0
-    try:
-        for number, line in logical_lines(path.read_text()):
-            words = line.split()
-            if not any(word.lower() == "cap_cmim" for word in words[1:]):
-                continue
-            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            if "w" not in sizes or "l" not in sizes:
-                raise MimError(f"{path}:{number}: cap_cmim without w and l")
-            total += micron(sizes["w"]) * micron(sizes["l"])
-    except RangeError as error:
-        raise MimError(f"{path}: {error}") from None
-    return total
-
-
-# ------------------------------------------------------------------------------
 # Macro
 # ------------------------------------------------------------------------------
 
 def macro_area(root):
-    """(leaf, source, area) of every leaf, in the order of LEAVES."""
-    rows = []
-    for leaf, drawn in LEAVES.items():
-        if drawn:
-            rows.append((leaf, "layout", layout_area(root / "build" / "gds" / f"{leaf}.gds", leaf)))
-        else:
-            rows.append((leaf, "schematic", schematic_area(root / "cells" / f"{leaf}.sp")))
-    return rows
+    """(cell, area) of each leaf placed in the macro, then the macro's own total."""
+    path = Path(root) / "build" / "gds" / f"{MACRO}.gds"
+    total = layout_area(path, MACRO)
+    if total <= 0:
+        raise MimError(f"{path}: no MIM in cell {MACRO}")
+    library = gdstk.read_gds(str(path))
+    top = {cell.name: cell for cell in library.cells}[MACRO]
+    leaves = sorted({reference.cell.name for reference in top.references})
+    return [(leaf, layout_area(path, leaf)) for leaf in leaves] + [(MACRO, total)]
 
 
 def main():
@@ -109,9 +76,9 @@ def main():
         print(f"mim_area: {error}", file=sys.stderr)
         return 1
 
-    for leaf, source, area in rows:
-        print(f"{leaf:<14} {source:<10} {area:10.0f} um2")
-    print(f"mim_area_um2 = {sum(area for _, _, area in rows):.1f}")
+    for cell, area in rows[:-1]:
+        print(f"{cell:<14} {area:10.0f} um2")
+    print(f"mim_area_um2 = {rows[-1][1]:.1f}")
     return 0
 
 

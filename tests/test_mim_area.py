@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_mim_area.py   MIM area of layouts and schematics
+# test_mim_area.py   MIM area of the drawn macro
 # ------------------------------------------------------------------------------
 import subprocess
 import sys
@@ -11,8 +11,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import mim_area  # noqa: E402
-
-CASE = ROOT / "tests" / "cases" / "mim_schematic.sp"
 
 
 def write_gds(path):
@@ -29,6 +27,22 @@ def write_gds(path):
     library.write_gds(str(path))
 
 
+def write_macro(root, mim=True):
+    """build/gds/soubiq.gds: a 30 x 10 leaf placed twice, one turned, a 5 x 4 leaf once."""
+    wide = gdstk.Cell("soubiq_wide")
+    wide.add(gdstk.rectangle((0, 0), (30, 10), layer=36 if mim else 8, datatype=0))
+    small = gdstk.Cell("soubiq_small")
+    small.add(gdstk.rectangle((0, 0), (5, 4), layer=36 if mim else 8, datatype=0))
+    top = gdstk.Cell("soubiq")
+    top.add(gdstk.Reference(wide, (0, 0)), gdstk.Reference(wide, (100, 0), rotation=1.5707963),
+            gdstk.Reference(small, (0, 50)))
+    top.add(gdstk.rectangle((0, 0), (200, 200), layer=8, datatype=0))
+    (root / "build" / "gds").mkdir(parents=True)
+    library = gdstk.Library()
+    library.add(top, wide, small)
+    library.write_gds(str(root / "build" / "gds" / "soubiq.gds"))
+
+
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -40,25 +54,19 @@ def test_layout_counts_overlap_once_and_reads_children(tmp_path):
     assert mim_area.layout_area(path, "child") == pytest.approx(400.0)
 
 
-def test_schematic_sums_cap_cmim_only():
-    assert mim_area.schematic_area(CASE) == pytest.approx(225.0)
-
-
-def test_macro_takes_drawn_leaves_from_layout(tmp_path, monkeypatch):
-    (tmp_path / "build" / "gds").mkdir(parents=True)
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "plain.sp").write_text(CASE.read_text())
-    monkeypatch.setattr(mim_area, "LEAVES", {"drawn": True, "plain": False})
-
-    child = gdstk.Cell("drawn")
-    child.add(gdstk.rectangle((0, 0), (30, 10), layer=36, datatype=0))
-    library = gdstk.Library()
-    library.add(child)
-    library.write_gds(str(tmp_path / "build" / "gds" / "drawn.gds"))
-
+def test_macro_counts_every_placed_leaf(tmp_path):
+    write_macro(tmp_path)
     rows = mim_area.macro_area(tmp_path)
-    assert rows == [("drawn", "layout", pytest.approx(300.0)),
-                    ("plain", "schematic", pytest.approx(225.0))]
+    assert rows == [("soubiq_small", pytest.approx(20.0)), ("soubiq_wide", pytest.approx(300.0)),
+                    ("soubiq", pytest.approx(620.0))]
+
+
+def test_command_prints_the_macro_total(tmp_path):
+    write_macro(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "mim_area.py"),
+                             "--root", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "mim_area_um2 = 620.0"
 
 
 # ------------------------------------------------------------------------------
@@ -84,22 +92,13 @@ def test_gds_without_the_cell_fails(tmp_path):
         mim_area.layout_area(path, "soubiq_reg")
 
 
-def test_cap_without_length_fails(tmp_path):
-    path = tmp_path / "bad.sp"
-    path.write_text("xc1 a b cap_cmim w=10u\n")
-    with pytest.raises(mim_area.MimError, match="without w and l"):
-        mim_area.schematic_area(path)
+def test_macro_without_mim_fails(tmp_path):
+    write_macro(tmp_path, mim=False)
+    with pytest.raises(mim_area.MimError, match="no MIM"):
+        mim_area.macro_area(tmp_path)
 
 
-def test_garbled_size_fails(tmp_path):
-    path = tmp_path / "bad.sp"
-    path.write_text("xc1 a b cap_cmim w=ten l=10u\n")
-    with pytest.raises(mim_area.MimError):
-        mim_area.schematic_area(path)
-
-
-def test_missing_drawn_leaf_fails_the_command(tmp_path):
-    (tmp_path / "cells").mkdir()
+def test_missing_macro_fails_the_command(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "mim_area.py"),
                              "--root", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
