@@ -9,8 +9,10 @@ xstart vdd vss ictl vreg gate vcm en            soubiq_start
 xdec   vreg vss                                 soubiq_dec
 xbuf   vdd vss vcm vo vout en enb               soubiq_buf
 
-* wire loads between blocks, about 0.1 fF/um
-cw_vreg vreg vss 25f    $ 250 um, regulator to core
-cw_vcm  vcm  vss 20f    $ 200 um, core to regulator and buffer
-cw_vo   vo   vss 8f     $ 80 um, core to buffer
+* Wire loads between blocks, taken from the drawn macro: its extraction less
+* each leaf's own (make wires, extracted layout, capacitance only). The macro's
+* own simulation reads the drawn wires instead, and its LVS view leaves these out.
+cw_vreg vreg vss 52f    $ bank spine, core rail and regulator track on one Metal4 line
+cw_vcm  vcm  vss 74f    $ core to regulator, start-up, buffer and the vcm pin
+cw_vo   vo   vss 21f    $ core to buffer under C2
 .ends
