@@ -143,9 +143,13 @@ class Wiring(Drawing):
         self.box(layer, *shape)
         self.drawn.setdefault(layer, []).append((net, shape))
 
-    def hwire(self, net, y, x0, x1, layer=METAL3, width=WIRE):
-        self.rect(layer, net, min(x0, x1) - width / 2, y - width / 2,
-                  max(x0, x1) + width / 2, y + width / 2)
+    def hwire(self, net, y, x0, x1, layer=METAL3, width=WIRE, edge=None):
+        """Horizontal wire whose ends reach past x0 and x1 by half its width, except
+        an end on the macro's edge."""
+        left, right = min(x0, x1) - width / 2, max(x0, x1) + width / 2
+        if edge is not None:
+            left, right = max(left, 0.0), min(right, edge)
+        self.rect(layer, net, left, y - width / 2, right, y + width / 2)
 
     def vwire(self, net, x, y0, y1, layer=METAL4, width=WIRE):
         self.rect(layer, net, x - width / 2, min(y0, y1) - width / 2,
@@ -374,7 +378,7 @@ top.via("vss", 3, RING / 2, lower_vss)
 # trim bus out to the left edge
 for name in TRIMS:
     x0, _, y = track(core, name)
-    top.hwire(name, y, 0.0, x0 + 0.2)
+    top.hwire(name, y, 0.0, x0 + 0.2, edge=WIDTH)
     top.pin(name, METAL3, 0.0, y - WIRE / 2, 1.0, y + WIRE / 2)
 
 # ------------------------------------------------------------------------------
@@ -433,7 +437,7 @@ for net, pinned in CHANNEL:
     xs = reach[net]
     left = 0.0 if pinned else min(xs)
     right = ends.get(net, max(xs))
-    top.hwire(net, y, left, right)
+    top.hwire(net, y, left, right, edge=WIDTH)
     if pinned:
         top.pin(net, METAL3, 0.0, y - WIRE / 2, 1.0, y + WIRE / 2)
     if net in ("vss", "vdd"):
