@@ -57,12 +57,34 @@ def main():
         axis.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none",
                                            alpha=alpha))
         handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
-    for label in labels:
-        axis.annotate(label.text, label.origin, fontsize=6, ha="center", va="center",
-                      bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none",
-                            "alpha": 0.8})
+    box = {"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8}
+    margin = 2.0
+    if not top.references:
+        for label in labels:
+            axis.annotate(label.text, label.origin, fontsize=6, ha="center", va="center", bbox=box)
+    else:
+        # The macro's pins stand close together on its edges, so their names
+        # are spread outside the outline with a leader to each pin.
+        margin = 0.16 * (right - left)
+        step = 0.018 * (top_edge - bottom)
+        for side, x_text, align in ((left, left - 0.03 * (right - left), "right"),
+                                    (right, right + 0.03 * (right - left), "left")):
+            pins = sorted((label for label in labels if abs(label.origin[0] - side) < 2.0),
+                          key=lambda label: label.origin[1])
+            spread = []
+            for label in pins:
+                spread.append(max(label.origin[1], spread[-1] + step) if spread else label.origin[1])
+            shift = max(0.0, (spread[-1] - top_edge) if spread else 0.0)
+            for label, y_text in zip(pins, spread):
+                axis.annotate(label.text, label.origin, (x_text, y_text - shift), fontsize=6,
+                              ha=align, va="center", bbox=box,
+                              arrowprops={"arrowstyle": "-", "lw": 0.4, "color": "0.3"})
+        for reference in top.references:
+            (x0, y0), (x1, y1) = reference.bounding_box()
+            axis.text((x0 + x1) / 2, (y0 + y1) / 2, reference.cell.name, fontsize=8,
+                      ha="center", va="center", bbox=box)
 
-    axis.set_xlim(left - 2, right + 2)
+    axis.set_xlim(left - margin, right + margin)
     axis.set_ylim(bottom - 2, top_edge + 2)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")
