@@ -31,11 +31,11 @@ X_LEFT = 2 * RING + RING_GAP + CLEAR
 Y_DEC  = RING + CLEAR
 LOWER  = 8.0          # dec top to the middle row, with the vo and vss tracks
 BAND   = 3.0          # leaf to channel
+GAP    = 8.0          # core to buffer, where vo drops to the buffer's track
 
 # Mid channel tracks, bottom up; those marked left end in a pin on the left edge
 CHANNEL = [("vin3", True), ("vin2b", True), ("vin2a", True), ("vin1", True),
-           ("vcm", True), ("ictl", True), ("en", True), ("enb", False),
-           ("vout", False), ("vss", False), ("vdd", False)]
+           ("vcm", True), ("ictl", True), ("en", True), ("enb", False)]
 
 # Left-edge pins below the mid channel, bottom up
 TRIMS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
@@ -80,9 +80,10 @@ def gap(a, b):
 # Leaves
 # ------------------------------------------------------------------------------
 class Leaf:
-    """A leaf's GDS, turned by quarter turns and placed by its outline's lower-left corner."""
+    """A leaf's GDS, turned by quarter turns or mirrored left to right, and placed
+    by its outline's lower-left corner."""
 
-    def __init__(self, name, turns=0):
+    def __init__(self, name, turns=0, mirror=False):
         path = GDS_DIR / f"{name}.gds"
         if not path.is_file():
             raise LayoutError(f"{path.relative_to(ROOT)} is missing; draw the leaves first")
@@ -91,8 +92,10 @@ class Leaf:
             raise LayoutError(f"{path.relative_to(ROOT)} holds no cell {name}")
         self.name = name
         self.cell = cells[name]
-        self.rotation = turns * math.pi / 2
-        (x0, y0), (x1, y1) = gdstk.Reference(self.cell, rotation=self.rotation).bounding_box()
+        self.rotation = turns * math.pi / 2 + (math.pi if mirror else 0.0)
+        self.mirror = mirror
+        probe = gdstk.Reference(self.cell, rotation=self.rotation, x_reflection=mirror)
+        (x0, y0), (x1, y1) = probe.bounding_box()
         self.offset = (-x0, -y0)
         self.width, self.height = x1 - x0, y1 - y0
 
@@ -101,7 +104,7 @@ class Leaf:
         self.right, self.top = self.x + self.width, self.y + self.height
         self.ref = gdstk.Reference(self.cell, (snap(self.x + self.offset[0]),
                                                snap(self.y + self.offset[1])),
-                                   rotation=self.rotation)
+                                   rotation=self.rotation, x_reflection=self.mirror)
         self.cache = {}
         self.ports = {}
         for label in self.ref.get_labels():
@@ -255,7 +258,7 @@ core  = Leaf("soubiq_core")
 reg   = Leaf("soubiq_reg")
 start = Leaf("soubiq_start", turns=-1)     # ports on its top edge
 dec   = Leaf("soubiq_dec", turns=1)        # vreg spine on top, vss spine at the bottom
-buf   = Leaf("soubiq_buf")
+buf   = Leaf("soubiq_buf", mirror=True)     # vo on its left edge, facing the core
 leaves = [core, reg, start, dec, buf]
 
 # ------------------------------------------------------------------------------
@@ -269,7 +272,7 @@ leaves = [core, reg, start, dec, buf]
 dec.place(X_LEFT, Y_DEC)
 row_top = dec.top + LOWER + max(core.height, buf.height)
 core.place(X_LEFT, row_top - core.height)
-buf.place(core.right + 24.0, row_top - buf.height)
+buf.place(core.right + GAP, row_top - buf.height)
 
 channel_y = row_top + BAND + 1.0
 channel = {net: channel_y + k * PITCH for k, (net, _) in enumerate(CHANNEL)}
@@ -408,41 +411,47 @@ for name in ("en", "enb"):
     reach[name].append(x)
 
 # ------------------------------------------------------------------------------
-# Buffer taps: each left-edge port out to its own Metal4 line
+# Buffer taps
 # ------------------------------------------------------------------------------
 # vo leaves the right end of the core's track on Metal3, under C2 and its bank,
-# and drops to the buffer's track in the gap between the two.
+# and drops in the gap to the buffer's own vo track, with no other line beside
+# it. The supplies and vout leave the buffer's far edge straight for the rings
+# and the right edge, and vcm, en and enb come down from the channel.
 _, vo_end, vo_y = track(core, "vo")
-fan = buf.x - 1.5
-for name in ("vo", "vcm", "en", "enb", "vout", "vss", "vdd"):
-    x0, _, y = track(buf, name)
-    end = vo_y if name == "vo" else channel[name]
-    x = top.free_x(name, fan, core.right + 1.0, y, end, [(y, 3), (end, 3)])
-    fan = x - WIRE - ROOM
-    top.hwire(name, y, x, x0 + 0.2)
+x0, _, y = track(buf, "vo")
+x = top.free_x("vo", buf.x - 1.5, core.right + 1.0, y, vo_y, [(y, 3), (vo_y, 3)])
+top.hwire("vo", y, x, x0 + 0.2)
+top.via("vo", 3, x, y)
+top.vwire("vo", x, y, vo_y)
+top.via("vo", 3, x, vo_y)
+top.hwire("vo", vo_y, vo_end - 0.2, x)
+
+inner = RING + RING_GAP
+for name, ring_x in (("vss", WIDTH - RING / 2), ("vdd", WIDTH - inner - RING / 2)):
+    _, x1, y = track(buf, name)
+    top.hwire(name, y, x1 - 0.2, ring_x)
+    top.via(name, 3, ring_x, y)
+_, x1, y = track(buf, "vout")
+top.hwire("vout", y, x1 - 0.2, WIDTH, edge=WIDTH)
+top.pin("vout", METAL3, WIDTH - 1.0, y - WIRE / 2, WIDTH, y + WIRE / 2)
+
+for name in ("vcm", "en", "enb"):
+    x0, x1, y = track(buf, name)
+    x = top.free_x(name, x1 - 1.0, x0 + 0.5, y, channel[name], [(y, 3), (channel[name], 3)])
     top.via(name, 3, x, y)
-    top.vwire(name, x, y, end)
-    top.via(name, 3, x, end)
-    if name == "vo":
-        top.hwire("vo", vo_y, vo_end - 0.2, x)
-    else:
-        reach[name].append(x)
+    top.vwire(name, x, y, channel[name])
+    top.via(name, 3, x, channel[name])
+    reach[name].append(x)
 
 # ------------------------------------------------------------------------------
 # Channel tracks and left-edge pins
 # ------------------------------------------------------------------------------
-ends = {"vss": WIDTH - RING / 2, "vdd": WIDTH - RING - RING_GAP - RING / 2, "vout": WIDTH}
 for net, pinned in CHANNEL:
     y = channel[net]
-    xs = reach[net]
-    left = 0.0 if pinned else min(xs)
-    right = ends.get(net, max(xs))
-    top.hwire(net, y, left, right, edge=WIDTH)
+    left = 0.0 if pinned else min(reach[net])
+    top.hwire(net, y, left, max(reach[net]), edge=WIDTH)
     if pinned:
         top.pin(net, METAL3, 0.0, y - WIRE / 2, 1.0, y + WIRE / 2)
-    if net in ("vss", "vdd"):
-        top.via(net, 3, right, y)
-top.pin("vout", METAL3, WIDTH - 1.0, channel["vout"] - WIRE / 2, WIDTH, channel["vout"] + WIRE / 2)
 
 # ------------------------------------------------------------------------------
 # Supply rings
@@ -450,7 +459,6 @@ top.pin("vout", METAL3, WIDTH - 1.0, channel["vout"] - WIRE / 2, WIDTH, channel[
 # vss runs round the whole macro over a substrate tie, vdd inside it on the
 # left, top and right. Sides are Metal4 and the top and bottom Metal3, so the
 # pins cross the sides on Metal3.
-inner = RING + RING_GAP
 top.rect(METAL4, "vss", 0, 0, RING, HEIGHT)
 top.rect(METAL4, "vss", WIDTH - RING, 0, WIDTH, HEIGHT)
 top.rect(METAL3, "vss", 0, 0, WIDTH, RING)
@@ -502,7 +510,9 @@ for x0, y0, x1, y1, level in sides:
             yy = y + (shift * 0.5 if not along else 0)
             xx = x + (shift * 0.5 if along else 0)
             pad = (xx - 0.5, yy - 0.5, xx + 0.5, yy + 0.5)
-            if all(top.clear(METALS[m], "vss", pad) for m in range(2, level)):
+            cuts = [shape for v in range(1, level) for _, shape in top.drawn.get(VIAS[v], [])]
+            if (all(top.clear(METALS[m], "vss", pad) for m in range(2, level))
+                    and all(gap(pad, cut) >= ROOM for cut in cuts)):
                 top.stack("vss", xx, yy, 1, level)
                 break
 
