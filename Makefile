@@ -140,21 +140,24 @@ layout: gds dec macro
 # The macro's GDS and LEF, its LVS view and its merged netlist. The LVS view is
 # cells/soubiq.sp without the wire loads, which only the schematic benches
 # simulate. Its extraction is merged as the bank's is, and its nets get their
-# schematic paths back, which the benches' nodesets name.
+# schematic paths back, which the benches' nodesets name. With the merged
+# netlist named in the configuration, signoff extract hands that netlist back,
+# so merged is set empty here to get Magic's.
 macro: gds dec
 	$(PYTHON) layout/soubiq.py
 	@mkdir -p build/lvs
 	{ for leaf in $(LEAVES); do echo ".include ../../cells/$$leaf.sp"; done; \
 	  sed '/^cw_/d' cells/soubiq.sp; } > build/lvs/soubiq.sp
-	$(SIGNOFF) extract signoff/soubiq_macro.toml soubiq
+	$(SIGNOFF) extract signoff/soubiq_macro.toml soubiq -D merged=
 	$(PYTHON) scripts/merge_fingers.py $(MACRO_NET) build/extracted/soubiq_merged.spice \
 	    --names $(foreach leaf,soubiq $(LEAVES) soubiq_inv,cells/$(leaf).sp)
 
 # Top-level wire loads for cells/soubiq.sp: the macro's extraction less each leaf's
 wires: macro
-	$(SIGNOFF) extract signoff/soubiq.toml $(LEAVES)
+	$(SIGNOFF) extract signoff/soubiq.toml $(DRAWN) --to build/wires
+	$(SIGNOFF) extract signoff/soubiq_dec.toml soubiq_dec --to build/wires
 	$(PYTHON) scripts/wire_loads.py $(MACRO_NET) cells/soubiq.sp \
-	    $(foreach leaf,$(LEAVES),build/extracted/$(leaf).spice) --nets vreg vcm vo
+	    $(foreach leaf,$(LEAVES),build/wires/$(leaf).spice) --nets vreg vcm vo
 
 # ------------------------------------------------------------------------------
 # Decoupling bank: layout, Magic's netlist and its merged fingers

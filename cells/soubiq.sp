@@ -13,6 +13,6 @@ xbuf   vdd vss vcm vo vout en enb               soubiq_buf
 * each leaf's own (make wires, extracted layout, capacitance only). The macro's
 * own simulation reads the drawn wires instead, and its LVS view leaves these out.
 cw_vreg vreg vss 52f    $ bank spine, core rail and regulator track on one Metal4 line
-cw_vcm  vcm  vss 74f    $ core to regulator, start-up, buffer and the vcm pin
-cw_vo   vo   vss 21f    $ core to buffer under C2
+cw_vcm  vcm  vss 84f    $ core to regulator, start-up, buffer and the vcm pin
+cw_vo   vo   vss 17f    $ core to buffer under C2
 .ends
