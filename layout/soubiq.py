@@ -61,8 +61,10 @@ PINS = {
     "vcm":   ("OUTPUT", "ANALOG"),
     "vout":  ("OUTPUT", "ANALOG"),
 }
+# TopMetal2 holds no shape but is obstructed too, so that no chip route crosses
+# the filter's high-impedance nodes.
 LEF_LAYERS = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
-              METAL5: "Metal5", TOPMETAL1: "TopMetal1"}
+              METAL5: "Metal5", TOPMETAL1: "TopMetal1", (134, 0): "TopMetal2"}
 
 
 class LayoutError(Exception):
