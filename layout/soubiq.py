@@ -302,7 +302,7 @@ def start_lines(x):
     return lines
 
 
-for shift in range(400):
+for shift in range(1600):
     start_taps = start_lines(reg.x + 12.0 + shift * STEP)
     if all(top.tap_clear(net, x, y0, 3) and top.tap_clear(net, x, y1, 3)
            for net, x, y0, y1 in start_taps):
