@@ -81,12 +81,12 @@ runs took 4 min 21 s with CROSSINGS_JOBS=7 on eight cores.
 3 Results
 ---------
 
-The table below gives the worst case of each row over the crossings whose runs
-finished, from ``CROSSINGS_JOBS=4 make crossings`` on the circuit with every
-device inside the model's range and the trim banks at the reset code, with the
-extracted layout of soubiq_core and the schematics of soubiq_reg,
-soubiq_start and soubiq_buf. For a row with a window, the worst case is the
-value nearest to either limit, and the other end is given beside it.
+The table below gives the worst case of each row over the 300 runs of
+``CROSSINGS_JOBS=2 make crossings`` (21 min 12 s), on the circuit with the
+start-up gated from VREP, the trim banks at the reset code, the extracted
+layouts of soubiq_core, soubiq_reg, soubiq_start and soubiq_dec and the
+schematic of soubiq_buf. For a row with a window, the worst case is the value
+nearest to either limit, and the other end is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -98,17 +98,17 @@ value nearest to either limit, and the other end is given beside it.
      - Other end
    * - f0
      - 5192 to 7788 Hz
-     - 7251 Hz
+     - 7254 Hz
      - ff_bcs_0c_1v32
-     - 5762 Hz (ss_wcs_70c_1v08)
+     - 5765 Hz (ss_wcs_70c_1v08)
    * - q
      - 0.8 to 1.25
-     - 0.958
+     - 0.956
      - ff_wcs_70c_1v32
-     - 1.019 (ss_bcs_0c_1v08)
+     - 1.020 (ss_bcs_0c_1v08)
    * - loop_pm
      - >= 45 deg
-     - 52.9 deg
+     - 50.0 deg
      - ff_wcs_0c_1v32
      - -
    * - loop_dc_gain
@@ -118,48 +118,45 @@ value nearest to either limit, and the other end is given beside it.
      - -
    * - rail_impedance
      - <= 50 kOhm
-     - 43.6 kOhm
+     - 43.8 kOhm
      - ss_bcs_70c_1v08
      - -
    * - rail_impedance_2f0
      - <= 25 kOhm
-     - 20.3 kOhm
+     - 21.3 kOhm
      - ff_wcs_0c_1v32
      - -
    * - startup
      - <= 5000 us
-     - 4191 us
-     - ss_wcs_0c_1v32
+     - 4520 us
+     - ss_wcs_0c_1v08
      - -
    * - chip_bp_gain
      - -3 to 1 dB
-     - -0.46 dB
+     - -0.47 dB
      - ff_wcs_70c_1v08
-     - 0.23 dB (ss_typ_0c_1v32)
+     - 0.24 dB (ss_typ_0c_1v32)
    * - psrr
      - >= 40 dB
-     - 49.8 dB
+     - 48.0 dB
      - ff_wcs_0c_1v08
      - -
    * - psrr_100k (stretch)
      - >= 50 dB
-     - 55.1 dB
-     - ff_bcs_70c_1v08
+     - 54.1 dB
+     - ff_bcs_0c_1v08
      - -
 
-Every row is met where its run finished. Eleven of the 300 runs did not
-finish, all of them in a DC operating point at 0 °C, while the start-up and
-chip benches, which start from a supply ramp, reached the working state at
-every crossing. The ac and psrr decks stopped in the dead state (VREP 11 mV
-to 35 mV) at ss_typ_0c_1v32, ss_bcs_0c_1v32, sf_typ_0c_1v32 and
-fs_wcs_0c_1v32, and in a state with VREG about 160 mV below VREP at
-ff_typ_0c_1v32. The loop deck stopped in that second state at
-ff_typ_0c_1v08, ff_wcs_0c_1v08 and ff_bcs_0c_1v08. Guesses for the core's
-stack nodes and the buffer's bias nodes cleared ss_typ_0c_1v32 in a trial
-but not the others, so the operating points at these crossings are open in
-the pending list. None of them is a corner of signoff/crossings.toml, and
-each deck fails at its working-state check there rather than measuring the
-wrong state.
+Every run finished and reached the working state, and every row is met. The
+eight crossings at 0 °C whose ac, psrr or loop deck had stopped in the dead
+state or with VREG far below VREP on the earlier start-up now read VREG 0.1 mV
+to 0.2 mV above VREP (for example VREP 0.733 V and the pass gate at 0.872 V
+at ss_typ_0c_1v32, and psrr 48.0 dB and loop_pm 51.6 deg at ff_wcs_0c_1v08).
+
+The held trim error, with the code found at 27 °C and 1.20 V, is judged at
+the two crossings that bound f0 in signoff/crossings.toml. It reads 0.83% at
+ff_bcs_0c_1v32 and 2.65% at ss_wcs_70c_1v08, against 2.5%, so the second
+stands in the pending list with that figure.
 
 4 Crossings that failed
 -----------------------

@@ -91,7 +91,11 @@ biases the amplifier's tail and the buffer's reference. The blocks are listed be
 ------
 
 The pins of the top level, soubiq, are listed below with their levels at the
-typical corner.
+typical corner and the centre of each pin in the macro's coordinates. Every
+pin is a Metal3 rectangle 1 um deep on the macro's edge, 0.3 um wide for a
+signal (the trim pins at a 0.6 um pitch) and 2 um for a supply. vout is on
+the right edge and every other pin on the left. The LEF abstract
+(build/lef/soubiq.lef) carries the same pins.
 
 .. list-table::
    :header-rows: 1
@@ -99,46 +103,57 @@ typical corner.
    * - Pin
      - Direction
      - Typical
+     - Centre x, y (um)
      - Description
    * - vdd
      - supply
      - 1.20 V
+     - 0.50, 695.88
      - chip supply, 1.08 V to 1.32 V
    * - vss
      - ground
      - 0 V
+     - 0.50, 690.88
      -
    * - ictl
      - current in
      - 10.4 nA at 27 °C
+     - 0.50, 683.88
      - PTAT control current from vdd, which sits at VREP (0.62 V)
    * - en
      - input
      - vdd
+     - 0.50, 684.88
      - high runs the part, low powers it down (vdd domain)
    * - trim4 to trim0
      - input
      - 10000b
+     - 0.50, 581.54 to 579.14
      - static binary f0 trim code, trim4 first (vdd domain)
    * - vin1
      - input
      - vcm
+     - 0.50, 681.88
      - low-pass weight
    * - vin2a, vin2b
      - input
      - vcm
+     - 0.50, 680.88 and 679.88
      - band-pass weight each, the all-pass weight together
    * - vin3
      - input
      - vcm
+     - 0.50, 678.88
      - direct weight
    * - vcm
      - output
      - 0.24 V
+     - 0.50, 682.88
      - replica trip point, for gates only
    * - vout
      - output
      - 0.48 V
+     - 679.37, 601.86
      - buffered output into 2 pF
 
 en is a logic level at vdd or vss. While it is low every path from vdd inside
@@ -440,17 +455,20 @@ trim_step and trim_monotonic) has one value, and idd_off_extremes is judged at
 slow_cold and fast_hot only, because the typical corner has its own bound. The
 table is written by ``scripts/datasheet_table.py`` from the values.csv of the
 whole sign-off run, ``signoff run signoff/soubiq.toml`` on the circuit with
-the regulator, start-up and decoupling bank drawn (named "signoff run" in the
-Run column). That run ended SIGNOFF OPEN with every planted fault caught. The
-model_f0 row compares the model with the transistors at the same corner, and
-section 7 gives its figures.
+every leaf drawn (named "signoff run" in the Run column). Every row but
+trim_hold_error at fast_hot was met there. The run ended SIGNOFF FAIL, only
+because a pending row for the adc deck, written while an earlier tree stopped
+it, had nothing under it, and because the planted pull-up fault was no longer
+caught (SOUBIQ design failures, section 2.16). That row has been removed, and
+the fault stands in the pending list as a listed miss. The model_f0 row
+compares the model with the transistors at the same corner, and section 7
+gives its figures.
 
-A Source of "extracted leaves" means the extracted layouts of soubiq_core,
-soubiq_reg, soubiq_start and soubiq_dec with the schematic of soubiq_buf.
-signoff labels such a figure "schematic" in its values.csv, because it calls a
-figure extracted only when every block of the bench is drawn. mim_area is
-read from the drawn leaves' GDS and the buffer's schematic. Stretch rows gate
-nothing.
+A Source of "extracted leaves, drawn wire loads" means the extracted layouts
+of all five leaves, joined by the top level with the wire loads taken from
+the drawn macro. signoff labels such a figure "configured" in its values.csv,
+and "schematic" where any block of the bench is a schematic. mim_area is read
+from the macro's GDS. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -468,55 +486,55 @@ nothing.
      - -
      - 5938
      - 6477
-     - 6990
+     - 6989
      - 5192 to 7788
      - Hz
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - f0_supply_shift
      - -
-     - 0.1132
-     - 0.1132
-     - 0.1509
+     - 0.1126
+     - 0.1126
+     - 0.1511
      - <= 3
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - psrr
      - -
-     - 51.33
-     - 51.33
-     - 55.45
+     - 49.65
+     - 49.65
+     - 53.35
      - >= 40
      - dB
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - q
      - mismatch
-     - 0.9472
-     - 0.9968
+     - 0.9474
+     - 0.997
      - 1.018
      - 0.8 to 1.25
      -
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - thd
      - -
-     - 0.2994
-     - 0.4342
-     - 1.233
+     - 0.299
+     - 0.434
+     - 1.232
      - <= 3
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - noise
      - -
      - 68.34
-     - 73.72
-     - 79.56
+     - 73.71
+     - 79.54
      - <= 120
      - uVrms
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - power
      - -
@@ -525,16 +543,16 @@ nothing.
      - 0.4548
      - <= 0.8
      - uW
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - psrr_100k (stretch)
      - -
-     - 55.15
-     - 55.23
-     - 55.49
+     - 54.01
+     - 56.05
+     - 56.87
      - >= 50
      - dB
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - power_low (stretch)
      - -
@@ -543,34 +561,34 @@ nothing.
      - 0.4548
      - <= 0.5
      - uW
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - loop_pm
      - -
-     - 61.95
-     - 65.02
-     - 69.55
+     - 61.96
+     - 65.01
+     - 69.54
      - >= 45
      - deg
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - startup
      - vdd=1.08
-     - 2506
-     - 3653
-     - 4509
+     - 2512
+     - 3669
+     - 4522
      - <= 5000
      - us
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - startup
      - vdd=1.32
-     - 2486
-     - 3185
-     - 4210
+     - 2492
+     - 3212
+     - 4235
      - <= 5000
      - us
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - responses
      - -
@@ -579,22 +597,22 @@ nothing.
      - 5
      - >= 5
      -
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - chip_bp_gain
      - -
-     - -0.229
-     - 0.2011
-     - 0.2011
+     - -0.2279
+     - 0.2017
+     - 0.2017
      - -3 to 1
      - dB
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - model_f0
      - -
-     - 0.1158
-     - 0.228
-     - 0.545
+     - 0.1165
+     - 0.2282
+     - 0.5465
      - <= 5
      - %
      - model
@@ -606,25 +624,25 @@ nothing.
      - 6.817e+04
      - <= 87400
      - um2
-     - drawn leaves, buffer schematic
+     - drawn macro
      - signoff run
    * - loop_dc_gain
      - -
-     - 199.2
+     - 199.3
      - 260.4
-     - 319.6
+     - 322
      - >= 20
      -
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - rail_impedance
      - -
      - 25.79
-     - 29.47
-     - 37.91
+     - 29.48
+     - 37.93
      - <= 50
      - kOhm
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - rail_impedance_2f0
      - -
@@ -633,124 +651,124 @@ nothing.
      - 17.26
      - <= 25
      - kOhm
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - vcm_load_shift
      - -
-     - 0.06376
-     - 0.06833
-     - 0.07539
+     - 0.06394
+     - 0.06792
+     - 0.0752
      - <= 0.5
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - f0_mismatch
      - mismatch
      - 5767
      - 6458
-     - 7131
+     - 7129
      - 5192 to 7788
      - Hz
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - psrr_mismatch
      - mismatch
-     - 50.86
-     - 51.42
-     - 56.06
+     - 49.26
+     - 49.73
+     - 54.08
      - >= 40
      - dB
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - idd_off
      - -
-     - 0.118
-     - 0.118
-     - 0.118
+     - 0.1126
+     - 0.1126
+     - 0.1126
      - <= 1
      - nA
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - idd_off_extremes
      - -
-     - 0.01835
+     - 0.01778
      - -
-     - 1.102
+     - 1.057
      - <= 20
      - nA
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - wake
      - -
-     - 2004
-     - 2368
-     - 4572
+     - 2011
+     - 2399
+     - 4563
      - <= 5000
      - us
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - mode_change
      - -
      - 1621
-     - 1756
-     - 3759
+     - 1775
+     - 3778
      - <= 5000
      - us
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - wake_ictl_on
      - -
-     - 694.1
-     - 1136
-     - 3067
+     - 686.1
+     - 1132
+     - 1594
      - <= 5000
      - us
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - en_glitch
      - -
      - 415.2
      - 415.2
-     - 4229
+     - 4267
      - <= 5000
      - us
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - adc_sample_error
      - -
-     - 0.2487
-     - 0.2891
-     - 0.3037
+     - 0.2061
+     - 0.2872
+     - 0.2997
      - <= 2
      - mV
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_f0_error
      - mismatch
-     - 0.01637
-     - 0.3264
-     - 0.6609
+     - 0.01198
+     - 0.3268
+     - 0.6622
      - <= 1
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_hold_error
      - -
-     - 0.1979
-     - 0.1979
-     - 2.788
+     - 0.1991
+     - 0.1991
+     - 2.799
      - <= 2.5
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_span_up
      - -
      - 20.99
-     - 21.34
+     - 21.33
      - 21.58
      - >= 15.4
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_span_down
      - -
@@ -759,25 +777,25 @@ nothing.
      - 14.12
      - >= 12.8
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_q_low
      - -
-     - 0.9716
-     - 0.9883
-     - 0.9883
+     - 0.9718
+     - 0.9885
+     - 0.9885
      - >= 0.8
      -
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_q_high
      - -
      - 1.005
-     - 1.019
-     - 1.019
+     - 1.02
+     - 1.02
      - <= 1.25
      -
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_step
      - -
@@ -786,7 +804,7 @@ nothing.
      - 1.345
      - <= 1.5
      - %
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
    * - trim_monotonic
      - -
@@ -795,10 +813,10 @@ nothing.
      - 31
      - >= 31
      -
-     - extracted leaves, buffer schematic
+     - extracted leaves, drawn wire loads
      - signoff run
 
-The trim_hold_error row is open. It is unmet at fast_hot, 2.79% against 2.5%
+The trim_hold_error row is open. It is unmet at fast_hot, 2.80% against 2.5%
 in this run, and is listed as unmet with its best figure in the pending list.
 A part trimmed at 27 °C and 1.20 V keeps its code, and at ff f0 falls by 2.55%
 from 27 °C and 1.20 V to 70 °C and 1.32 V, which is the PTAT-biased inverter's
@@ -1103,69 +1121,65 @@ fast_hot.
 9 Area
 ------
 
-soubiq_core, soubiq_reg, soubiq_start and soubiq_dec are drawn, and their
-areas below are their bounding boxes, as the layout scripts report them.
-soubiq_buf is not drawn yet and is estimated from its schematic as the sum
-of its device areas, without spacing, wells or wiring. The leaves have not
-been placed in a top level, so the macro's own area is not known yet.
+Every block is drawn, and the macro places the leaves and wires them. The
+areas below are signoff's area figure (CELL.area_um2) from each block's own
+configuration, the bounding box of its drawn layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - Outline (um)
      - Area (um2)
-     - Basis
+     - Notes
    * - soubiq_core
+     - 313.80 x 95.89
      - 30,090
-     - drawn, 313.8 um x 95.9 um, trim banks included
+     - trim banks included
    * - soubiq_reg
+     - 643.87 x 151.11
      - 97,295
-     - drawn, 643.9 um x 151.1 um, of which C_ref, C_cm and Cc 42,912 of MIM
+     - C_ref, C_cm and Cc 42,912 of MIM
    * - soubiq_start
+     - 17.38 x 18.91
      - 329
-     - drawn, 17.4 um x 18.9 um
+     -
    * - soubiq_dec
+     - 527.64 x 548.84
      - 289,590
-     - drawn, 527.6 um x 548.8 um, 240,000 of gate
+     - 240,000 of gate
    * - soubiq_buf
-     - 10,700
-     - estimate, mostly the 9.7 pF filter capacitor and the start-up
-       latch's 3 pF and 2 pF
-   * - Sum of the leaves
-     - 428,004
-     - about 0.43 mm2 before placement and wiring
+     - 234.94 x 129.24
+     - 30,364
+     - 10,470 of MIM
+   * - soubiq (macro)
+     - 679.87 x 879.37
+     - 597,857
+     - the leaves fill 75%, with supply rings and the wiring between them
 
-The MIM of each leaf is given below against the macro's budget of 87,400 um2,
-half of the 174,800 um2 that the kit's DRC deck recommends for a whole chip
-(MIM.gR). The figure is the mim_area row of the sign-off
-(``python3 scripts/mim_area.py``), which reads the MIM layer of each drawn
-leaf's GDS and the cap_cmim devices of the buffer's schematic. Every MIM
-device is at most 5,625 um2 (MIM.g).
+The MIM of each block is given below against the macro's budget of 87,400
+um2, half of the 174,800 um2 that the kit's DRC deck recommends for a whole
+chip (MIM.gR). The total is the mim_area row of the sign-off
+(``python3 scripts/mim_area.py``), which reads the MIM layer of the whole
+macro's GDS. Every MIM device is at most 5,625 um2 (MIM.g).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - MIM (um2)
-     - Source
    * - soubiq_core
      - 14,784
-     - layout
    * - soubiq_reg
      - 42,912
-     - layout
    * - soubiq_start
      - 0
-     - layout
    * - soubiq_dec
      - 0
-     - layout
    * - soubiq_buf
      - 10,470
-     - schematic
-   * - Total
-     - 68,166
-     - 78% of the 87,400 um2 budget
+   * - Macro
+     - 68,166, 78% of the 87,400 um2 budget
 
 10 Power-down and trim
 ----------------------
@@ -1461,22 +1475,20 @@ were not simulated or drawn.
 - ngspice has no periodic noise analysis and its devices are silent in
   transient, so noise is a small-signal .noise result at the operating point,
   and the THD, start-up, wake and ADC runs carry no noise.
-- soubiq_buf is still not drawn. It is simulated as a schematic, has no DRC
-  or LVS, and its area is an estimate. The leaves are not placed in a top
-  level yet, so the wires between them carry estimated loads (25 fF on VREG,
-  20 fF on vcm and 8 fF on vo).
-- The core, the regulator, the start-up and the decoupling bank are drawn and
-  extracted with capacitance only. Density and antenna rules are not run on
-  them. The whole circuit simulates the bank from its extraction with the
-  parallel fingers merged, which reads 0.5% less capacitance than the
-  separate fingers of Magic's netlist that the bank's own configuration
-  judges.
-- The crossings recorded in SOUBIQ corner crossings were run before the units
-  were stacked and the trim banks and power-down switches were added. They
-  were not rerun for this datasheet, so the f0 range, margins and operating
-  points over the 60 crossings are not known for the present circuit. The
-  kept crossings of signoff/crossings.toml, which also run the trim bench at
-  the two crossings that bound f0, were not part of the run behind section 5.
+- Every leaf and the macro are drawn and extracted with capacitance only.
+  Density and antenna rules are not run on them. The rows of section 5 are
+  simulated on the extracted leaves joined by the schematic top level, with
+  the top-level wire loads taken from the drawn macro as a capacitance to
+  vss on vreg, vcm and vo. Coupling between the top-level wires and the
+  leaves is in the macro's own simulation, which judges f0 alone
+  (6475.7 Hz, 5937.1 Hz and 6988.1 Hz at typ, slow_cold and fast_hot).
+- The whole circuit simulates the bank from its extraction with the parallel
+  fingers merged, which reads 0.5% less capacitance than the separate
+  fingers of Magic's netlist that the bank's own configuration judges.
+- The 60 crossings recorded in SOUBIQ corner crossings were run on the
+  extracted core, regulator, start-up and bank with the schematic buffer,
+  before the buffer and the macro were drawn. The kept crossings of
+  signoff/crossings.toml run on every extracted leaf.
 - The model's long records, its THD points and the transistor THD points of
   section 7, and the plots of section 6, were not rerun since the units were
   stacked.

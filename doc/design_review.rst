@@ -341,7 +341,7 @@ settled a case.
 The circuit with every device in the model's range, power-down, the 5-bit
 trim and the drawn core was reviewed on its netlists and benches, with short
 probes on the schematic regulator and buffer. Findings 30 and 32 concern the
-trim bench and the DC operating point, and their fixes come with the drawn
+trim bench and the DC operating point, and their fixes came with the drawn
 macro.
 
 .. list-table::
@@ -382,6 +382,21 @@ macro.
        (80 us at typ) and the recovery from shorter ones.
      - wake_ictl_on and en_glitch at every corner, the open item of the
        pending list
+   * - 30
+     - trim_f0_error at ss_wcs_70c_1v08 and ff_bcs_0c_1v32 repeated the
+       slow_cold and fast_hot rows, because the search runs at 27 C and
+       1.20 V with the same process and passives, and only the held code sees
+       the crossing. The operating points of the end codes and of the
+       search's trials were never checked.
+     - minor
+     - The two crossings judge trim_hold_error, the code found at 27 C and
+       1.20 V held at the crossing (0.83% at ff_bcs_0c_1v32, 2.65% at
+       ss_wcs_70c_1v08, unmet and pending). The trim bench fails unless every
+       trial and every end code (0, 16, 31) has VREG within 2 mV of VREP, vcm
+       above 0.1 V and the pass gate at least 0.2 V below the supply.
+     - trim_hold_error of signoff/crossings.toml, tests/test_trim.py (a dead
+       trial, a dead end code, a gate at the supply, a missing or unreadable
+       point)
    * - 31
      - Magic extracts each of the bank's fingers as its own device. With
        1600 separate sg13_lv_pmos instances the ac and startup benches at typ
@@ -394,3 +409,19 @@ macro.
        100-finger devices and the wiring capacitance kept, made in the build
        and given through the cell's extracted key.
      - soubiq_dec configuration, CI time
+   * - 32
+     - A plain ac deck of the top level with no nodesets was reported to fail
+       its operating point at slow_cold, and eight 0 C crossings fell into the
+       dead state in the ac, psrr or loop deck. The benches reached the
+       working state only through their nodesets.
+     - serious
+     - The start-up pull-down is gated from VREP through a thick-gate NMOS,
+       so it acts in every DC solution, and the dead rail is no DC solution.
+       Released, it leaks 5.7 fA at fast_hot. On the drawn leaves the plain
+       deck at slow_cold had in fact converged before the change, and the
+       dead states were where ngspice's pseudo-transient fallback stops. The
+       fallbacks that remain follow Newton's path through the bank's gate
+       current (SOUBIQ design failures, section 2.15).
+     - tests/test_plain_deck.py (no nodesets, typ, slow_cold and fast_hot,
+       working state and band-pass checked), all 60 crossings in the working
+       state (make crossings)

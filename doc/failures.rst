@@ -183,6 +183,16 @@ benches at the corner named.
    as well, 6 of 30 samples of the ac and psrr decks ended in the fallback
    (VREP 8.7 mV).
 
+2.16 Pull-up fault within the off-current rows
+   The planted slip that leaves out the pass gate's pull-up, xgoff, raised
+   the off supply current at typ from 0.12 nA to 2.2 nA, above the idd_off
+   row, while the kick was a thin-gate device on vcm whose leakage pulled the
+   floating pass gate down. With the thick-gate kick on VREP the pass gate
+   settles at 1.0 V and the same slip gives 0.85 nA at typ, 0.45 nA at
+   slow_cold and 7.6 nA at fast_hot, within the rows' 1 nA and 20 nA. The
+   fault is kept as a listed miss in the pending list. No row judges the pass
+   gate in power-down.
+
 3 Buffer
 --------
 
@@ -407,6 +417,44 @@ benches at the corner named.
    capacitance from the netlist gave back 105 us. The plate now lies over an
    n-well on vdd and the NMOS row hangs from its top, and the same bench gives
    4490 us.
+
+5.10 Wire loads in the LVS schematic
+   signoff refuses ideal capacitors in an LVS schematic, and still found the
+   top level's wire loads behind an .include or an .if. ``make macro`` now
+   writes the LVS view from cells/soubiq.sp without them.
+
+5.11 Nodesets on the flat extraction
+   The macro's flat netlist names inner nets as xreg_diode, and the ac deck
+   stopped with a syntax error on every nodeset written as an expression.
+   The merged netlist now gives each net its schematic path back
+   (xreg.diode).
+
+5.12 MIM and rhigh lines in the finger merge
+   merge_fingers.py refused the macro's cap_cmim and rhigh lines as unknown
+   devices. They are now written unchanged, and any other device is still
+   refused.
+
+5.13 Stale merged netlist
+   With the merged netlist named in the configuration, ``signoff extract``
+   handed that netlist back, so the merge was rebuilt from itself and f0 was
+   simulated on the first buffer layout for several runs. ``make macro`` now
+   extracts with the merged netlist unset.
+
+5.14 Pin wires outside the outline
+   Pin wires reached 0.15 um past the macro's edge, which the LEF check saw
+   only under the planted fault. Their ends are now clipped at the edge.
+
+5.15 Via3 space at the right ring
+   A supply tap of the buffer met a via stack of the substrate tie (V3.b).
+   The tie's stacks now keep clear of every cut.
+
+5.16 ADC deck stopped with the extracted buffer
+   With the extracted buffer and the earlier start-up, the adc deck stopped
+   at typ 5.785 ms into its transient ("timestep too small" at ictl), where
+   the schematic buffer read 0.289 mV. On the circuit as built, with the
+   start-up gated from VREP, the same deck reads 0.287 mV (``signoff sim
+   signoff/soubiq.toml adc --corner typ``). The stalling edge was not found,
+   so the row's margin against the solver is thin.
 
 6 Model
 -------

@@ -555,3 +555,108 @@ one row pair out, and LVS finds 101 devices against 1 on that net. The
 planted fault of soubiq_buf ties the follower's n-well to vdd, and LVS finds
 the follower's body on vdd where the schematic has vout. ``make
 rules`` reports no LU.b and no wide-space violation on any drawn leaf.
+
+14 Macro
+--------
+
+The macro, soubiq, is drawn by ``layout/soubiq.py`` into build/gds/soubiq.gds,
+with its LEF abstract build/lef/soubiq.lef (``make macro``). It measures
+679.87 um by 879.37 um (597,857 um2, soubiq.area_um2 of ``signoff run
+signoff/soubiq_macro.toml``). The script draws no device. It places each leaf
+from its GDS by its outline and takes every connection from the leaf's own
+port labels, so a changed leaf needs only a rerun. At the top level Metal3
+runs horizontally and Metal4 vertically, and the other layers are left to the
+leaves.
+
+.. image:: layout_macro.png
+   :width: 70%
+
+The regulator lies across the top with the core right under it, so vreg,
+vcm and vrep each run as one straight Metal4 line from the core's track into
+the regulator's track (101 um, 120 um and 93 um). The vreg line continues
+129 um down through the core to the bank's vreg spine. The bank is turned a
+quarter so that this spine faces the core, and it fills the lower part of the
+macro. The start-up is turned a quarter as well and sits under the left end
+of the regulator, each of its ports one Metal4 line up into the regulator's
+track of the same net.
+
+The buffer is mirrored and stands right of the core, so that its vo port
+faces the core. vo leaves the core eastwards on Metal3 under the vss plate of
+C2 and its bank and drops 38 um in the gap to the buffer (165 um in all), with
+no other line beside it. The buffer's supplies and vout leave its far edge for
+the rings and the right edge, so no supply line runs near vo. A channel of
+Metal3 tracks at a 1 um pitch between the core and the start-up carries the
+four inputs, vcm, ictl and en to the left edge, and enb from the regulator to
+the buffer.
+
+The supplies run in two rings 6 um wide, vss outside round the whole macro
+over a substrate tie and vdd inside it on the left, top and right. The ring
+sides are Metal4 and the top and bottom Metal3, so every pin crosses the
+rings on Metal3. The LEF obstructs every metal over the whole outline except
+the pins, TopMetal2 included, so that no chip route crosses the filter's
+high-impedance nodes. ``make rules`` reports no LU.b and no wide-space
+violation on the macro.
+
+The leaves take 75% of the macro, with the outlines and areas below
+(area_um2 of each leaf's own configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Outline (um)
+     - Area (um2)
+   * - soubiq_dec
+     - 527.64 x 548.84
+     - 289,590
+   * - soubiq_reg
+     - 643.87 x 151.11
+     - 97,295
+   * - soubiq_buf
+     - 234.94 x 129.24
+     - 30,364
+   * - soubiq_core
+     - 313.80 x 95.89
+     - 30,090
+   * - soubiq_start
+     - 17.38 x 18.91
+     - 329
+
+Every pin is a Metal3 rectangle 1 um deep on the macro's edge, 0.3 um wide for
+a signal and 2 um for a supply. The datasheet's pin table gives their
+centres.
+
+The wire loads of cells/soubiq.sp are the macro's extraction less each leaf's
+own (``make wires``, extracted layout, capacitance only), listed below. They
+replace the earlier estimates of 25 fF, 20 fF and 8 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Macro (fF)
+     - Leaves (fF)
+     - Top-level wiring (fF)
+   * - vreg
+     - 27,216.4
+     - 27,164.5
+     - 51.9
+   * - vcm
+     - 329.7
+     - 245.5
+     - 84.2
+   * - vo
+     - 95.9
+     - 79.1
+     - 16.8
+
+signoff/soubiq_macro.toml judges the macro with the kit's DRC deck, LVS (295
+devices and 15 ports), the LEF check and the band-pass f0 at vout on the whole
+extracted macro at every corner. The LVS view is cells/soubiq.sp without its
+wire loads, which are ideal capacitors for the whole-circuit benches and are
+drawn here. The macro is simulated from its Magic extraction with the bank's
+parallel fingers merged (2645 fingers into 212 devices) and its nets given
+their schematic paths back, because the benches' nodesets name them. The f0
+row takes 26 s for three corners on the merged netlist against 67 s unmerged,
+and the two agree within 0.05%. The planted fault moves every channel pin's
+label one track up, and LVS and the LEF check both catch it.

@@ -90,11 +90,11 @@ def limit_text(spec):
 # benches whose figure is not a simulation of the netlists
 BENCH_SOURCES = {
     "model":    "model",
-    "mim_area": "drawn leaves, buffer schematic",
+    "mim_area": "drawn macro",
 }
 CORE_SOURCES = {
     "extracted": "extracted core",
-    "leaves":    "extracted leaves, buffer schematic",
+    "macro":     "extracted leaves, drawn wire loads",
     "schematic": "schematic",
 }
 
@@ -171,7 +171,7 @@ def main(argv=None):
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run or sim")
     parser.add_argument("--run", required=True, help="name of the run that made the values")
     parser.add_argument("--core", required=True, choices=sorted(CORE_SOURCES),
-                        help="drawn netlists in that run: the core, every drawn leaf, or none")
+                        help="drawn netlists in that run: the core, the whole macro, or none")
     parser.add_argument("--config", type=Path, action="append", help="default: the sign-off rows")
     parser.add_argument("--partial", action="store_true",
                         help="print rows that were not run as such, in place of failing")

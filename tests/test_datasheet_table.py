@@ -160,7 +160,7 @@ def test_drawn_leaves_and_area_sources(tmp_path):
         values.writelines(f"mim_area,{corner},66797.4,,configured\n" for corner in ds.CORNERS)
     specs = SPECS[:1] + [{"name": "mim_area", "figure": "mim_area.mim_area_um2", "max": 87400}]
     table = ds.read_values(path)
-    lines, missing = ds.table_rows(specs, table, "leaves", "run B")
-    assert line_of(lines, "f0")["Source"] == "extracted leaves, buffer schematic"
-    assert line_of(lines, "mim_area")["Source"] == "drawn leaves, buffer schematic"
+    lines, missing = ds.table_rows(specs, table, "macro", "run B")
+    assert line_of(lines, "f0")["Source"] == "extracted leaves, drawn wire loads"
+    assert line_of(lines, "mim_area")["Source"] == "drawn macro"
     assert missing == []
