@@ -82,10 +82,10 @@ runs took 4 min 21 s with CROSSINGS_JOBS=7 on eight cores.
 ---------
 
 The table below gives the worst case of each row over the 300 runs of
-``CROSSINGS_JOBS=2 make crossings`` (21 min 12 s), on the circuit with the
-start-up gated from VREP, the trim banks at the reset code, the extracted
-layouts of soubiq_core, soubiq_reg, soubiq_start and soubiq_dec and the
-schematic of soubiq_buf. For a row with a window, the worst case is the value
+``CROSSINGS_JOBS=7 make crossings`` (6 min 21 s on eight cores), on the
+circuit with the start-up gated from VREP and the trim banks at the reset
+code, with every leaf extracted and the top level's wire loads taken from the
+drawn macro. For a row with a window, the worst case is the value
 nearest to either limit, and the other end is given beside it.
 
 .. list-table::
@@ -128,7 +128,7 @@ nearest to either limit, and the other end is given beside it.
      - -
    * - startup
      - <= 5000 us
-     - 4520 us
+     - 4522 us
      - ss_wcs_0c_1v08
      - -
    * - chip_bp_gain
@@ -138,20 +138,22 @@ nearest to either limit, and the other end is given beside it.
      - 0.24 dB (ss_typ_0c_1v32)
    * - psrr
      - >= 40 dB
-     - 48.0 dB
+     - 46.8 dB
      - ff_wcs_0c_1v08
      - -
    * - psrr_100k (stretch)
      - >= 50 dB
-     - 54.1 dB
-     - ff_bcs_0c_1v08
+     - 54.0 dB
+     - ss_wcs_0c_1v08
      - -
 
 Every run finished and reached the working state, and every row is met. The
 eight crossings at 0 °C whose ac, psrr or loop deck had stopped in the dead
 state or with VREG far below VREP on the earlier start-up now read VREG 0.1 mV
 to 0.2 mV above VREP (for example VREP 0.733 V and the pass gate at 0.872 V
-at ss_typ_0c_1v32, and psrr 48.0 dB and loop_pm 51.6 deg at ff_wcs_0c_1v08).
+at ss_typ_0c_1v32, and psrr 46.8 dB and loop_pm 51.6 deg at ff_wcs_0c_1v08).
+The same sweep with the buffer as a schematic, before it was drawn, gave the
+same worst cases within 1.2 dB of psrr and 4 us of start-up.
 
 The held trim error, with the code found at 27 °C and 1.20 V, is judged at
 the two crossings that bound f0 in signoff/crossings.toml. It reads 0.83% at

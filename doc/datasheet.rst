@@ -1485,10 +1485,9 @@ were not simulated or drawn.
 - The whole circuit simulates the bank from its extraction with the parallel
   fingers merged, which reads 0.5% less capacitance than the separate
   fingers of Magic's netlist that the bank's own configuration judges.
-- The 60 crossings recorded in SOUBIQ corner crossings were run on the
-  extracted core, regulator, start-up and bank with the schematic buffer,
-  before the buffer and the macro were drawn. The kept crossings of
-  signoff/crossings.toml run on every extracted leaf.
+- The 60 crossings recorded in SOUBIQ corner crossings run five short
+  benches (ac, loop, startup, chip, psrr) on every extracted leaf, without
+  mismatch. The mode, trim, noise, THD and ADC benches were not run there.
 - The model's long records, its THD points and the transistor THD points of
   section 7, and the plots of section 6, were not rerun since the units were
   stacked.

@@ -54,6 +54,12 @@ PAD_LEFT   = 0.85     # gate contact pad left of the Activ
 TRACK      = 0.6      # Metal3 track pitch
 TRACK_WIDTH = 0.3
 
+# Floorplan spacing shared by the leaves
+COLUMN_GAP = 2.3      # lane edge to the next column, with a substrate tie between
+WELL_GAP   = 1.5      # lane edge to the next column in an n-well
+MIM_SPACE  = 1.2      # MIM to MIM on one plate
+GROUP_GAP  = 3.0      # MIM to MIM between plates or top sheets
+
 
 def snap(value):
     return round(value / 0.005) * 0.005

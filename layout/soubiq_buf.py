@@ -2,7 +2,8 @@
 # ------------------------------------------------------------------------------
 # soubiq_buf.py   output source follower layout
 # ------------------------------------------------------------------------------
-from parts import METAL1, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, Drawing
+from parts import (COLUMN_GAP, GROUP_GAP, METAL1, METAL5, MIM_SPACE, NWELL, TOPMETAL1, TOPVIA1, VIA1,
+                   WELL_GAP, Drawing)
 
 # ------------------------------------------------------------------------------
 # Netlist values, (w, l) in um
@@ -93,14 +94,10 @@ RIGHT_PORTS = ["vo"]
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-COLUMN_GAP = 2.3        # lane edge to the next column, with a substrate tie between
-WELL_GAP   = 1.5        # lane edge to the next column in an n-well
 WELL_SPACE = 3.0        # n-well to n-well, or to the substrate ring
 ROW_TOP    = 5 * SHIFT_SINK[1] + 4 * 0.4 + 0.74
 TIE_Y      = ROW_TOP + 0.7
 CHANNEL_Y  = ROW_TOP + 2.5
-MIM_SPACE  = 1.2        # MIM to MIM on one plate
-GROUP_GAP  = 3.0        # MIM to MIM between plates or top sheets
 
 buf = Drawing("soubiq_buf")
 buf.tracks(TRACKS, CHANNEL_Y)

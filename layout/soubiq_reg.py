@@ -2,7 +2,8 @@
 # ------------------------------------------------------------------------------
 # soubiq_reg.py   replica-bias regulator layout
 # ------------------------------------------------------------------------------
-from parts import METAL1, METAL5, NWELL, TOPMETAL1, TOPVIA1, Drawing
+from parts import (COLUMN_GAP, GROUP_GAP, METAL1, METAL5, MIM_SPACE, NWELL, TOPMETAL1, TOPVIA1, WELL_GAP,
+                   Drawing)
 
 # ------------------------------------------------------------------------------
 # Netlist values, (w, l) in um
@@ -59,14 +60,10 @@ TRACKS = ["vss", "en", "enb", "sense", "vrep", "vcm", "tail", "in1b", "in1c", "i
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-COLUMN_GAP = 2.3        # lane edge to the next column, with a substrate tie between
-WELL_GAP   = 1.5        # lane edge to the next column in the n-well
 SPARE      = 6.0        # room beside the enable devices and power-down switches
 ROW_TOP    = 4 * TAIL[1] + 3 * 0.4 + 0.68
 TIE_Y      = ROW_TOP + 0.7
 CHANNEL_Y  = ROW_TOP + 2.5
-MIM_SPACE  = 1.2        # MIM to MIM on one plate
-GROUP_GAP  = 3.0        # MIM to MIM between plates or top sheets
 
 reg = Drawing("soubiq_reg")
 reg.tracks(TRACKS, CHANNEL_Y)

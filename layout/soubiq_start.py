@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # soubiq_start.py   start-up pull-down layout
 # ------------------------------------------------------------------------------
-from parts import Drawing
+from parts import COLUMN_GAP, Drawing
 
 # ------------------------------------------------------------------------------
 # Netlist values, (w, l) in um
@@ -24,7 +24,6 @@ TRACKS = ["vss", "vdd", "vrep", "en", "vreg", "vcm", "kick", "gate"]
 # ------------------------------------------------------------------------------
 # The outline and the port tracks stay where the earlier 10 um kick put them,
 # so the top level places the cell unchanged.
-COLUMN_GAP = 2.3        # lane edge to the next column, with a substrate tie between
 SPARE      = 7.4        # room for a larger kick or switch
 ROW_TOP    = 10.68
 TIE_Y      = ROW_TOP + 0.7
