@@ -18,8 +18,8 @@ xbench  vdd enable s1 s2a s2b s3 vcm vout ictl bench_fixture
 .control
 set wr_singlescale
 set wr_vecnames
-save v.xbench.vddip#branch xbench.xdut.vreg xbench.xdut.gate vout ictl vcm
+save v.xbench.vddip#branch xbench.xdut.vreg xbench.xdut.gate vout ictl vcm vdd
 tran 10u 3m 0 10u
-wrdata off.dat i(v.xbench.vddip) v(xbench.xdut.vreg) v(xbench.xdut.gate) v(vout) v(ictl) v(vcm)
+wrdata off.dat i(v.xbench.vddip) v(xbench.xdut.vreg) v(xbench.xdut.gate) v(vout) v(ictl) v(vcm) v(vdd)
 .endc
 .end

@@ -137,10 +137,13 @@ def bench_chip(folder):
 
 
 def bench_off(folder):
-    time, idd, vreg, gate, vout, vrep, vcm = read(folder / "off.dat", 7)
+    time, idd, vreg, gate, vout, vrep, vcm, vdd = read(folder / "off.dat", 8)
+    if vdd[-1] <= 0:
+        raise MeasureError(f"supply at {vdd[-1]:g} V at the end of the off record")
     return {"idd_off_na": 1e9 * analysis.mean_after(time, idd, OFF_SETTLED),
             "vreg_off_mv": 1e3 * vreg[-1], "vout_off_mv": 1e3 * vout[-1],
-            "gate_off_v": gate[-1], "vrep_off_v": vrep[-1], "vcm_off_v": vcm[-1]}
+            "gate_off_v": gate[-1], "gate_off_ratio": gate[-1] / vdd[-1],
+            "vrep_off_v": vrep[-1], "vcm_off_v": vcm[-1]}
 
 
 def bench_wake(folder):

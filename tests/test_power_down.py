@@ -43,20 +43,47 @@ def test_mean_after_short_record_fails():
         analysis.mean_after(time, np.ones_like(time), 1e-3)
 
 
-def test_off_command_prints_nanoamps(tmp_path):
+OFF_NAMES = ["time", "i", "vreg", "gate", "vout", "vrep", "vcm", "vdd"]
+
+
+def off_figures(folder, gate=1.2, vdd=1.2):
     time = np.linspace(0, 3e-3, 301)
     zeros = np.zeros_like(time)
-    columns = [time, np.full_like(time, 0.75e-9), zeros, zeros + 1.2, zeros, zeros + 0.25, zeros + 0.05]
-    write_table(tmp_path / "off.dat", ["time", "i", "vreg", "gate", "vout", "vrep", "vcm"], columns)
-    result = subprocess.run([sys.executable, "-m", "measure", "off", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    columns = [time, np.full_like(time, 0.75e-9), zeros, zeros + gate, zeros, zeros + 0.25, zeros + 0.05,
+               zeros + vdd]
+    write_table(folder / "off.dat", OFF_NAMES, columns)
+    return subprocess.run([sys.executable, "-m", "measure", "off", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_off_command_prints_nanoamps(tmp_path):
+    result = off_figures(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["idd_off_na"]) == pytest.approx(0.75, rel=1e-3)
 
 
+def test_off_gate_ratio_known_answer(tmp_path):
+    result = off_figures(tmp_path, gate=1.0, vdd=1.2)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gate_off_ratio"]) == pytest.approx(1.0 / 1.2, rel=1e-4)
+
+
+def test_off_gate_ratio_is_gate_over_supply(tmp_path):
+    result = off_figures(tmp_path, gate=0.6, vdd=1.2)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gate_off_ratio"]) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_off_command_fails_on_a_dead_supply(tmp_path):
+    result = off_figures(tmp_path, gate=0.0, vdd=0.0)
+    assert result.returncode != 0
+    assert "supply" in result.stderr
+
+
 def test_off_command_fails_on_garbled_table(tmp_path):
-    (tmp_path / "off.dat").write_text("time i vreg gate vout vrep vcm\n0 1 2 3\n1 2 3 4\n")
+    (tmp_path / "off.dat").write_text("time i vreg gate vout vrep vcm vdd\n0 1 2 3\n1 2 3 4\n")
     result = subprocess.run([sys.executable, "-m", "measure", "off", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
