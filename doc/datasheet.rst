@@ -455,12 +455,8 @@ trim_step and trim_monotonic) has one value, and idd_off_extremes is judged at
 slow_cold and fast_hot only, because the typical corner has its own bound. The
 table is written by ``scripts/datasheet_table.py`` from the values.csv of the
 whole sign-off run, ``signoff run signoff/soubiq.toml`` on the circuit with
-every leaf drawn (named "signoff run" in the Run column). Every row but
-trim_hold_error at fast_hot was met there. The run ended SIGNOFF FAIL, only
-because a pending row for the adc deck, written while an earlier tree stopped
-it, had nothing under it, and because the planted pull-up fault was no longer
-caught (SOUBIQ design failures, section 2.16). That row has been removed, and
-the fault stands in the pending list as a listed miss. The model_f0 row
+every leaf drawn (named "signoff run" in the Run column). That run ended
+SIGNOFF OPEN with every planted fault caught. The model_f0 row
 compares the model with the transistors at the same corner, and section 7
 gives its figures.
 
@@ -696,6 +692,15 @@ from the macro's GDS. Stretch rows gate nothing.
      - 1.057
      - <= 20
      - nA
+     - extracted leaves, drawn wire loads
+     - signoff run
+   * - pass_gate_off
+     - -
+     - 1
+     - 1
+     - 1
+     - >= 0.98
+     -
      - extracted leaves, drawn wire loads
      - signoff run
    * - wake
@@ -1210,8 +1215,10 @@ macro's GDS. Every MIM device is at most 5,625 um2 (MIM.g).
 
    The off current is the supply current from vdd with en low and the control
    current stopped, without the control current itself. The off bench holds
-   en low for 3 ms, and its figures from the whole sign-off run (extracted
-   leaves) are given below.
+   en low for 3 ms, and its figures from ``signoff sim signoff/soubiq.toml
+   off`` on every leaf extracted are given below. The pull-up must hold the
+   pass gate at vdd, because a pass gate left floating sits about 0.2 V lower
+   and the pass device then conducts into the VREG pull-down.
 
    .. list-table::
       :header-rows: 1
@@ -1222,9 +1229,9 @@ macro's GDS. Every MIM device is at most 5,625 um2 (MIM.g).
         - fast_hot
         - Limit
       * - Off current (nA)
-        - 0.118
+        - 0.113
         - 0.018
-        - 1.102
+        - 1.057
         - 1 at typ, 20 elsewhere
       * - VREG (uV)
         - 0.15
@@ -1232,15 +1239,15 @@ macro's GDS. Every MIM device is at most 5,625 um2 (MIM.g).
         - 1.7
         -
       * - vout (uV)
-        - 1.9
-        - 0.4
-        - 16.1
+        - 1.4
+        - 0.3
+        - 12.4
         -
       * - Pass gate (V)
         - 1.20
         - 1.08
         - 1.32
-        -
+        - at least 0.98 of vdd (pass_gate_off)
 
    A rising en restarts the part as a supply ramp does, and the buffer's
    start-up bypass lets go about 1.5 ms after wake as at power-up. The wake

@@ -189,9 +189,10 @@ benches at the corner named.
    row, while the kick was a thin-gate device on vcm whose leakage pulled the
    floating pass gate down. With the thick-gate kick on VREP the pass gate
    settles at 1.0 V and the same slip gives 0.85 nA at typ, 0.45 nA at
-   slow_cold and 7.6 nA at fast_hot, within the rows' 1 nA and 20 nA. The
-   fault is kept as a listed miss in the pending list. No row judges the pass
-   gate in power-down.
+   slow_cold and 7.6 nA at fast_hot, within the rows' 1 nA and 20 nA, so no
+   row caught it. No row judged what the pull-up is for. The pass_gate_off
+   row now holds the pass gate at 0.98 of vdd or more with en low, which the
+   circuit meets at 1.00 and the slip misses at 0.76 to 0.87.
 
 3 Buffer
 --------

@@ -129,6 +129,7 @@ the model with the transistors. Rows below it are the project's own.
 | psrr_mismatch | mismatch | >= 40 | dB | 49.26 to 50.34 (30 samples, configured) | 51.22 to 54.08 (30 samples, configured) | 50.07 to 50.68 (30 samples, configured) |
 | idd_off | - | <= 1 | nA | 0.1126 (configured) | not a row here | not a row here |
 | idd_off_extremes | - | <= 20 | nA | not a row here | 0.01778 (configured) | 1.057 (configured) |
+| pass_gate_off | - | >= 0.98 |  | 1 (configured) | 1 (configured) | 1 (configured) |
 | wake | - | <= 5000 | us | 2399 (configured) | 4563 (configured) | 2011 (configured) |
 | mode_change | - | <= 5000 | us | 1775 (configured) | 3778 (configured) | 1621 (configured) |
 | wake_ictl_on | - | <= 5000 | us | 1132 (configured) | 1594 (configured) | 686.1 (configured) |
@@ -159,9 +160,6 @@ and is pending there too. Also open in signoff/pending:
   slow_cold still end in ngspice's pseudo-transient fallback, which follows
   Newton's path through the decoupling bank's gate current (the same
   document, sections 2.13 and 2.15).
-- The planted fault that leaves out the pass gate's pull-up is no longer
-  caught. It raises the off current to 0.85 nA at typ and 7.6 nA at
-  fast_hot, within the idd_off rows (section 2.16).
 - Two signoff limitations met on the macro, each with the project's own check
   in its place: nodesets are not mapped onto a flat extraction's net names,
   so the macro is simulated from the project's merged netlist, and no check
