@@ -411,10 +411,12 @@ The conditions under which the figures of section 5 hold are given below.
      - 100
      -
      - ns
-   * - Trim code
-     - 0
+   * - Trim code: 16 (10000b) for the figures of section 5 and for a part
+       that is not trimmed; codes 0 to 31 move f0 as in section 10.2, which
+       fails the f0 row at code 0 (typ, fast_hot) and code 31 (slow_cold)
+     -
      - 16
-     - 31
+     -
      -
 
 Every figure is judged at the three sign-off corners below.
@@ -848,9 +850,11 @@ circuit before the stacking).
 
 The rejection from vdd to vout in the band-pass connection at the typical
 corner is plotted below (``make curves``, psrr bench, extracted core, circuit
-before the stacking). In the whole sign-off run it is still lowest near
-8.4 kHz, 52.9 dB, where C1 and C2 hold the integrating nodes while the trip
-points follow the rail.
+before the stacking). In the whole sign-off run its lowest at typ is the psrr
+row of section 5, 49.65 dB. The psrr bench run alone at typ on the same circuit
+(``signoff sim signoff/soubiq.toml psrr --corner typ``, extracted leaves)
+gives the same 49.65 dB and puts it at 8.43 kHz, where C1 and C2 hold the
+integrating nodes while the trip points follow the rail.
 
 .. image:: psrr_typ.png
    :width: 80%

@@ -425,3 +425,9 @@ macro.
      - tests/test_plain_deck.py (no nodesets, typ, slow_cold and fast_hot,
        working state and band-pass checked), all 60 crossings in the working
        state (make crossings)
+   * - 33
+     - The datasheet gave trim codes 0 to 31 for section 5, which holds at
+       code 16, and a rejection minimum 3 dB above the sign-off run's.
+     - minor
+     - Restated from the sign-off run.
+     - SOUBIQ datasheet, sections 4 and 6
